@@ -1,0 +1,44 @@
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.8
+IF ?= 10
+
+CONFIG := signoff/robin_quad.toml
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+# process corner to the configuration's corner, whose passives follow the process
+corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,ff_hot))
+
+.PHONY: all tb cal test unit signoff layout model sweep check-args clean
+
+all: logic-build
+
+include mk/logic.mk
+
+check-args:
+	@$(PYTHON) tools/check_args.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(IF)'
+
+# WHOLE RECEIVER
+tb: check-args logic-build
+	$(SIGNOFF) sim $(CONFIG) tb --corner $(call corner_name,$(CORNER)) --at temp=$(TEMP) --at vdd=$(VDD) --at if_mhz=$(IF)
+
+# CALIBRATION
+cal: check-args logic-build
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(call corner_name,$(CORNER)) --at temp=$(TEMP) --at vdd=$(VDD)
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit logic-build logic logic_reset signoff
+
+signoff: logic-build
+	$(SIGNOFF) run $(CONFIG)
+
+# NOT BUILT YET
+layout model sweep:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

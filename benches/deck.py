@@ -1,0 +1,120 @@
+"""Shared pieces of the receiver's command benches."""
+
+import os
+import re
+import subprocess
+import sys
+import resource
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+LO_EDGE = 40e-12
+LO_SOURCE_OHM = 50
+RF_SOURCE_OHM = 50
+PAD_F = 0.5e-12
+DC_BLOCK_F = 1e-9
+SETTLE = 300e-9
+STOP = 700e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner as signoff hands it to a command bench."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+    }
+
+
+def top_level(netlist):
+    """cells/robin_quad.spice and the levels it includes, less the subcircuits that the netlist already defines."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    lines, seen = [], set()
+
+    def read(path):
+        if path in seen:
+            return
+        seen.add(path)
+        skip = False
+        for line in path.read_text().split("\n"):
+            include = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
+            if include:
+                read((path.parent / include[1]).resolve())
+                continue
+            start = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+            if start:
+                skip = start[1].lower() in {name.lower() for name in defined}
+            if not skip:
+                lines.append(line)
+            if re.match(r"(?i)^\.ends", line):
+                skip = False
+
+    read((ROOT / "cells" / "robin_quad.spice").resolve())
+    return "\n".join(lines)
+
+
+def lo_sources(freq, vdd):
+    """Four 25% phases with real edges, each through its source impedance."""
+    period = 1 / freq
+    width = period / 4 - LO_EDGE
+    lines = []
+    for k in range(4):
+        delay = k * period / 4
+        lines.append(f"vlo{k} los{k} 0 pulse(0 {vdd} {delay:.6e} {LO_EDGE:.3e} {LO_EDGE:.3e} {width:.6e} {period:.6e})")
+        lines.append(f"rlo{k} los{k} lo{k} {LO_SOURCE_OHM}")
+    return lines
+
+
+def code_sources(code, vdd, prefix="if"):
+    """Static digital inputs, each through a source resistor."""
+    lines = []
+    for bit in range(4):
+        level = vdd if code >> bit & 1 else 0
+        lines.append(f"v{prefix}{bit} {prefix}s{bit} 0 {level}")
+        lines.append(f"r{prefix}{bit} {prefix}s{bit} {prefix}{bit} 1k")
+    return lines
+
+
+def rf_port(tones):
+    """50 ohm source with an off-chip DC block and a pad estimate. tones: [(amplitude, frequency)], stacked in series."""
+    lines = []
+    for number, (amplitude, freq) in enumerate(tones):
+        below = f"rfs{number - 1}" if number else "0"
+        lines.append(f"vrf{number} rfs{number} {below} dc 0 sin(0 {amplitude:.6e} {freq:.9e})")
+    lines.append(f"vport rfs{len(tones) - 1} rfm 0")
+    lines.append(f"rsrc rfm port {RF_SOURCE_OHM}")
+    lines.append(f"cblock port rf_in {DC_BLOCK_F:.3e}")
+    lines.append(f"cpad rf_in 0 {PAD_F:.3e}")
+    return lines
+
+
+def output_loads():
+    return [f"cl_{pin} {pin} 0 1p\nrl_{pin} {pin} 0 100k" for pin in ("i_outp", "i_outn", "q_outp", "q_outn")]
+
+
+def run_ngspice(deck_path, log_path, seconds=3600):
+    """Run one deck; any error line or a non-zero exit is a failed run."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=deck_path.parent, timeout=seconds)
+    text = Path(log_path).read_text(errors="replace")
+    bad = [line for line in text.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"^Warning: redefinition|Unable to open|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {bad[0] if bad else f'exit {done.returncode}'}; see {log_path}")
+    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+    return text, float(cpu[1]) if cpu else resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started

@@ -1,0 +1,96 @@
+noise: receiver noise figure estimate on the linear equivalent
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+xbias vdd 0 ib_i ib_q vcm bias_gen
+
+* ANTENNA EQUIVALENT
+* each node sees the source and its switch as 4 (R_A + R_sw) of the node equation
+* the source part alone is made noiseless in the second run
+.param rsw=10
+vant0 a0 0 dc 0.6 ac 1
+vant1 a1 0 dc 0.6 ac 0
+vant2 a2 0 dc 0.6 ac -1
+vant3 a3 0 dc 0.6 ac 0
+rs0 a0 s0 200
+rs1 a1 s1 200
+rs2 a2 s2 200
+rs3 a3 s3 200
+rw0 s0 n0 {4*rsw}
+rw1 s1 n1 {4*rsw}
+rw2 s2 n2 {4*rsw}
+rw3 s3 n3 {4*rsw}
+
+* CODES
+* trim at the nominal code, IF code 15
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 {vdd}
+vt3 t3 0 {vdd}
+vt4 t4 0 0
+vif0 if0 0 {vdd}
+vif1 if1 0 {vdd}
+vif2 if2 0 {vdd}
+vif3 if3 0 {vdd}
+
+* NODES
+xcl0 n0 t0 t1 t2 t3 t4 0 cl_bank
+xcl1 n1 t0 t1 t2 t3 t4 0 cl_bank
+xcl2 n2 t0 t1 t2 t3 t4 0 cl_bank
+xcl3 n3 t0 t1 t2 t3 t4 0 cl_bank
+cw0 n0 0 300f
+cw1 n1 0 300f
+cw2 n2 0 300f
+cw3 n3 0 300f
+
+* AMPLIFIERS
+xampi n0 n2 i_outp i_outn i_outp i_outn vcm ib_i vdd 0 bb_amp
+xampq n1 n3 q_outn q_outp q_outn q_outp vcm ib_q vdd 0 bb_amp
+
+* FEEDBACK BANKS
+xfr0 n0 i_outp if0 if1 if2 if3 0 rfr_bank
+xfr2 n2 i_outn if0 if1 if2 if3 0 rfr_bank
+xfr1 n1 q_outn if0 if1 if2 if3 0 rfr_bank
+xfr3 n3 q_outp if0 if1 if2 if3 0 rfr_bank
+xfi0 n0 q_outp if0 if1 if2 if3 0 rfi_bank
+xfi2 n2 q_outn if0 if1 if2 if3 0 rfi_bank
+xfi1 n1 i_outp if0 if1 if2 if3 0 rfi_bank
+xfi3 n3 i_outn if0 if1 if2 if3 0 rfi_bank
+
+* OUTPUT LOADS
+cwip i_outp 0 150f
+cwin i_outn 0 150f
+cwqp q_outp 0 150f
+cwqn q_outn 0 150f
+clip i_outp 0 1p
+clin i_outn 0 1p
+clqp q_outp 0 1p
+clqn q_outn 0 1p
+rlip i_outp 0 100k
+rlin i_outn 0 100k
+rlqp q_outp 0 100k
+rlqn q_outn 0 100k
+
+* NOISE AT THE IF
+* The switch quad is replaced by its linear equivalent, so folding from the LO
+* harmonics is left out and the figure is an estimate.
+.control
+noise v(i_outp,i_outn) vant0 lin 1 10meg 10meg
+let total = onoise_spectrum[0]
+alter rs0 noisy=0
+alter rs1 noisy=0
+alter rs2 noisy=0
+alter rs3 noisy=0
+noise v(i_outp,i_outn) vant0 lin 1 10meg 10meg
+let rest = onoise_spectrum[0]
+let source = total^2 - rest^2
+if source > 0
+  let nf_db = 10*log10(total^2/source)
+  print nf_db
+  let out_noise_nv = 1e9*total
+  print out_noise_nv
+else
+  echo noise: the source adds no output noise, so no figure is printed
+end
+.endc
+.end

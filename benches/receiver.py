@@ -1,0 +1,109 @@
+"""The whole receiver in one transient: decks, runs and projections."""
+
+import deck
+import if_project
+
+PINS = ["v(i_outp)", "v(i_outn)", "v(q_outp)", "v(q_outn)"]
+PORT = ["v(port)", "i(vport)", "i(vsupply)"]
+TONE_V = 2e-3  # open-circuit peak, about -50 dBm available, well inside the linear range
+TRAN_STEP = 2e-12
+MAX_STEP = 10e-12
+
+
+def if_of(code):
+    return 0.5e6 * (5 + code)
+
+
+def code_of(if_mhz):
+    code = (if_mhz - 2.5) / 0.5
+    if abs(code - round(code)) > 1e-9 or not 0 <= round(code) <= 15:
+        raise deck.BenchError(f"IF {if_mhz} MHz is not one of the 16 settings, 2.5 to 10 MHz in 0.5 MHz steps")
+    return int(round(code))
+
+
+def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9, stop=deck.STOP):
+    """Deck of the receiver with the logic holding trim_code. Returns the deck's path."""
+    vdd = env["vdd"]
+    lines = [
+        f"robin_quad receiver, {name}",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        deck.top_level(env["netlist"]),
+        "",
+        "* SUPPLY",
+        f"vsupply vdd 0 {vdd}",
+        "",
+        "* LO PHASES",
+        *deck.lo_sources(lo_freq, vdd),
+        "",
+        "* IF CODE",
+        *deck.code_sources(if_code, vdd),
+        "",
+        "* RF PORT",
+        *deck.rf_port(tones),
+        "",
+        "* CALIBRATION LOGIC",
+        *logic_lines,
+        "",
+        "* RECEIVER",
+        "xdut rf_in lo0 lo1 lo2 lo3 if0 if1 if2 if3 t0 t1 t2 t3 t4 cal_chg cal_dis cal_strobe cal_cmp",
+        "+ i_outp i_outn q_outp q_outn vdd 0 robin_quad",
+        "",
+        "* LOADS",
+        *deck.output_loads(),
+        "",
+        "* ANALYSIS",
+        ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-15",
+        f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save " + " ".join(["i_outp", "i_outn", "q_outp", "q_outn", "port", "vport#branch", "vsupply#branch"]),
+        "run",
+        f"wrdata {name}.txt " + " ".join(PINS + PORT),
+        "rusage totaltime",
+        ".endc",
+        ".end",
+    ]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(folder, name, *args, **kwargs):
+    path = write(folder, name, *args, **kwargs)
+    _, cpu = deck.run_ngspice(path, folder / f"{name}.log")
+    columns = if_project.read_wrdata(folder / f"{name}.txt", PINS + PORT)
+    columns["cpu_s"] = cpu
+    return columns
+
+
+def baseband(columns):
+    return columns["v(i_outp)"] - columns["v(i_outn)"], columns["v(q_outp)"] - columns["v(q_outn)"]
+
+
+def sidebands(columns, freq, start=deck.SETTLE):
+    in_phase, quadrature = baseband(columns)
+    return if_project.sidebands(columns["time"], in_phase, quadrature, freq, start)
+
+
+def gain_db(columns, freq, start=deck.SETTLE, tone=TONE_V):
+    """Differential I amplitude at freq over half the source's open-circuit amplitude."""
+    in_phase, _ = baseband(columns)
+    return if_project.db(abs(if_project.amplitude(columns["time"], in_phase, freq, start)) / (tone / 2))
+
+
+def s11_db(columns, freq, start=deck.SETTLE):
+    # i(vport) flows from the source through vport towards the chip
+    time = columns["time"]
+    volts = if_project.amplitude(time, columns["v(port)"], freq, start)
+    amps = if_project.amplitude(time, columns["i(vport)"], freq, start)
+    impedance = volts / amps
+    return if_project.db(abs((impedance - deck.RF_SOURCE_OHM) / (impedance + deck.RF_SOURCE_OHM)))
+
+
+def power_mw(columns, vdd, lo_freq, start=deck.SETTLE):
+    """Supply power averaged over whole LO periods; i(vsupply) is negative while the chip draws current."""
+    average = -if_project.project(columns["time"], columns["i(vsupply)"], 0.0, start, period=1 / lo_freq).real
+    return vdd * average * 1e3

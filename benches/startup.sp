@@ -1,0 +1,150 @@
+startup: bias_gen and both bb_amp in place from a supply ramp
+
+.param ramp=1u hold=0
+
+* SUPPLY
+* with hold=1 the supply is up from the start and .ic holds the outputs and the amplifier inputs at vdd
+vsup vdd 0 pwl(0 {vdd*hold} {ramp} {vdd})
+vbg vdd vdd_b 0
+vampi vdd vdd_i 0
+vampq vdd vdd_q 0
+
+* BIAS
+xbias vdd_b 0 ib_i ib_q vcm bias_gen
+vmbi ib_ia ib_i 0
+vmbq ib_qa ib_q 0
+
+* ANTENNA EQUIVALENT
+* 240 ohm stands for 4 (R_sw + R_A) of the node equation
+vant a 0 0.6
+ra0 a n0 240
+ra1 a n1 240
+ra2 a n2 240
+ra3 a n3 240
+
+* CODES
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 pwl(0 {vdd*hold} {ramp} {vdd})
+vt3 t3 0 pwl(0 {vdd*hold} {ramp} {vdd})
+vt4 t4 0 0
+vif if 0 pwl(0 {vdd*hold} {ramp} {vdd})
+
+* NODES
+xcl0 n0 t0 t1 t2 t3 t4 0 cl_bank
+xcl1 n1 t0 t1 t2 t3 t4 0 cl_bank
+xcl2 n2 t0 t1 t2 t3 t4 0 cl_bank
+xcl3 n3 t0 t1 t2 t3 t4 0 cl_bank
+cw0 n0 0 300f
+cw1 n1 0 300f
+cw2 n2 0 300f
+cw3 n3 0 300f
+
+* AMPLIFIERS
+xampi n0 n2 i_outp i_outn i_outp i_outn vcm ib_ia vdd_i 0 bb_amp
+xampq n1 n3 q_outn q_outp q_outn q_outp vcm ib_qa vdd_q 0 bb_amp
+
+* FEEDBACK BANKS AT CODE 15
+xfr0 n0 i_outp if if if if 0 rfr_bank
+xfr2 n2 i_outn if if if if 0 rfr_bank
+xfr1 n1 q_outn if if if if 0 rfr_bank
+xfr3 n3 q_outp if if if if 0 rfr_bank
+xfi0 n0 q_outp if if if if 0 rfi_bank
+xfi2 n2 q_outn if if if if 0 rfi_bank
+xfi1 n1 i_outp if if if if 0 rfi_bank
+xfi3 n3 i_outn if if if if 0 rfi_bank
+
+* OUTPUT LOADS
+cwip i_outp 0 150f
+cwin i_outn 0 150f
+cwqp q_outp 0 150f
+cwqn q_outn 0 150f
+clip i_outp 0 1p
+clin i_outn 0 1p
+clqp q_outp 0 1p
+clqn q_outn 0 1p
+rlip i_outp 0 100k
+rlin i_outn 0 100k
+rlqp q_outp 0 100k
+rlqn q_outn 0 100k
+
+* HELD STATE
+.ic v(i_outp)={vdd*hold} v(i_outn)={vdd*hold} v(q_outp)={vdd*hold} v(q_outn)={vdd*hold}
+.ic v(xampi.ga)={vdd*hold} v(xampi.gb)={vdd*hold} v(xampq.ga)={vdd*hold} v(xampq.gb)={vdd*hold}
+
+.csparam ramp_time={ramp}
+.csparam held={hold}
+
+.control
+let tend = ramp_time*(1 - held)
+let tstop = tend + 30e-6
+let tmax = 20e-9 + ramp_time/200
+save vdd vcm i_outp i_outn q_outp q_outn xampi.ga xampi.gb xampq.ga xampq.gb vmbi#branch vmbq#branch vbg#branch
+tran $&tmax $&tstop 0 $&tmax
+
+* SETTLING MEASURES
+let ibi = abs(i(vmbi))
+let ibq = abs(i(vmbq))
+let ibi_end = ibi[length(ibi)-1]
+let ibq_end = ibq[length(ibq)-1]
+let erri = abs(ibi/ibi_end - 1)
+let errq = abs(ibq/ibq_end - 1)
+let cmi = abs((v(i_outp) + v(i_outn))/2 - v(vcm))
+let cmq = abs((v(q_outp) + v(q_outn))/2 - v(vcm))
+let incm = abs((v(xampi.ga) + v(xampi.gb) + v(xampq.ga) + v(xampq.gb))/4 - v(vcm))
+let cmi_end = cmi[length(cmi)-1]
+let cmq_end = cmq[length(cmq)-1]
+let incm_end = 1000*incm[length(incm)-1]
+
+let tset = tend
+meas tran emax_i max erri from=$&tend to=$&tstop
+if emax_i > 0.01
+  meas tran tlast_i when erri=0.01 cross=last
+  if tlast_i > tset
+    let tset = tlast_i
+  end
+end
+meas tran emax_q max errq from=$&tend to=$&tstop
+if emax_q > 0.01
+  meas tran tlast_q when errq=0.01 cross=last
+  if tlast_q > tset
+    let tset = tlast_q
+  end
+end
+meas tran emax_ci max cmi from=$&tend to=$&tstop
+if emax_ci > 0.03
+  meas tran tlast_ci when cmi=0.03 cross=last
+  if tlast_ci > tset
+    let tset = tlast_ci
+  end
+end
+meas tran emax_cq max cmq from=$&tend to=$&tstop
+if emax_cq > 0.03
+  meas tran tlast_cq when cmq=0.03 cross=last
+  if tlast_cq > tset
+    let tset = tlast_cq
+  end
+end
+echo settle i_bias_end_ua $&ibi_end $&ibq_end out_cm_error_end_v $&cmi_end $&cmq_end input_cm_error_end_mv $&incm_end
+
+* FIGURES
+let settle_us = 1e6*(tset - tend)
+if cmi_end > 0.03
+  let settle_us = 1e6*(tstop - tend) + 1000
+end
+if cmq_end > 0.03
+  let settle_us = 1e6*(tstop - tend) + 1000
+end
+* a reference stuck near zero also settles to its own final value, so it fails here
+if ibi_end < 10e-6
+  let settle_us = 1e6*(tstop - tend) + 1000
+end
+if ibq_end < 10e-6
+  let settle_us = 1e6*(tstop - tend) + 1000
+end
+let ibg = abs(i(vbg))
+let pbias = 1000*vdd[length(vdd)-1]*(ibg[length(ibg)-1] + ibi_end + ibq_end)
+echo settle_us = $&settle_us
+echo bias_power_mw = $&pbias
+.endc
+.end

@@ -1,0 +1,109 @@
+.subckt bb_amp inp inn outp outn fbp fbn vcm ibias vdd vss
+
+* GAIN NETWORK
+* C_in is 14 separate units because mult on the kit MIM only scales its mismatch, not its value
+xcina1 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina2 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina3 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina4 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina5 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina6 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina7 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina8 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina9 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina10 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina11 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina12 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina13 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcina14 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb1 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb2 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb3 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb4 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb5 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb6 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb7 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb8 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb9 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb10 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb11 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb12 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb13 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcinb14 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcfa fbp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcfb fbn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+* about 3 MOhm across each C_f, corner near 57 kHz
+xrfa fbp ga vss sky130_fd_pr__res_high_po w=0.35 l=3000
+xrfb fbn gb vss sky130_fd_pr__res_high_po w=0.35 l=3000
+
+* BIAS
+xpbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* INPUT STAGE
+* folded cascode, since a telescopic cascode does not fit between the 1.05 V tail and the 0.6 V first-stage output
+xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
+xina fa ga tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
+xinb fb gb tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
+* fold sinks set the first-stage common mode through the resistive sense at cm1
+xsinka fa cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xsinkb fb cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xncasa d1 vbn fa vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xncasb d2 vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xtopa d1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xtopb d2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xrcma d1 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrcmb d2 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=150
+* 0.1 pF across each sense resistor keeps the local common-mode loop from ringing near 20 MHz
+xccma d1 cm1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xccmb d2 cm1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* cascode gate about 0.3 V above the fold node
+xbnsrc vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT STAGE
+* Both output devices are AC-coupled from the first stage and DC-biased from mirrors of ibias.
+* The second stage therefore conducts whether or not the input pair does.
+xdrvn outn gdn vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
+xdrvp outp gdp vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
+xsrcn outn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
+xsrcp outp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
+* NMOS bias, ratio 25 to the drivers
+xnbsrc nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 2 MOhm and 1 pF, corner near 70 kHz
+xrdrvn nbias gdn vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xrdrvp nbias gdp vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xcdrvn d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcdrvp d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* class AB on the PMOS side, 1 MOhm and 2 pF
+xrabn ibias pgn vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrabp ibias pgp vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcabn d1 pgn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcabp d2 pgp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* MILLER COMPENSATION
+xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 ; 0.18 pF
+xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+
+* COMMON-MODE FEEDBACK
+* sense at the feedback pins, so the probe bench sees the whole loop
+xrsa fbp cms vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrsb fbn cms vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcsa fbp cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsb fbn cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmtail cmt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xcmsense cmd cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xcmref cmfb vcm cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xcmdiode cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmmirror cmfb cmd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* zero near 30 MHz for the common-mode loop at code 0
+xrcmc cmfb cmz vss sky130_fd_pr__res_high_po w=1.41 l=13.1
+xccmc cmz vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
+* The sinks carry about a quarter of the output current. They pull the outputs down from vdd
+* without the input pair, and leave enough range for the common-mode drift of the first stage.
+xsinkn outn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xsinkp outp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+
+.ends

@@ -1,0 +1,180 @@
+// Self-checking bench of cal_sar around a time-constant model of the replica.
+`timescale 1ns / 1ps
+
+module tb_cal_sar;
+
+  localparam real PERIOD = 31.25;
+  localparam real THRESHOLD = 12.0 / 19.0;
+  localparam int BIAS = 64;
+  localparam int DISCHARGE = 16;
+  localparam int CHARGE = 65;
+  localparam int TRIAL = DISCHARGE + CHARGE + 1;
+  localparam int DONE_EDGE = BIAS + 5 * TRIAL;
+  localparam int RESET_CODE = 12;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       trim_load = 1'b0;
+  logic [4:0] trim_in = '0;
+  logic       cmp;
+  logic       chg;
+  logic       dis;
+  logic       strobe;
+  logic [4:0] trim;
+  logic       cal_done;
+
+  int failures = 0;
+  int target = 0;
+  int edges = 0;
+
+  cal_sar dut (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .trim_load(trim_load),
+    .trim_in  (trim_in),
+    .cmp      (cmp),
+    .chg      (chg),
+    .dis      (dis),
+    .strobe   (strobe),
+    .trim     (trim),
+    .cal_done (cal_done)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
+    end
+  endtask
+
+  // REPLICA MODEL
+  // tau grows with the code, and the target code is the last one that still crosses in 65 cycles
+  real charge_start;
+  real discharge_start = 0.0;
+  real tau_ns;
+  bit  discharged = 1'b0;
+  logic latched = 1'b0;
+
+  function automatic real tau_of(input int code);
+    return CHARGE * PERIOD / $ln(19.0 / 7.0) * (32.0 + code) / (32.0 + target + 0.5);
+  endfunction
+
+  always @(posedge dis) discharge_start = $realtime;
+
+  always @(posedge chg) begin
+    charge_start = $realtime;
+    tau_ns = tau_of(trim);
+    discharged = !dis && charge_start - discharge_start > DISCHARGE * PERIOD - 1.0;
+  end
+
+  // the comparator decides as the strobe rises, and its latch holds until the next strobe
+  real level;
+
+  always @(posedge strobe) begin
+    level = discharged ? 1.0 - $exp(-($realtime - charge_start) / tau_ns) : 1.0;
+    latched = level > THRESHOLD;
+  end
+
+  assign #1 cmp = latched;
+
+  // PROTOCOL MONITOR
+  int  chg_run = 0;
+  int  dis_run = 0;
+  int  strobes = 0;
+  int  edge_done = -1;
+  int  first_chg = -1;
+  logic [4:0] trim_before = '0;
+
+  always @(posedge clk) begin
+    if (rst_n) edges <= edges + 1;
+    #1;
+    if (rst_n) begin
+      check(!(chg && dis), "chg and dis high together");
+      if (chg) chg_run++;
+      else if (chg_run != 0) begin
+        check(chg_run == CHARGE, $sformatf("chg high for %0d cycles, not %0d", chg_run, CHARGE));
+        chg_run = 0;
+      end
+      if (chg && first_chg < 0) first_chg = edges;
+      if (dis) dis_run++;
+      else if (dis_run != 0) begin
+        if (strobes > 0)
+          check(dis_run == DISCHARGE, $sformatf("dis high for %0d cycles, not %0d", dis_run, DISCHARGE));
+        dis_run = 0;
+      end
+      if (strobe) begin
+        strobes++;
+        check(!chg, "strobe while chg is high");
+      end
+      if (chg) check(trim == trim_before, "trim moved during a charge");
+      trim_before = trim;
+      if (cal_done && edge_done < 0) edge_done = edges;
+    end
+  end
+
+  always @(posedge strobe) begin
+    #(PERIOD + 1);
+    check(!strobe, "strobe longer than one cycle");
+  end
+
+  // RUNS
+  task automatic reset_and_release(input bit load, input logic [4:0] value);
+    rst_n = 1'b0;
+    trim_load = load;
+    trim_in = value;
+    repeat (3) @(negedge clk);
+    check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done, "outputs not at their reset values");
+    edges = 0;
+    chg_run = 0;
+    dis_run = 0;
+    strobes = 0;
+    edge_done = -1;
+    first_chg = -1;
+    @(negedge clk);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic search(input int code);
+    target = code;
+    reset_and_release(1'b0, 5'd0);
+    repeat (DONE_EDGE + 40) @(negedge clk);
+    check(cal_done, $sformatf("target %0d: cal_done low", code));
+    check(trim == 5'(code), $sformatf("target %0d: trim %0d", code, trim));
+    check(strobes == 5, $sformatf("target %0d: %0d strobes", code, strobes));
+    check(edge_done == DONE_EDGE, $sformatf("target %0d: cal_done at edge %0d, not %0d", code, edge_done, DONE_EDGE));
+    check(first_chg == BIAS + DISCHARGE, $sformatf("target %0d: first charge at edge %0d", code, first_chg));
+    check(!chg && dis, $sformatf("target %0d: replica not parked discharged", code));
+  endtask
+
+  task automatic warm_start(input int code);
+    target = 31 - code;
+    reset_and_release(1'b1, 5'(code));
+    @(negedge clk);
+    trim_in = ~5'(code);
+    repeat (DONE_EDGE + 40) @(negedge clk);
+    check(trim == 5'(code), $sformatf("warm start %0d: trim %0d", code, trim));
+    check(!cal_done, $sformatf("warm start %0d: cal_done high", code));
+    check(strobes == 0 && first_chg < 0, $sformatf("warm start %0d: a search ran", code));
+    trim_load = 1'b0;
+  endtask
+
+  task automatic reset_mid_search();
+    target = 20;
+    reset_and_release(1'b0, 5'd0);
+    repeat (BIAS + 2 * TRIAL + 30) @(negedge clk);
+    search(7);
+  endtask
+
+  initial begin
+    for (int code = 0; code < 32; code++) search(code);
+    warm_start(0);
+    warm_start(31);
+    warm_start(21);
+    reset_mid_search();
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
