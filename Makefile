@@ -12,7 +12,7 @@ corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,ff_hot))
 
 .PHONY: all tb cal test unit signoff layout model sweep check-args clean
 
-all: logic-build
+all: cosim
 
 include mk/logic.mk
 
@@ -20,20 +20,20 @@ check-args:
 	@$(PYTHON) tools/check_args.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(IF)'
 
 # WHOLE RECEIVER
-tb: check-args logic-build
+tb: check-args cosim
 	$(SIGNOFF) sim $(CONFIG) tb --corner $(call corner_name,$(CORNER)) --at temp=$(TEMP) --at vdd=$(VDD) --at if_mhz=$(IF)
 
 # CALIBRATION
-cal: check-args logic-build
+cal: check-args cosim
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(call corner_name,$(CORNER)) --at temp=$(TEMP) --at vdd=$(VDD)
 
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit logic-build logic logic_reset signoff
+test: unit cosim logic logic_reset signoff
 
-signoff: logic-build
+signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
 
 # NOT BUILT YET

@@ -10,13 +10,15 @@ from deck import BenchError, run_ngspice
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "cosim" / "cal_sar_cosim.so"
 RTL = ROOT / "rtl" / "cal_sar.sv"
+SOURCES = [RTL, ROOT / "rtl" / "cal_sar_cosim.sv"]
 
 CLOCK_HZ = 32e6
 CLOCK_EDGE = 1e-9
 CLOCK_SOURCE_OHM = 100
 CLOCK_LOAD_F = 50e-15
 BRIDGE_DELAY = 100e-12
-RELEASE = 100e-9
+RESET_FALL = 1e-9
+RELEASE = 40e-9
 TAU_TARGET_US = 2.00
 BIAS_CYCLES = 64
 TRIAL_CYCLES = 16 + 65 + 1
@@ -38,6 +40,9 @@ def library():
     """The d_cosim shared library that `make cosim` builds."""
     if not LIBRARY.is_file():
         raise BenchError(f"{LIBRARY.relative_to(ROOT)} is missing; run make cosim")
+    stale = [source.name for source in SOURCES if source.stat().st_mtime > LIBRARY.stat().st_mtime]
+    if stale:
+        raise BenchError(f"{LIBRARY.relative_to(ROOT)} is older than {', '.join(stale)}; run make cosim")
     return LIBRARY
 
 
@@ -61,7 +66,9 @@ def logic_lines(so_path, code=None):
         f"ccal_clk cal_clk 0 {CLOCK_LOAD_F:.3e}",
         "",
         "* RESET AND WARM START",
-        f"vcal_rst cal_rst_n 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + CLOCK_EDGE:.6e} {{vdd}})",
+        "* falls after the operating point, since the logic takes its reset from an edge",
+        f"vcal_rst cal_rst_n 0 pwl(0 {{vdd}} {RESET_FALL:.3e} {{vdd}} {RESET_FALL + CLOCK_EDGE:.3e} 0"
+        f" {RELEASE:.6e} 0 {RELEASE + CLOCK_EDGE:.6e} {{vdd}})",
         f"vcal_load cal_load 0 {load}",
     ]
     for bit in range(5):

@@ -10,7 +10,7 @@ xbias vdd 0 ib_i ib_q vcm bias_gen
 .param rsw=10
 vant0 a0 0 dc 0.6 ac 1
 vant1 a1 0 dc 0.6 ac 0
-vant2 a2 0 dc 0.6 ac -1
+vant2 a2 0 dc 0.6 ac 0
 vant3 a3 0 dc 0.6 ac 0
 rs0 a0 s0 200
 rs1 a1 s1 200
@@ -76,13 +76,16 @@ rlqn q_outn 0 100k
 * harmonics is left out and the figure is an estimate.
 .control
 noise v(i_outp,i_outn) vant0 lin 1 10meg 10meg
-let total = onoise_spectrum[0]
+* each run opens a plot of its own, so the first result is carried in a variable
+let total = onoise_spectrum
+set total_v = "$&total"
 alter rs0 noisy=0
 alter rs1 noisy=0
 alter rs2 noisy=0
 alter rs3 noisy=0
 noise v(i_outp,i_outn) vant0 lin 1 10meg 10meg
-let rest = onoise_spectrum[0]
+let rest = onoise_spectrum
+let total = $total_v
 let source = total^2 - rest^2
 if source > 0
   let nf_db = 10*log10(total^2/source)

@@ -2,14 +2,14 @@
 .subckt cal_replica chg dis t0 t1 t2 t3 t4 vrep vth vdd vss
 
 * CHARGE SWITCH
-* gate driver keeps the PMOS off for chg low
+* gate driver
 xmci chgb chg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpi chgb chg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 100 ohm, 0.2% of R_rep
+* about 100 ohm, 0.2% of R_rep, on the vdd side so that its drive does not fall as vrep rises
 xmpc rtop chgb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * R_REP
-* two strings of nine RU in parallel, 4.5 RU
+* two parallel strings of nine RU, 4.5 RU, for 2.00 us at the node nominal code
 xra1 rtop ra1 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
@@ -112,7 +112,7 @@ xcb4_16 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xms4 bot4 t4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 
 * THRESHOLD 12/19 VDD
-* 19 units of two RU in parallel, 17.6 uA, settled 0.7 us time constant
+* 19 units of two parallel RU, 17.6 uA
 xrt1a vdd d1 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrt1b vdd d1 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrt2a d1 d2 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
@@ -152,6 +152,7 @@ xrt18b e10 e11 vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrt19a e11 vss vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrt19b e11 vss vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 * 32 CU, near the C_rep load, so that comparator kickback is common mode
+* 0.7 us time constant, settled before the first strobe
 xcth1 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcth2 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcth3 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4

@@ -1,4 +1,4 @@
-// One input vector and one output vector around cal_sar for d_cosim, whose Verilator shim reorders named ports.
+// cal_sar with one input and one output vector, since vlnggen reorders named ports.
 module cal_sar_cosim (
   input  logic [8:0] d_in,
   output logic [8:0] d_out
