@@ -53,7 +53,8 @@ def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9
         *deck.output_loads(),
         "",
         "* ANALYSIS",
-        ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-15",
+        # checked against tighter runs in the design notes, section Simulation cost
+        ".options reltol=1e-3",
         f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "set wr_singlescale",

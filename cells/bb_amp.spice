@@ -45,14 +45,15 @@ xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46
 xina fa ga tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
 xinb fb gb tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
 * fold sinks set the first-stage common mode through the resistive sense at cm1
+* 500 kOhm sense, since it is most of the first-stage load at 1 MHz and sets the gain error at code 15
 xsinka fa cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 xsinkb fb cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 xncasa d1 vbn fa vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xncasb d2 vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xtopa d1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xtopb d2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xrcma d1 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrcmb d2 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrcma d1 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrcmb d2 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=500
 * 0.1 pF across each sense resistor keeps the local common-mode loop from ringing near 20 MHz
 xccma d1 cm1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xccmb d2 cm1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -61,8 +62,9 @@ xbnsrc vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 
 xbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT STAGE
-* Both output devices are AC-coupled from the first stage and DC-biased from mirrors of ibias.
-* The second stage therefore conducts whether or not the input pair does.
+* Both output devices are AC-coupled from the first stage and DC-biased from mirrors of ibias,
+* so the second stage conducts whether or not the input pair does. The NMOS drivers also take
+* about a fifth of the first-stage output at DC, which closes the differential DC loop.
 xdrvn outn gdn vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
 xdrvp outp gdp vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
 xsrcn outn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
@@ -75,6 +77,26 @@ xrdrvn nbias gdn vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xrdrvp nbias gdp vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xcdrvn d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdrvp d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* DIFFERENTIAL DC PATH
+* 8 MOhm from the first stage in a divider with the 2 MOhm mirror bias. Without it the driver
+* and source mismatch sets an open-loop output offset that drives the first stage to its limit.
+* Eight legs, so that the poly's own capacitance does not all land on the first-stage output.
+xrdcn1 d1 dcn1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn2 dcn1 dcn2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn3 dcn2 dcn3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn4 dcn3 dcn4 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn5 dcn4 dcn5 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn6 dcn5 dcn6 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn7 dcn6 dcn7 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcn8 dcn7 gdn vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp1 d2 dcp1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp2 dcp1 dcp2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp3 dcp2 dcp3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp4 dcp3 dcp4 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp5 dcp4 dcp5 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp6 dcp5 dcp6 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp7 dcp6 dcp7 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdcp8 dcp7 gdp vss sky130_fd_pr__res_high_po w=0.35 l=1000
 * class AB on the PMOS side, 1 MOhm and 2 pF
 xrabn ibias pgn vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrabp ibias pgp vss sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -82,10 +104,11 @@ xcabn d1 pgn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcabp d2 pgp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * MILLER COMPENSATION
-xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 ; 0.18 pF
-xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* about 4 kOhm in series, zero near 230 MHz
+xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=16
+xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=16
+xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 0.17 pF
+xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * COMMON-MODE FEEDBACK
 * sense at the feedback pins, so the probe bench sees the whole loop
