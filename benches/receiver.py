@@ -59,7 +59,7 @@ def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=9",
+        "set numdgt=15",
         "save " + " ".join(["i_outp", "i_outn", "q_outp", "q_outn", "port", "vport#branch", "vsupply#branch"]),
         "run",
         f"wrdata {name}.txt " + " ".join(PINS + PORT),

@@ -126,6 +126,33 @@ def test_short_row(tmp_path):
         if_project.read_wrdata(path, ["v(a)"])
 
 
+def test_time_going_backwards(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(if_project.InputError, match="backwards"):
+        if_project.read_wrdata(path, ["v(a)"])
+
+
+def test_repeated_printed_time_keeps_the_last_row(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 5\n2e-9 3\n")
+    columns = if_project.read_wrdata(path, ["v(a)"])
+    assert list(columns["time"]) == [0, 1e-9, 2e-9]
+    assert list(columns["v(a)"]) == [1, 5, 3]
+
+
+def test_mean_over_whole_periods():
+    time = uneven_time(700e-9, 20e-12)
+    current = 5e-3 + 2e-3 * np.cos(2 * math.pi * 1e9 * time)
+    assert if_project.project(time, current, 0.0, 300e-9, period=1e-9).real == pytest.approx(5e-3, rel=1e-4)
+
+
+def test_mean_needs_a_period():
+    time = uneven_time(700e-9, 20e-12)
+    with pytest.raises(if_project.InputError, match="period"):
+        if_project.project(time, np.ones_like(time), 0.0, 300e-9)
+
+
 def test_window_shorter_than_a_cycle():
     time = np.linspace(0, 350e-9, 1000)
     with pytest.raises(if_project.InputError, match="no whole cycle"):

@@ -42,10 +42,12 @@ def read_wrdata(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise InputError(f"{path}: holds nan or inf")
-    columns = {name: data[:, header.index(name)] for name in ["time", *names]}
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise InputError(f"{path}: time is not increasing")
-    return columns
+    steps = np.diff(data[:, header.index("time")])
+    if np.any(steps < 0):
+        raise InputError(f"{path}: time goes backwards")
+    # ngspice can take steps finer than its printed digits; keep the last row of each printed time
+    data = data[np.append(steps > 0, True)]
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
 
 
 def window(time, freq, start):
