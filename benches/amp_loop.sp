@@ -196,6 +196,7 @@ foreach code 15 0
     meas ac l10 find lag at=10e6
     echo closed code $code amp $amp gain_1m $&g1m gain_2p5m $&g25 lag_2p5m $&l25 gain_5m $&g5 lag_5m $&l5 gain_10m $&g10 lag_10m $&l10
     let gerr = 100*abs(g1m/14 - 1)
+    echo gain_error_pct_code$code = $&gerr
     if gerr > $gerr_worst
       set gerr_worst = "$&gerr"
     end
@@ -215,5 +216,6 @@ echo ugf_mhz = $&ugf_mhz
 echo phase_10m_deg = $lag_worst
 echo supply_ma = $ia_worst
 echo out_cm_error_mv = $cm_worst
+rusage time
 .endc
 .end

@@ -152,6 +152,7 @@ def cal_deck(folder, header, netlist, so_path):
         f"meas tran release when v(cal_rst_n)={half:.4f} rise=1",
         f"meas tran done when v(cal_done)={half:.4f} rise=1",
         *[f"meas tran level{bit} find v(t{bit}) at={CAL_STOP - 5e-9:.6e}" for bit in range(5)],
+        "rusage time",
         ".endc",
     ]
     return _write(Path(folder) / "cal.sp", lines)
@@ -182,6 +183,7 @@ def check_deck(folder, header, netlist, code):
         f"tran 2n {CHECK_STOP:.6e}",
         f"meas tran start when v(cal_chg)={0.5 * vdd:.4f} rise=1",
         f"meas tran reach when v(vrep)={(1 - math.exp(-1)) * vdd:.5f} rise=1",
+        "rusage time",
         ".endc",
     ]
     return _write(Path(folder) / f"{name}.sp", lines), name

@@ -123,5 +123,6 @@ echo gap_max_ps = $&gap_max_ps
 echo pulse_min_ps = $&pulse_min_ps
 echo edge_max_ps = $&edge_max_ps
 echo power_mw = $&power_mw
+rusage time
 .endc
 .end

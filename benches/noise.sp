@@ -95,5 +95,6 @@ if source > 0
 else
   echo noise: the source adds no output noise, so no figure is printed
 end
+rusage time
 .endc
 .end

@@ -63,7 +63,7 @@ def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9
         "save " + " ".join(["i_outp", "i_outn", "q_outp", "q_outn", "port", "vport#branch", "vsupply#branch"]),
         "run",
         f"wrdata {name}.txt " + " ".join(PINS + PORT),
-        "rusage totaltime",
+        "rusage time",
         ".endc",
         ".end",
     ]

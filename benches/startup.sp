@@ -146,5 +146,6 @@ let ibg = abs(i(vbg))
 let pbias = 1000*vdd[length(vdd)-1]*(ibg[length(ibg)-1] + ibi_end + ibq_end)
 echo settle_us = $&settle_us
 echo bias_power_mw = $&pbias
+rusage time
 .endc
 .end

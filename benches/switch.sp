@@ -18,5 +18,6 @@ rn3 n3 0 1meg
 op
 let rsw = (v(rf) - v(n0)) / 1m
 echo rsw_ohm = $&rsw
+rusage time
 .endc
 .end

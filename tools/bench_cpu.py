@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU seconds of each bench of a signoff run, summed from ngspice's own rusage lines."""
+"""ngspice analysis seconds of each bench of a signoff run, summed from its own rusage lines."""
 
 import re
 import sys
@@ -16,7 +16,7 @@ def main(argv):
     if not spec.is_dir():
         print(f"bench_cpu: no runs under {spec}", file=sys.stderr)
         return 1
-    print(f"{'bench':<16} {'runs':>5} {'ngspice runs':>13} {'CPU s':>9} {'longest s':>10}")
+    print(f"{'bench':<16} {'points':>6} {'ngspice runs':>13} {'analysis s':>11} {'longest s':>10}")
     total = 0.0
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         points = [path for path in bench.iterdir() if path.is_dir()]
@@ -25,10 +25,10 @@ def main(argv):
             times += [float(value) for value in TIMING.findall(log.read_text(errors="replace"))]
         if times:
             total += sum(times)
-            print(f"{bench.name:<16} {len(points):>5} {len(times):>13} {sum(times):>9.1f} {max(times):>10.1f}")
+            print(f"{bench.name:<16} {len(points):>6} {len(times):>13} {sum(times):>11.1f} {max(times):>10.1f}")
         else:
-            print(f"{bench.name:<16} {len(points):>5} {'':>13} {'not recorded':>20}")
-    print(f"{'all':<16} {'':>5} {'':>13} {total:>9.1f}")
+            print(f"{bench.name:<16} {len(points):>6} {'':>13} {'no ngspice run':>22}")
+    print(f"{'all':<16} {'':>6} {'':>13} {total:>11.1f}")
     return 0
 
 

@@ -120,7 +120,7 @@ Bench noise is an estimate from .noise on the linear equivalent. The switch quad
 | ss_cold | 24.3 | 176 |
 | ff_hot | 21.8 | 132 |
 
-Sim noise at each corner. The plan expected about 13 dB at this power. Most of the output noise is each amplifier's own noise carried into the other path's node through R_FI, which the estimate keeps.
+Sim noise at each corner. The plan expected about 13 dB at this power. We have not yet split the output noise by its sources, so the share of each amplifier's noise carried into the other path's node through R_FI (the plan's reading of the gap) is not measured.
 
 ## Simulation cost
 
