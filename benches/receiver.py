@@ -1,5 +1,8 @@
 """The whole receiver in one transient: decks, runs and projections."""
 
+import sys
+
+import cal_run
 import deck
 import if_project
 
@@ -19,6 +22,23 @@ def code_of(if_mhz):
     if abs(code - round(code)) > 1e-9 or not 0 <= round(code) <= 15:
         raise deck.BenchError(f"IF {if_mhz} MHz is not one of the 16 settings, 2.5 to 10 MHz in 0.5 MHz steps")
     return int(round(code))
+
+
+def calibrated(env):
+    """Calibration at the corner, and the logic lines that then hold the code it found."""
+    folder = env["folder"] / "cal"
+    folder.mkdir(exist_ok=True)
+    result = cal_run.calibrate(folder, env["header"], env["netlist"])
+    return result, cal_run.logic_lines(cal_run.library(), result["code"])
+
+
+def bench_main(name, body):
+    """Run a bench's body; a failed simulation or a bad waveform file exits non-zero."""
+    try:
+        sys.exit(body())
+    except (deck.BenchError, if_project.InputError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9, stop=deck.STOP):

@@ -1,8 +1,5 @@
 """Receiver bench: calibration at the corner, then wanted and image transients with the code held."""
 
-import sys
-
-import cal_run
 import deck
 import if_project
 import receiver
@@ -14,18 +11,15 @@ IF_CODE = 15
 def main():
     env = deck.environment()
     folder = env["folder"]
-    cal_folder = folder / "cal"
-    cal_folder.mkdir(exist_ok=True)
-    trim = cal_run.calibrate(cal_folder, env["header"], env["netlist"])["code"]
-    logic = cal_run.logic_lines(cal_run.library(), trim)
+    cal, logic = receiver.calibrated(env)
     offset = receiver.if_of(IF_CODE)
 
-    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, LO + offset)], IF_CODE, trim, logic, LO)
-    image = receiver.run(folder, "image", env, [(receiver.TONE_V, LO - offset)], IF_CODE, trim, logic, LO)
+    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, LO + offset)], IF_CODE, cal["code"], logic, LO)
+    image = receiver.run(folder, "image", env, [(receiver.TONE_V, LO - offset)], IF_CODE, cal["code"], logic, LO)
 
     wanted_pos, wanted_neg = receiver.sidebands(wanted, offset)
     image_pos, image_neg = receiver.sidebands(image, offset)
-    print(f"trim_code = {trim}")
+    print(f"trim_code = {cal['code']}")
     print(f"gain_db = {receiver.gain_db(wanted, offset):.3f}")
     print(f"sideband_db = {if_project.db(abs(wanted_pos) / abs(wanted_neg)):.3f}")
     print(f"image_rejection_db = {if_project.db(abs(wanted_pos) / abs(image_neg)):.3f}")
@@ -36,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (deck.BenchError, if_project.InputError) as error:
-        print(f"rx: {error}", file=sys.stderr)
-        sys.exit(1)
+    receiver.bench_main("rx", main)

@@ -1,9 +1,7 @@
 """The whole receiver at one corner and IF: calibration, then one 700 ns transient with the code held."""
 
 import os
-import sys
 
-import cal_run
 import deck
 import if_project
 import receiver
@@ -16,10 +14,7 @@ def main():
     folder = env["folder"]
     if_code = receiver.code_of(float(os.environ.get("SIGNOFF_IF_MHZ", "10")))
     offset = receiver.if_of(if_code)
-    cal_folder = folder / "cal"
-    cal_folder.mkdir(exist_ok=True)
-    cal = cal_run.calibrate(cal_folder, env["header"], env["netlist"])
-    logic = cal_run.logic_lines(cal_run.library(), cal["code"])
+    cal, logic = receiver.calibrated(env)
 
     run = receiver.run(folder, "tb", env, [(receiver.TONE_V, LO + offset)], if_code, cal["code"], logic, LO)
     positive, negative = receiver.sidebands(run, offset)
@@ -30,13 +25,9 @@ def main():
     print(f"s11_db = {receiver.s11_db(run, LO + offset):.3f}")
     print(f"power_mw = {receiver.power_mw(run, env['vdd'], LO):.3f}")
     print(f"cpu_s = {run['cpu_s']:.1f}")
-    print(f"waveforms = {folder / 'tb.txt'}".replace(" = ", ": ", 1))
+    print(f"waveforms: {folder / 'tb.txt'}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (deck.BenchError, if_project.InputError) as error:
-        print(f"tb: {error}", file=sys.stderr)
-        sys.exit(1)
+    receiver.bench_main("tb", main)

@@ -21,11 +21,44 @@ robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the s
 
 ## Results
 
-RESULTS_TABLE
+The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left on a clean clone of commit 1ec8ced (`.ci/run`, 8 cores, 703 s). Every figure is from the schematics with estimated wire loads, since the layout is not drawn yet. The run ended in SIGNOFF OPEN: the rows that are not measured (the model, its agreement with the transistors and the logic's OpenROAD flow) are not built yet and stand in `signoff/pending`. The noise figure is a stretch row, reported as missed. `doc/datasheet.md` gives the figures by corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 65.998 | dB | tt | 65.998 | 65.998 | met on the schematic |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 59.982 | dB | ss_cold | 59.982 | 70.54 | met on the schematic |
+| conversion gain, RF port to differential I output, IF 10 MHz, after trim (transistors) | at least 18 | 26.453 | dB | ff_hot | 26.453 | 28.894 | met on the schematic |
+| image rejection at a 10 MHz IF, after trim (transistors) | at least 15 | 16.615 | dB | ff_hot | 16.615 | 17.994 | met on the schematic |
+| image rejection at a 10 MHz IF, after trim, with mismatch (transistors) | at least 15 | 16.5 | dB | ff_hot sample 3 | 16.5 | 18.226 | met on the schematic |
+| S11 at LO + IF, IF 10 MHz (transistors) | at most -8 | -8.808 | dB | ss_cold | -14.183 | -8.808 | met on the schematic |
+| rejection of a tone 40 MHz off the passband, relative to in-band (transistors) | at least 18 | 23.266 | dB | tt | 23.266 | 23.266 | met on the schematic |
+| supply power with a 1 GHz LO (transistors) | at most 14 | 12.863 | mW | tt | 12.863 | 12.863 | met on the schematic |
+| replica time constant error after calibration (transistors and logic) | at most 5 | 1.514 | % | ff_hot | 0.232 | 1.514 | met on the schematic |
+| replica time constant error after calibration, with mismatch (transistors and logic) | at most 5 | 1.556 | % | ff_hot sample 3 | 0.158 | 1.556 | met on the schematic |
+| replica time constant error before calibration, at the reset code (transistors) | no limit | 0.232 | % | tt | -21.477 | 23.752 | measured on the schematic (stretch) |
+| calibration settled after reset release (transistors and logic) | at most 25 | 14.789 | us | ss_cold | 14.788 | 14.789 | met on the schematic |
+| calibrated IF against its setting, worst of the 16 codes (model) | at most 10 |  | % |  |  |  | not measured |
+| model against transistors, conversion gain at three IF settings | at most 1 |  | dB |  |  |  | not measured |
+| baseband amplifier loop phase margin in place (transistors) | at least 50 | 54.583 | deg | ff_hot | 54.583 | 59.275 | met on the schematic |
+| common-mode feedback loop phase margin (transistors) | at least 45 | 72.379 | deg | ff_hot | 72.379 | 79.352 | met on the schematic |
+| bias reference settled after the supply ramp (transistors) | at most 5 | 0.062507 | us | tt | 0 | 0.062507 | met on the schematic |
+| noise figure, an estimate from .noise on the linear equivalent | at most 6 | 23.064 | dB | tt | 23.064 | 23.064 | missed on the schematic (stretch) |
+| self-checking bench of the calibration logic, failed checks (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| stock OpenROAD flow on the calibration logic, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| least gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at least 15 | 15.28 | ps | ff_hot flo=0.8g | 15.28 | 34.32 | met on the schematic |
+| largest gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at most 35 | 34.32 | ps | ss_cold flo=1g | 15.28 | 34.32 | met on the schematic |
+| shortest switch gate pulse at 50% (transistors, estimated wire loads) | at least 200 | 215.68 | ps | ss_cold flo=1g | 215.68 | 297.22 | met on the schematic |
+| slowest 10-90% edge at the switch gates (transistors, estimated wire loads) | at most 60 | 58.328 | ps | ss_cold flo=0.8g | 52.991 | 58.328 | met on the schematic |
+| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15 (transistors, in place) | at most 3 | 2.8367 | % | ff_hot | 2.1244 | 2.8367 | met on the schematic |
+| Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 339.49 | mV | ss_cold | 339.49 | 707.67 | met on the schematic |
+| bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.2364 | us | ff_hot hold=1 ramp=1m | 0 | 0.2364 | met on the schematic |
 
 ## Set-up
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (and matplotlib for `tools/plot_rx.py`), and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
 make tb     # the whole receiver at transistor level for 700 ns (CORNER=tt TEMP=27 VDD=1.8 IF=10)
@@ -45,7 +78,7 @@ make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.to
 | cal_chg, cal_dis, cal_strobe | in | replica charge, discharge and comparator strobe from cal_sar |
 | cal_cmp | out | comparator decision to cal_sar, high when the replica has crossed 12/19 of vdd |
 | i_outp, i_outn | out | differential I baseband at VCM, for a load of 1 pF and 100 kOhm a pin |
-| q_outp, q_outn | out | differential Q baseband at VCM; i_out + j q_out rotates positively for a tone at LO + IF |
+| q_outp, q_outn | out | differential Q baseband at VCM, wired so that i_out + j q_out rotates positively for a tone at LO + IF |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] and cmp, and drives the replica, the strobe, trim[4:0] and cal_done. After reset release it waits 64 cycles, then runs five trials MSB first and raises cal_done 474 cycles after release (14.8 us). With trim_load high at reset release it holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, since res_high_po moves the time constant by about 6% between -40 and 85 C.
@@ -54,7 +87,7 @@ cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] an
 
 | Folder | Contents |
 |---|---|
-| cells | one block a file, hand-written SPICE; robin_quad.spice is the top level |
+| cells | one block a file in hand-written SPICE, with robin_quad.spice as the top level |
 | rtl, mk | the calibration logic and its d_cosim build |
 | benches | ngspice decks and the command benches (rx, blocker, cal, tb) |
 | tools | the projection routine if_project.py and small helpers |

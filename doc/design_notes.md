@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the decisions behind the first transistor-level cut of robin-quad, the failures met on the way with their causes and fixes, and what is still open. Every figure names its run. "sim" means `signoff sim signoff/robin_quad.toml BENCH --corner C` on the schematics; block runs from the first design passes used scratch configurations with the same corners and are marked as such.
+These notes keep the decisions behind the first transistor-level cut of robin-quad, the failures met on the way with their causes and fixes, and what is still open. Every figure names its run. "sim" means `signoff sim signoff/robin_quad.toml BENCH --corner C` on the schematics. Block runs from the first design passes used scratch configurations with the same corners and are marked as such.
 
 ## Receiver
 
@@ -151,7 +151,7 @@ Tighter runs (gear or trap at reltol 2e-4 to 3e-4 with a 1 to 2 ps step ceiling)
 | bb_amp | second-stage current 55% of the PMOS current at ss_cold | driver gate taken from the first stage, which follows the fold sinks | drivers AC-coupled and biased from a mirror |
 | bb_amp | held outputs took 12.6 us to return | first-stage drift reached the drivers through the coupling capacitors with a 15% sink share | narrower drivers, sinks near 25% of the current |
 | bb_amp | output common mode 0.37 V at ff_hot | the CMFB amplifier's W/L = 1 mirror lost its input range | mirror W = 8, L = 2 |
-| bb_amp | receiver gain down 5 dB and amplifier gain 10 instead of 14 in mismatch samples | with both output devices AC-coupled the differential DC loop was open, so the output offset reached the OTA inputs through R_dc and pinned the first stage | a fifth of the first-stage output to the NMOS drivers at DC; Miller resistor to 4 kOhm and first-stage sense to 500 kOhm for the margin and gain error this exposed |
+| bb_amp | receiver gain down 5 dB and amplifier gain 10 instead of 14 in mismatch samples | with both output devices AC-coupled the differential DC loop was open, so the output offset reached the OTA inputs through R_dc and pinned the first stage | a fifth of the first-stage output to the NMOS drivers at DC, with the Miller resistor raised to 4 kOhm and the first-stage sense to 500 kOhm for the margin and gain error this exposed |
 | bias_gen | core resting near 1 uA after a 1 us ramp at ss_cold, read as settled | the start-up released too early and the measure compared only with the final value | weaker sense device, and the bench fails a final current under 10 uA |
 | cal_sar | the d_cosim build wrote a file named `.so` | vlnggen names its output after the first `.v` argument | the make rule renames it and checks that it exists |
 | cal_sar | never reset in d_cosim | Verilator sees no negedge on rst_n when it starts low | the bench's rst_n starts high and falls at 1 ns |
