@@ -66,13 +66,21 @@ def top_level(netlist):
 
 
 def lo_sources(freq, vdd):
-    """Four 25% phases with real edges, each through its source impedance."""
+    """Four 25% phases with real edges, each through its source impedance.
+
+    Phase 0 is centred on t = 0, so one switch conducts in the operating point. Otherwise
+    rf_in floats behind the DC block there, and the block recharges through the nodes for
+    hundreds of nanoseconds.
+    """
     period = 1 / freq
-    width = period / 4 - LO_EDGE
     lines = []
     for k in range(4):
-        delay = k * period / 4
-        lines.append(f"vlo{k} los{k} 0 pulse(0 {vdd} {delay:.6e} {LO_EDGE:.3e} {LO_EDGE:.3e} {width:.6e} {period:.6e})")
+        if k == 0:
+            wave = f"pulse({vdd} 0 {period / 8 - LO_EDGE / 2:.6e} {LO_EDGE:.3e} {LO_EDGE:.3e} {3 * period / 4 - LO_EDGE:.6e} {period:.6e})"
+        else:
+            delay = k * period / 4 - period / 8 - LO_EDGE / 2
+            wave = f"pulse(0 {vdd} {delay:.6e} {LO_EDGE:.3e} {LO_EDGE:.3e} {period / 4 - LO_EDGE:.6e} {period:.6e})"
+        lines.append(f"vlo{k} los{k} 0 {wave}")
         lines.append(f"rlo{k} los{k} lo{k} {LO_SOURCE_OHM}")
     return lines
 

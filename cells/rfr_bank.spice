@@ -1,9 +1,9 @@
 .subckt rfr_bank node out c0 c1 c2 c3 vss
 
 * BASE
-* 4.9 kOhm puts Z_in near 65 ohm at tt, so S11 holds at ss_cold where
+* 3.97 kOhm lowers Z_in so that S11 holds at ss_cold, where
 * the resistors are high and the amplifier lags most
-xrb node out vss sky130_fd_pr__res_high_po w=1.41 l=20
+xrb node out vss sky130_fd_pr__res_high_po w=1.41 l=16
 
 * CODE BITS
 * long units of about 143 kOhm add conductance with the code to absorb the amplifier's lag at the higher IFs

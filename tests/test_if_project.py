@@ -82,20 +82,13 @@ def four_phase_nodes(delta, stop=700e-9, points_per_period=64):
     return (np.arange(periods) + 0.5) * period, nodes
 
 
-@pytest.mark.parametrize("delta", [IF, 2.5e6])
-def test_four_phase_sampler_upper_sideband_on_positive_if(delta):
+@pytest.mark.parametrize("delta", [IF, 2.5e6, -IF])
+def test_four_phase_sampler_sideband_sign(delta):
     time, (v0, v1, v2, v3) = four_phase_nodes(delta)
     # pins: i_out = -A (v0 - v2), q_out = +A (v1 - v3), so z = -A x with x = (v0 - v2) - j (v1 - v3)
-    i_out = -14 * (v0 - v2)
-    q_out = 14 * (v1 - v3)
-    positive, negative = if_project.sidebands(time, i_out, q_out, delta, 100e-9)
-    assert abs(positive) > 50 * abs(negative)
-
-
-def test_four_phase_sampler_lower_sideband_on_negative_if():
-    time, (v0, v1, v2, v3) = four_phase_nodes(-IF)
-    positive, negative = if_project.sidebands(time, -(v0 - v2), v1 - v3, IF, 100e-9)
-    assert abs(negative) > 50 * abs(positive)
+    positive, negative = if_project.sidebands(time, -14 * (v0 - v2), 14 * (v1 - v3), abs(delta), 100e-9)
+    wanted, mirror = (positive, negative) if delta > 0 else (negative, positive)
+    assert abs(wanted) > 50 * abs(mirror)
 
 
 # BAD INPUT

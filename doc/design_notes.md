@@ -28,19 +28,24 @@ All banks share two units, so that the replica tracks the nodes by count:
 
 - cl_bank: 304 CU fixed, bits of 10, 20, 40, 80 and 160 CU with bottom-plate NMOS switches (60 to 960 um, about 0.8 ohm on the MSB). With the amplifier's 14 CU of C_in the node spans 297 to 583 pF, 0.72 to 1.41 of the nominal 413 pF. Measured by .ac at tt: 284 pF at code 0 and 570 pF at code 31 without C_in.
 - rfi_bank: 5 RU fixed plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side, under 1% of its branch at tt. 543 ohm with every bit on (539 ohm ideal).
-- rfr_bank: 4.9 kOhm fixed plus bits of long units (143 kOhm each, 1, 2, 4 and 8 of them) that add conductance with the code. The slope absorbs B sin(phi) of the amplifier's lag, taken from the measured closed-loop phase at 10 MHz (6.4 deg at tt). The fixed part sets the node's real part, which trades S11 at ss_cold against image rejection at ff_hot (section S11 and image rejection).
+- rfr_bank: 3.97 kOhm fixed plus bits of long units (143 kOhm each, 1, 2, 4 and 8 of them) that add conductance with the code. The slope absorbs B sin(phi) of the amplifier's lag, taken from the measured closed-loop phase at 10 MHz (6.4 deg at tt). The fixed part sets the node's real part, which trades S11 at ss_cold against image rejection at ff_hot (section S11 and image rejection).
 
 ## S11 and image rejection
 
-The node's real part G_B spreads over the corners for three reasons that add up at ss_cold: the resistors are 14% high, the amplifier lags most (8.2 deg at 10 MHz against 5.1 deg at ff_hot, so B sin(phi) takes more damping away), and R_sw rises to 24 ohm. With the plan's R_FR (7.23 kOhm fixed) the first full run gave S11 = -6.8 dB at ss_cold (-6.4 to -7.4 dB over three mismatch samples), while tt gave -10.1 dB. A lower fixed R_FR raises G_B at every corner, which helps S11 and widens the band, and so costs image rejection, most at ff_hot where G_B is highest. We ran the rx bench with a 500 ns window (300 ns settling, then two IF cycles) for three fixed values:
+The node's real part G_B spreads over the corners for three reasons that add up at ss_cold: the resistors are 14% high, the amplifier lags most (8.2 deg at 10 MHz against 5.1 deg at ff_hot, so B sin(phi) takes more damping away), and R_sw rises to 24 ohm. A lower fixed R_FR raises G_B at every corner, which helps S11 and widens the band, and so costs image rejection, most at ff_hot where G_B is highest. This is the main trade-off of the first cut, and both rows now hold with less than 1 dB to spare.
 
-| Fixed R_FR | S11 ss_cold | S11 tt | S11 ff_hot | IR ss_cold | IR tt | IR ff_hot |
-|---|---|---|---|---|---|---|
-| 7.23 kOhm (l = 30.2) | -7.03 | | | 19.05 | | |
-| 5.88 kOhm (l = 24.3) | -8.04 | | -13.46 | 18.46 | | 17.12 |
-| 4.9 kOhm (l = 20) | -9.08 | -12.68 | -14.29 | 17.85 | 16.99 | 16.58 |
+With the plan's R_FR (7.23 kOhm fixed) the first full run gave S11 = -6.8 dB at ss_cold. We then ran the rx bench (sim, nominal, IF code 15) for several fixed values. The first set used a 500 ns window and the bench whose rf_in floated in the operating point (see the failures below), the second the full 700 ns and the corrected bench:
 
-We took 4.9 kOhm, which leaves about 1 dB of S11 margin at ss_cold and about 1.5 dB of image-rejection margin at ff_hot. In the first full run the mismatch samples moved image rejection by about 0.4 dB and S11 by about 0.6 dB at a corner. The amplifier's loop margins improved with the heavier load (sim amp_loop with `--samples 5`: pm_deg 56.7 at tt, 59.3 at ss_cold, 54.6 at ff_hot nominal, 51.8 in the worst sample at ff_hot).
+| Fixed R_FR | bench | S11 ss_cold | S11 tt | S11 ff_hot | IR ss_cold | IR tt | IR ff_hot |
+|---|---|---|---|---|---|---|---|
+| 7.23 kOhm (l = 30.2) | 500 ns, first | -7.03 | | | 19.05 | | |
+| 5.88 kOhm (l = 24.3) | 500 ns, first | -8.04 | | -13.46 | 18.46 | | 17.12 |
+| 4.9 kOhm (l = 20) | 500 ns, first | -9.08 | -12.68 | -14.29 | 17.85 | 16.99 | 16.58 |
+| 4.9 kOhm (l = 20) | 700 ns, corrected | -7.75 | -11.66 | -13.90 | 18.50 | 17.23 | 16.70 |
+| 4.2 kOhm (l = 17) | 700 ns, corrected | -8.54 | | -14.59 | 17.89 | | 16.19 |
+| 3.74 kOhm (l = 15) | 700 ns, corrected | -9.18 | | -15.04 | 17.39 | | 15.77 |
+
+We took 3.97 kOhm (l = 16), between the last two, which leaves about 0.8 dB of S11 margin at ss_cold and about 1 dB of image-rejection margin at ff_hot. Three mismatch samples moved image rejection by up to 0.2 dB below nominal at a corner in the first full run. The ways to more margin are a lower R_sw (a wider switch, which costs LO power that the 14 mW row has little room for), less spread in the amplifier's lag, or an R_FR step that follows the trim code. None of them is built yet.
 
 ## LO path and switch quad
 
@@ -76,7 +81,7 @@ bb_amp is a fully differential two-stage OTA with its capacitive gain network in
 
 bias_gen is an NMOS beta multiplier on a 3.7 kOhm res_high_po with a start-up that releases once the core gate reaches its working level. It sinks 40 uA for each amplifier at tt and makes vcm as one third of vdd.
 
-Bench amp_loop runs both amplifiers in place (four cl_banks at trim code 12, both feedback banks, 240 ohm from each node to 0.6 V for 4(R_sw + R_A), the output loads) at codes 0 and 15, with Tian's probe between each output and its feedback pin. Sim with `--samples 5`, nominal and worst sample:
+Bench amp_loop runs both amplifiers in place (four cl_banks at trim code 12, both feedback banks, 240 ohm from each node to 0.6 V for 4(R_sw + R_A), the output loads) at codes 0 and 15, with Tian's probe between each output and its feedback pin. Sim with `--samples 5`, nominal and worst sample, run while the fixed R_FR was still 7.23 kOhm. With the final 3.97 kOhm the nominal sim gives pm_deg 57.4, 59.9 and 55.2, gain_error_pct 2.40, 2.17 and 2.90, and a lag of 6.54, 8.40 and 5.24 deg at tt, ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -159,7 +164,8 @@ Tighter runs (gear or trap at reltol 2e-4 to 3e-4 with a 1 to 2 ps step ceiling)
 | cal_replica | vth dipped 9 mV at each strobe | 8 CU on a 47.7 kOhm divider | 32 CU on vth, divider units of two parallel RU |
 | strongarm | offset sigma 2.5 mV | 16 um^2 input devices | 128 um^2 a side, sigma 0.67 to 1.23 mV |
 | noise bench | no figure | each ngspice noise run opens a plot of its own, so the first result was lost | carry the first result in a variable |
-| rx bench | S11 -6.8 dB at ss_cold | the node's real part falls at ss_cold with high resistors, the amplifier's larger lag and a higher R_sw | fixed R_FR from 7.23 to 4.9 kOhm (section S11 and image rejection) |
+| rx bench | S11 -6.8 dB at ss_cold | the node's real part falls at ss_cold with high resistors, the amplifier's larger lag and a higher R_sw | fixed R_FR from 7.23 to 3.97 kOhm (section S11 and image rejection) |
+| rx bench | output common mode drifted from 0.546 to 0.626 V through the measurement window | every LO phase started low, so no switch conducted in the operating point, rf_in floated behind the 1 nF DC block, and the block recharged through the nodes for about 600 ns | phase 0 is centred on t = 0, so switch 0 conducts in the operating point. The common mode is then flat at 0.597 V from the start, and at tt gain moved from 27.63 to 27.43 dB and S11 from -12.3 to -11.7 dB |
 | rx bench | two runs stopped with "time is not increasing" | wrdata printed 9 digits, and ngspice took steps finer than that near 700 ns | 15 digits, and the reader keeps the last row of a repeated printed time while still failing on time that goes backwards |
 
 ## Open
