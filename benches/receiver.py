@@ -74,7 +74,7 @@ def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9
         "",
         "* ANALYSIS",
         # checked against tighter runs in the design notes, section Simulation cost
-        ".options reltol=1e-3",
+        ".options reltol=2e-3",
         f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "set wr_singlescale",

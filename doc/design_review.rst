@@ -21,8 +21,9 @@ the schematics unless the row says otherwise.
      - The match equation put gamma outside the parallel combination with
        R_sh, so R_B came out at 853 ohm and S11 at -7.5 dB at ss_cold.
      - blocker
-     - Z_in aimed at 75 ohm at the IF, G_B = 2.33 mS (R_B = 430 ohm),
-       R_FR sized for it.
+     - Z_in aimed at 75 ohm at the IF, G_B = 2.33 mS (R_B = 430 ohm). With
+       R_sw at 17 ohm and the amplifier's lag spread the fixed R_FR was
+       lowered to 3.97 kOhm to hold S11 at ss_cold.
      - Row s11 at every corner (bench rx).
    * - 2
      - C_T was sized from the impedance pole. The node voltage is damped by
@@ -63,9 +64,9 @@ the schematics unless the row says otherwise.
      - The lock implies 34 whole-receiver transients and 18 calibration runs a
        CI run; at 12 CPU minutes a transient CI would not finish on two cores.
      - serious
-     - Saved nodes only, gear integration with reltol 1e-3 and a 10 ps
-       step ceiling, checked against a tight reference run (design notes,
-       section Simulation cost).
+     - Saved nodes only, trapezoidal integration at reltol 2e-3 with a
+       10 ps step ceiling, checked against a tighter reference run (design
+       notes, section Simulation cost). About 2.5 CPU minutes a transient.
      - The CI log prints the CPU time of each bench.
    * - 7
      - A regular PMOS input pair at ss_cold leaves 60 mV for the tail, and the

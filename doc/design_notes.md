@@ -129,17 +129,29 @@ Sim noise at each corner. The plan expected about 13 dB at this power. We have n
 
 ## Simulation cost
 
-The lock implies 34 whole-receiver transients a CI run, so each 700 ns transient must take at most 3.5 CPU minutes. The LO edges set the time step. We compared one wanted-tone transient at tt (IF code 15, trim 12) under several settings, one thread each:
+The lock implies 34 whole-receiver transients a CI run, so each 700 ns transient must take at most 3.5 CPU minutes. The LO edges set the time step. We compared the settings twice, one thread a run.
+
+First, one wanted-tone transient at tt (IF code 15, trim 12), on the bench whose rf_in still floated in the operating point and with the amplifier before its DC-path fix:
 
 | Settings | Points | CPU (s) | gain (dB) | S11 (dB) | sideband (dB) | power (mW) |
 |---|---|---|---|---|---|---|
 | gear, reltol 5e-4, max step 3 ps (reference) | 269,786 | 256 | 28.841 | -9.894 | 66.66 | 12.850 |
 | gear, reltol 1e-3, chgtol 1e-15, max step 10 ps | 301,060 | about 360 | 28.841 | -9.903 | 66.92 | 12.852 |
 | gear, reltol 1e-3, max step 10 ps | 170,935 | 224 | 28.842 | -9.883 | 66.12 | 12.852 |
-| trap, reltol 1e-3, max step 10 ps (used) | 128,898 | 161 | 28.840 | -9.890 | 66.58 | 12.851 |
+| trap, reltol 1e-3, max step 10 ps | 128,898 | 161 | 28.840 | -9.890 | 66.58 | 12.851 |
 | trap, reltol 2e-3, max step 10 ps | 105,305 | 124 | 28.836 | -9.908 | 65.84 | 12.851 |
 
-Tighter runs (gear or trap at reltol 2e-4 to 3e-4 with a 1 to 2 ps step ceiling) stopped with "Timestep too small" at an LO edge near 480 ns, so the gear run at reltol 5e-4 is the reference. The benches use trap at reltol 1e-3, which agrees with it within 0.005 dB in gain and S11. These runs used the amplifier before its DC-path fix. The rx bench saves only the four outputs, the port and the supply current.
+Tighter runs (gear or trap at reltol 2e-4 to 3e-4 with a 1 to 2 ps step ceiling) stopped with "Timestep too small" at an LO edge near 480 ns, so the gear run at reltol 5e-4 is the reference.
+
+Then the whole rx bench at tt (wanted and image transients) on the final design and bench. The trap runs at reltol 1e-3 are from the CI rehearsal on commit 164c714, the others from sim with three runs sharing the machine:
+
+| Settings | CPU a transient (s) | gain (dB) | image rejection (dB) | S11 (dB) | power (mW) |
+|---|---|---|---|---|---|
+| gear, reltol 5e-4, max step 3 ps (reference) | 275 and 302 | 26.660 | 16.480 | -12.967 | 12.821 |
+| trap, reltol 1e-3, max step 10 ps | about 205 (8 runs sharing 8 cores) | 26.659 | 16.477 | -12.970 | 12.822 |
+| trap, reltol 2e-3, max step 10 ps (used) | 146 and 150 | 26.657 | 16.490 | -12.977 | 12.821 |
+
+At ss_cold the used setting gave 27.577 dB, 17.658 dB and -8.831 dB against 27.574, 17.652 and -8.834 at reltol 1e-3. The benches use trap at reltol 2e-3 with a 10 ps step ceiling, within 0.013 dB of the reference. The rx bench saves only the four outputs, the port and the supply current.
 
 ## Design failures
 
