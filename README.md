@@ -21,28 +21,28 @@ robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the s
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left on a clean clone of commit 1ec8ced (`.ci/run`, 8 cores, 703 s). Every figure is from the schematics with estimated wire loads, since the layout is not drawn yet. The run ended in SIGNOFF OPEN: the rows that are not measured (the model, its agreement with the transistors and the logic's OpenROAD flow) are not built yet and stand in `signoff/pending`. The noise figure is a stretch row, reported as missed. `doc/datasheet.md` gives the figures by corner.
+The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left on a clean clone of commit 3f6130c (`.ci/run`, 8 cores, 577 s). Every figure is from the schematics with estimated wire loads, since the layout is not drawn yet. The run ended in SIGNOFF OPEN. The rows that are not measured (the model, its agreement with the transistors and the logic's OpenROAD flow) are not built yet and stand in `signoff/pending`. The noise figure is a stretch row, reported as missed. `doc/datasheet.md` gives the figures by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 65.998 | dB | tt | 65.998 | 65.998 | met on the schematic |
-| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 59.982 | dB | ss_cold | 59.982 | 70.54 | met on the schematic |
-| conversion gain, RF port to differential I output, IF 10 MHz, after trim (transistors) | at least 18 | 26.453 | dB | ff_hot | 26.453 | 28.894 | met on the schematic |
-| image rejection at a 10 MHz IF, after trim (transistors) | at least 15 | 16.615 | dB | ff_hot | 16.615 | 17.994 | met on the schematic |
-| image rejection at a 10 MHz IF, after trim, with mismatch (transistors) | at least 15 | 16.5 | dB | ff_hot sample 3 | 16.5 | 18.226 | met on the schematic |
-| S11 at LO + IF, IF 10 MHz (transistors) | at most -8 | -8.808 | dB | ss_cold | -14.183 | -8.808 | met on the schematic |
-| rejection of a tone 40 MHz off the passband, relative to in-band (transistors) | at least 18 | 23.266 | dB | tt | 23.266 | 23.266 | met on the schematic |
-| supply power with a 1 GHz LO (transistors) | at most 14 | 12.863 | mW | tt | 12.863 | 12.863 | met on the schematic |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 81.239 | dB | tt | 81.239 | 81.239 | met on the schematic |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 73.775 | dB | ss_cold | 73.775 | 81.512 | met on the schematic |
+| conversion gain, RF port to differential I output, IF 10 MHz, after trim (transistors) | at least 18 | 25.607 | dB | ff_hot | 25.607 | 27.577 | met on the schematic |
+| image rejection at a 10 MHz IF, after trim (transistors) | at least 15 | 15.995 | dB | ff_hot | 15.995 | 17.658 | met on the schematic |
+| image rejection at a 10 MHz IF, after trim, with mismatch (transistors) | at least 15 | 15.884 | dB | ff_hot sample 3 | 15.884 | 18.028 | met on the schematic |
+| S11 at LO + IF, IF 10 MHz (transistors) | at most -8 | -8.831 | dB | ss_cold | -14.842 | -8.831 | met on the schematic |
+| rejection of a tone 40 MHz off the passband, relative to in-band (transistors) | at least 18 | 22.706 | dB | tt | 22.706 | 22.706 | met on the schematic |
+| supply power with a 1 GHz LO (transistors) | at most 14 | 12.821 | mW | tt | 12.821 | 12.821 | met on the schematic |
 | replica time constant error after calibration (transistors and logic) | at most 5 | 1.514 | % | ff_hot | 0.232 | 1.514 | met on the schematic |
 | replica time constant error after calibration, with mismatch (transistors and logic) | at most 5 | 1.556 | % | ff_hot sample 3 | 0.158 | 1.556 | met on the schematic |
 | replica time constant error before calibration, at the reset code (transistors) | no limit | 0.232 | % | tt | -21.477 | 23.752 | measured on the schematic (stretch) |
 | calibration settled after reset release (transistors and logic) | at most 25 | 14.789 | us | ss_cold | 14.788 | 14.789 | met on the schematic |
 | calibrated IF against its setting, worst of the 16 codes (model) | at most 10 |  | % |  |  |  | not measured |
 | model against transistors, conversion gain at three IF settings | at most 1 |  | dB |  |  |  | not measured |
-| baseband amplifier loop phase margin in place (transistors) | at least 50 | 54.583 | deg | ff_hot | 54.583 | 59.275 | met on the schematic |
-| common-mode feedback loop phase margin (transistors) | at least 45 | 72.379 | deg | ff_hot | 72.379 | 79.352 | met on the schematic |
-| bias reference settled after the supply ramp (transistors) | at most 5 | 0.062507 | us | tt | 0 | 0.062507 | met on the schematic |
-| noise figure, an estimate from .noise on the linear equivalent | at most 6 | 23.064 | dB | tt | 23.064 | 23.064 | missed on the schematic (stretch) |
+| baseband amplifier loop phase margin in place (transistors) | at least 50 | 55.222 | deg | ff_hot | 55.222 | 59.947 | met on the schematic |
+| common-mode feedback loop phase margin (transistors) | at least 45 | 73.526 | deg | ff_hot | 73.526 | 80.405 | met on the schematic |
+| bias reference settled after the supply ramp (transistors) | at most 5 | 0.063812 | us | tt | 0 | 0.063812 | met on the schematic |
+| noise figure, an estimate from .noise on the linear equivalent | at most 6 | 23.076 | dB | tt | 23.076 | 23.076 | missed on the schematic (stretch) |
 | self-checking bench of the calibration logic, failed checks (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stock OpenROAD flow on the calibration logic, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
@@ -52,9 +52,9 @@ The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left
 | largest gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at most 35 | 34.32 | ps | ss_cold flo=1g | 15.28 | 34.32 | met on the schematic |
 | shortest switch gate pulse at 50% (transistors, estimated wire loads) | at least 200 | 215.68 | ps | ss_cold flo=1g | 215.68 | 297.22 | met on the schematic |
 | slowest 10-90% edge at the switch gates (transistors, estimated wire loads) | at most 60 | 58.328 | ps | ss_cold flo=0.8g | 52.991 | 58.328 | met on the schematic |
-| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15 (transistors, in place) | at most 3 | 2.8367 | % | ff_hot | 2.1244 | 2.8367 | met on the schematic |
-| Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 339.49 | mV | ss_cold | 339.49 | 707.67 | met on the schematic |
-| bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.2364 | us | ff_hot hold=1 ramp=1m | 0 | 0.2364 | met on the schematic |
+| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15 (transistors, in place) | at most 3 | 2.8974 | % | ff_hot | 2.1726 | 2.8974 | met on the schematic |
+| Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 339.48 | mV | ss_cold | 339.48 | 707.68 | met on the schematic |
+| bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.23872 | us | ff_hot hold=1 ramp=1u | 0 | 0.23872 | met on the schematic |
 
 ## Set-up
 

@@ -6,27 +6,30 @@ All figures below are from transistor-level ngspice runs of the schematics with 
 
 ## Performance
 
-Conditions: 50 ohm source with a 1 nF DC block and 0.5 pF of pad, tone of 2 mV open-circuit peak (about -50 dBm available), LO phases with 40 ps edges through 50 ohm, 1 pF and 100 kOhm on each output pin, IF code 15 (10 MHz), trim code found by the calibration at each corner and held by the logic. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). Source: `signoff run signoff/robin_quad.toml` on a clean clone of commit 1ec8ced.
+Conditions: 50 ohm source with a 1 nF DC block and 0.5 pF of pad, tone of 2 mV open-circuit peak (about -50 dBm available), LO phases with 40 ps edges through 50 ohm, 1 pF and 100 kOhm on each output pin, IF code 15 (10 MHz), trim code found by the calibration at each corner and held by the logic. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). Source: `signoff run signoff/robin_quad.toml` on a clean clone of commit 3f6130c.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Conversion gain, RF to differential I | at least 18 | 27.6 | 28.9 | 26.5 | dB |
-| Image rejection, 10 MHz IF | at least 15 | 17.1 | 18.0 | 16.6 | dB |
-| Image rejection, worst of 3 mismatch samples | at least 15 | 16.9 | 17.6 | 16.5 | dB |
-| S11 at LO + IF | at most -8 | -12.3 | -8.8 | -14.2 | dB |
-| Mirror suppression of the wanted tone (I + jQ at -IF) | at least 20 | 66.0 | 60.0 | 70.5 | dB |
-| Rejection of a tone 40 MHz off the passband | at least 18, tt | 23.3 | 24.6 | 22.7 | dB |
-| Supply power, 1 GHz LO | at most 14, tt | 12.9 | 9.3 | 17.7 | mW |
+| Conversion gain, RF to differential I | at least 18 | 26.7 | 27.6 | 25.6 | dB |
+| Image rejection, 10 MHz IF | at least 15 | 16.5 | 17.7 | 16.0 | dB |
+| Image rejection, worst of 3 mismatch samples | at least 15 | 16.3 | 17.3 | 15.9 | dB |
+| S11 at LO + IF | at most -8 | -13.0 | -8.8 | -14.8 | dB |
+| Mirror suppression of the wanted tone (I + jQ at -IF) | at least 20 | 81.2 | 73.8 | 81.5 | dB |
+| Rejection of a tone 40 MHz off the passband | at least 18, tt | 22.7 | 24.3 | 22.1 | dB |
+| Supply power, 1 GHz LO | at most 14, tt | 12.8 | 9.3 | 17.7 | mW |
 | Replica time constant error after calibration | at most 5 | 0.23 | 1.43 | 1.51 | % |
 | Replica time constant error at the reset code | printed | +0.23 | +23.8 | -21.5 | % |
 | Calibration settled after reset release | at most 25 | 14.8 | 14.8 | 14.8 | us |
+| Amplifier loop phase margin in place | at least 50 | 57.4 | 59.9 | 55.2 | deg |
+| Common-mode loop phase margin | at least 45 | 76.8 | 80.4 | 73.5 | deg |
+| Bias and output common mode settled after the supply | at most 5 | 0.07 | 0.08 | 0.24 | us |
 | Noise figure, estimate from .noise on the linear equivalent | 6 (stretch) | 23.1 | 24.3 | 21.8 | dB |
 
-The blocker figures at ss_cold and ff_hot and the noise estimate at those corners come from `signoff sim` of the same benches at those corners, since their rows are stated at tt only. The supply power at ss_cold and ff_hot is printed by the same runs for information.
+The blocker figures at ss_cold and ff_hot and the noise estimate at those corners come from `signoff sim` of the same benches at those corners on the same commit, since their rows are stated at tt only. The supply power at ss_cold and ff_hot is printed by the rx runs for information (the power row is stated at tt).
 
 ![Baseband outputs and the spectrum of I + jQ](rx_tt_if10.png)
 
-The plot is from `make tb` at tt with the IF at 10 MHz, drawn by `tools/plot_rx.py` from the run's waveform file. The outputs settle within 300 ns, Q lags I by a quarter period, and the tone sits at +10 MHz with its mirror about 66 dB lower.
+The plot is from `make tb` at tt with the IF at 10 MHz on commit 3f6130c, drawn by `tools/plot_rx.py` from the run's waveform file. The outputs settle within 300 ns, Q lags I by a quarter period, and the tone sits at +10 MHz with its mirror about 81 dB lower.
 
 ## IF codes
 

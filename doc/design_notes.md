@@ -65,8 +65,8 @@ Bench lo (20 fF on each gate and ring net, 40 ps LO edges through 50 ohm, RF por
 | ff_hot | 0.8 GHz | 15.3 | 297.2 | 53.0 | 4.06 | |
 
 Two budgets of the plan are missed here, and we chose to keep them missed for now:
-- R_sw is 17 ohm at tt against 8 to 12 ohm. This kit's nfet_01v8 gives about 1.64 kOhm um at the switch's bias, so 10 ohm needs about 164 um, and a chain sized for that drew 5.7 mW. With 17 ohm the receiver still meets s11 and conversion_gain at tt, because R_FR is sized on the whole node.
-- The LO path takes 4.37 mW at tt against 3.5 mW. The switch gates alone take 0.31 mW a channel. The chip total stays under the 14 mW row (12.9 mW at tt).
+- R_sw is 17 ohm at tt against 8 to 12 ohm. This kit's nfet_01v8 gives about 1.64 kOhm um at the switch's bias, so 10 ohm needs about 164 um, and a chain sized for that drew 5.7 mW. With 17 ohm the receiver still meets s11 and conversion_gain at every corner, because R_FR is sized on the whole node, but the S11 margin at ss_cold is under 1 dB (section S11 and image rejection).
+- The LO path takes 4.37 mW at tt against 3.5 mW. The switch gates alone take 0.31 mW a channel. The chip total stays under the 14 mW row (12.8 mW at tt).
 
 The gap margin is thin at the corners: 0.4 ps at ff_hot and 0.7 ps at ss_cold. Mismatch and drawn wiring will part the four channels, which the identical channels of the bench do not show.
 
@@ -121,11 +121,11 @@ Bench noise is an estimate from .noise on the linear equivalent. The switch quad
 
 | Corner | NF estimate (dB) | output noise (nV/rtHz, I differential) |
 |---|---|---|
-| tt | 23.1 | 192 |
-| ss_cold | 24.3 | 176 |
-| ff_hot | 21.8 | 132 |
+| tt | 23.1 | 178 |
+| ss_cold | 24.3 | 168 |
+| ff_hot | 21.8 | 125 |
 
-Sim noise at each corner. The plan expected about 13 dB at this power. We have not yet split the output noise by its sources, so the share of each amplifier's noise carried into the other path's node through R_FI (the plan's reading of the gap) is not measured.
+Sim noise at each corner, on commit 3f6130c. The plan expected about 13 dB at this power. We have not yet split the output noise by its sources, so the share of each amplifier's noise carried into the other path's node through R_FI (the plan's reading of the gap) is not measured.
 
 ## Simulation cost
 
