@@ -98,32 +98,18 @@ def test_missing_file(tmp_path):
         if_project.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
 
 
-def test_missing_column(tmp_path):
+@pytest.mark.parametrize("text, column, message", [
+    ("time v(a)\n0 1\n1e-9 2\n2e-9 3\n", "v(b)", "no column v\\(b\\)"),
+    ("time v(a)\n0 1\n1e-9 2x\n2e-9 3\n", "v(a)", "not a number"),
+    ("time v(a)\n0 1\n1e-9\n2e-9 3\n", "v(a)", "fields"),
+    ("time v(a)\n0 1\n2e-9 2\n1e-9 3\n", "v(a)", "backwards"),
+    ("time v(a)\n0 1\n1e-9 nan\n2e-9 3\n", "v(a)", "nan or inf"),
+])
+def test_bad_wrdata(tmp_path, text, column, message):
     path = tmp_path / "run.txt"
-    path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
-    with pytest.raises(if_project.InputError, match="no column v\\(b\\)"):
-        if_project.read_wrdata(path, ["v(b)"])
-
-
-def test_garbled_number(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(a)\n0 1\n1e-9 2x\n2e-9 3\n")
-    with pytest.raises(if_project.InputError, match="not a number"):
-        if_project.read_wrdata(path, ["v(a)"])
-
-
-def test_short_row(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(a)\n0 1\n1e-9\n2e-9 3\n")
-    with pytest.raises(if_project.InputError, match="fields"):
-        if_project.read_wrdata(path, ["v(a)"])
-
-
-def test_time_going_backwards(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n")
-    with pytest.raises(if_project.InputError, match="backwards"):
-        if_project.read_wrdata(path, ["v(a)"])
+    path.write_text(text)
+    with pytest.raises(if_project.InputError, match=message):
+        if_project.read_wrdata(path, [column])
 
 
 def test_repeated_printed_time_keeps_the_last_row(tmp_path):
