@@ -1,5 +1,3 @@
-"""Blocker bench: one transient with the wanted tone at LO + IF and a second one 40 MHz further out."""
-
 import deck
 import if_project
 import receiver

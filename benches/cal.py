@@ -1,5 +1,3 @@
-"""Calibration bench: search at the corner, then the replica alone at the found and the reset code."""
-
 import sys
 
 import cal_run

@@ -1,5 +1,3 @@
-"""Calibration of the replica time constant: logic through d_cosim, replica and comparator in transistors."""
-
 import math
 import re
 import resource

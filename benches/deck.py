@@ -1,5 +1,3 @@
-"""Shared pieces of the receiver's command benches."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""The whole receiver in one transient: decks, runs and projections."""
-
 import sys
 
 import cal_run

@@ -1,5 +1,3 @@
-"""Receiver bench: calibration at the corner, then wanted and image transients with the code held."""
-
 import deck
 import if_project
 import receiver

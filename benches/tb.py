@@ -1,5 +1,3 @@
-"""The whole receiver at one corner and IF: calibration, then one 700 ns transient with the code held."""
-
 import os
 
 import deck

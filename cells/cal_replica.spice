@@ -1,4 +1,3 @@
-* cal_replica
 .subckt cal_replica chg dis t0 t1 t2 t3 t4 vrep vth vdd vss
 
 * CHARGE SWITCH

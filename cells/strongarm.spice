@@ -1,4 +1,3 @@
-* strongarm
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * TAIL

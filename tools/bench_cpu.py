@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""ngspice analysis seconds of each bench of a signoff run, summed from its own rusage lines."""
-
 import re
 import sys
 from pathlib import Path

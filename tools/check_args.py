@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Checks make's CORNER, TEMP, VDD and IF before any simulation starts."""
-
 import sys
 
 CORNERS = ("tt", "ss", "ff")

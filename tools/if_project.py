@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Projection of transient waveforms onto single frequencies, over whole cycles.
-
-The complex baseband is z = I + jQ, taken from the output pins. A tone above
-the LO rotates positively in z, so it lands on +IF and its image on -IF.
-"""
-
 import argparse
 import math
 import sys
@@ -82,6 +76,8 @@ def project(time, signal, freq, start, period=None):
     return complex(np.trapezoid(product, points) / (end - begin))
 
 
+# z = I + jQ is taken from the output pins. A tone above the LO rotates positively
+# in z, so it lands on +IF and its image on -IF.
 def sidebands(time, in_phase, quadrature, freq, start):
     """Complex amplitudes of z = I + jQ at +freq and -freq."""
     z = np.asarray(in_phase) + 1j * np.asarray(quadrature)

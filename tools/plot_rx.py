@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plots of one receiver transient: the baseband outputs and the spectrum of I + jQ."""
-
 import argparse
 import sys
 
@@ -16,7 +14,7 @@ PINS = ["v(i_outp)", "v(i_outn)", "v(q_outp)", "v(q_outn)"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="baseband outputs of a receiver run and the spectrum of I + jQ")
     parser.add_argument("file", help="wrdata file of a receiver run")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
