@@ -185,5 +185,8 @@ At ss_cold the used setting gave 27.577 dB, 17.658 dB and -8.831 dB against 27.5
 - The plan's budgets for R_sw and LO power are missed (section LO path and switch quad).
 - The amplifier's lag at 10 MHz is 8.2 deg at ss_cold against 7 deg.
 - The OTA inputs need about 150 us to return after a start with the outputs at vdd. No row covers it yet.
-- The vth divider draws 17.6 uA at all times.
+- The vth divider draws 17.6 uA at all times. It is not switched off after calibration.
+- The comparator's input gate loads vrep by about 0.5% of tau at code 12, a load that the main nodes do not have.
+- The comparator offset (sigma 0.67 to 1.23 mV) comes from a scratch deck with 20 samples a corner. The project has no offset bench or row yet.
+- S11 at ss_cold and image rejection at ff_hot both hold with less than 1 dB to spare.
 - The crossing corners of the plan (ss at 85 C, ff at 1.71 V, ff with high passives at 85 C, ss with low passives at -40 C, a 0.8 GHz LO on the receiver) were run only for the calibration path. They have not been run for the other blocks.
