@@ -14,7 +14,7 @@ def main():
 
     # two equal small tones, so the run stays linear and one transient gives both responses
     tones = [(receiver.TONE_V, LO + offset), (receiver.TONE_V, LO + offset + OFFSET)]
-    run = receiver.run(env["folder"], "blocker", env, tones, IF_CODE, cal["code"], logic, LO)
+    run = receiver.run(env["folder"], "blocker", env, tones, IF_CODE, logic, LO)
     in_band, _ = receiver.sidebands(run, offset)
     outside, _ = receiver.sidebands(run, offset + OFFSET)
     print(f"trim_code = {cal['code']}")

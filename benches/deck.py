@@ -1,8 +1,8 @@
 import os
 import re
+import resource
 import subprocess
 import sys
-import resource
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,13 +32,12 @@ def environment():
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
     }
 
 
 def top_level(netlist):
     """cells/robin_quad.spice and the levels it includes, less the subcircuits that the netlist already defines."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     lines, seen = [], set()
 
     def read(path):
@@ -53,7 +52,7 @@ def top_level(netlist):
                 continue
             start = re.match(r"(?i)^\.subckt\s+(\S+)", line)
             if start:
-                skip = start[1].lower() in {name.lower() for name in defined}
+                skip = start[1].lower() in defined
             if not skip:
                 lines.append(line)
             if re.match(r"(?i)^\.ends", line):
@@ -83,13 +82,13 @@ def lo_sources(freq, vdd):
     return lines
 
 
-def code_sources(code, vdd, prefix="if"):
-    """Static digital inputs, each through a source resistor."""
+def code_sources(code, vdd):
+    """The IF code as static inputs, each through a source resistor."""
     lines = []
     for bit in range(4):
         level = vdd if code >> bit & 1 else 0
-        lines.append(f"v{prefix}{bit} {prefix}s{bit} 0 {level}")
-        lines.append(f"r{prefix}{bit} {prefix}s{bit} {prefix}{bit} 1k")
+        lines.append(f"vif{bit} ifs{bit} 0 {level}")
+        lines.append(f"rif{bit} ifs{bit} if{bit} 1k")
     return lines
 
 

@@ -39,8 +39,8 @@ def bench_main(name, body):
         sys.exit(1)
 
 
-def write(folder, name, env, tones, if_code, trim_code, logic_lines, lo_freq=1e9, stop=deck.STOP):
-    """Deck of the receiver with the logic holding trim_code. Returns the deck's path."""
+def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck.STOP):
+    """Deck of the receiver with the logic lines driving the trim. Returns the deck's path."""
     vdd = env["vdd"]
     lines = [
         f"robin_quad receiver, {name}",

@@ -12,8 +12,8 @@ def main():
     cal, logic = receiver.calibrated(env)
     offset = receiver.if_of(IF_CODE)
 
-    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, LO + offset)], IF_CODE, cal["code"], logic, LO)
-    image = receiver.run(folder, "image", env, [(receiver.TONE_V, LO - offset)], IF_CODE, cal["code"], logic, LO)
+    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, LO + offset)], IF_CODE, logic, LO)
+    image = receiver.run(folder, "image", env, [(receiver.TONE_V, LO - offset)], IF_CODE, logic, LO)
 
     wanted_pos, wanted_neg = receiver.sidebands(wanted, offset)
     image_pos, image_neg = receiver.sidebands(image, offset)

@@ -14,7 +14,7 @@ def main():
     offset = receiver.if_of(if_code)
     cal, logic = receiver.calibrated(env)
 
-    run = receiver.run(folder, "tb", env, [(receiver.TONE_V, LO + offset)], if_code, cal["code"], logic, LO)
+    run = receiver.run(folder, "tb", env, [(receiver.TONE_V, LO + offset)], if_code, logic, LO)
     positive, negative = receiver.sidebands(run, offset)
     print(f"if_code = {if_code}")
     print(f"trim_code = {cal['code']}")

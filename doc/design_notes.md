@@ -15,6 +15,10 @@ Top-level wiring, with x = (v0 - v2) - j(v1 - v3):
 | n2 | i_outn | q_outn |
 | n3 | q_outp | i_outn |
 
+The rx and blocker benches find the trim code in the calibration deck and then hold it in the receiver deck. In a mismatch sample the two decks draw their mismatch separately, so the replica's draw that set the code is not the one in the receiver deck. On silicon the node banks and the replica also mismatch independently, so the sample remains a fair one, but the replica inside the receiver deck plays no part in the result.
+
+Waveforms of the final bench at tt (IF code 15, trim 12, a 420 ns run of the tb deck with the gates, nodes, rf_in and supply saved, outside signoff): the four gates are clean 25% pulses in order with short gaps, the nodes sit at 0.597 V with about 1 mV of baseband swing in four phases, rf_in stays at VCM with 15 mV dips at the switching edges, and the supply current swings from 5.6 to 11.1 mA at four times the LO rate around a mean of 7.1 mA.
+
 Estimated wire loads sit on the nets between blocks in `cells/robin_quad.spice`: 300 fF on each node (star to four banks and an amplifier input), 150 fF on each amplifier output, 200 fF on each trim line and smaller loads elsewhere. The mixer core has none inside, since it will be drawn and extracted.
 
 ## Banks
@@ -26,8 +30,8 @@ All banks share two units, so that the replica tracks the nodes by count:
 | RU | res_high_po, w = 1.41, l = 45.6 | 10.78 kOhm |
 | CU | cap_mim_m3_1, w = l = 21.4 | 0.929 pF |
 
-- cl_bank: 304 CU fixed, bits of 10, 20, 40, 80 and 160 CU with bottom-plate NMOS switches (60 to 960 um, about 0.8 ohm on the MSB). With the amplifier's 14 CU of C_in the node spans 297 to 583 pF, 0.72 to 1.41 of the nominal 413 pF. Measured by .ac at tt: 284 pF at code 0 and 570 pF at code 31 without C_in.
-- rfi_bank: 5 RU fixed plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side, under 1% of its branch at tt. 543 ohm with every bit on (539 ohm ideal).
+- cl_bank: 304 CU fixed, bits of 10, 20, 40, 80 and 160 CU with bottom-plate NMOS switches (60 to 960 um, about 0.8 ohm on the MSB). With the amplifier's 14 CU of C_in the node spans 297 to 583 pF, 0.72 to 1.41 of the nominal 413 pF. Measured with a scratch .ac deck at tt (kit models, not through signoff): 284 pF at code 0 and 570 pF at code 31 without C_in.
+- rfi_bank: 5 RU fixed plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side, under 1% of its branch at tt. 543 ohm with every bit on (539 ohm ideal), from an operating point in the same scratch deck.
 - rfr_bank: 3.97 kOhm fixed plus bits of long units (143 kOhm each, 1, 2, 4 and 8 of them) that add conductance with the code. The slope absorbs B sin(phi) of the amplifier's lag, taken from the measured closed-loop phase at 10 MHz (6.4 deg at tt). The fixed part sets the node's real part, which trades S11 at ss_cold against image rejection at ff_hot (section S11 and image rejection).
 
 ## S11 and image rejection
