@@ -2,6 +2,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 IF ?= 10
+JOBS ?= 3
 
 CONFIG := signoff/robin_quad.toml
 PYTHON ?= python3
@@ -10,11 +11,12 @@ SIGNOFF ?= signoff
 # process corner to the configuration's corner, whose passives follow the process
 corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,ff_hot))
 
-.PHONY: all tb cal test unit signoff layout model sweep check-args clean
+.PHONY: all tb cal test unit signoff crossings model sweep check-args clean
 
 all: cosim
 
 include mk/logic.mk
+include mk/layout.mk
 
 check-args:
 	@$(PYTHON) tools/check_args.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(IF)'
@@ -33,11 +35,17 @@ unit:
 
 test: unit cosim logic logic_reset signoff
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/; both run whatever the first gives
+signoff: cosim layout-extract
+	$(SIGNOFF) run signoff/mixer_core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
+
+# CROSSINGS
+# outside CI: every bench's shortest run at the crossings, table in doc/crossings.md
+crossings: cosim
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # NOT BUILT YET
-layout model sweep:
+model sweep:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

@@ -4,13 +4,13 @@ amp_loop: bb_amp loop gain and closed-loop gain in place
 vsup vdd 0 {vdd}
 
 * ANTENNA EQUIVALENT
-vant0 a0 0 dc 0.6 ac 0
-vant1 a1 0 dc 0.6 ac 0
-vant2 a2 0 dc 0.6 ac 0
-vant3 a3 0 dc 0.6 ac 0
+vant0 a0 0 dc {vdd/4} ac 0
+vant1 a1 0 dc {vdd/4} ac 0
+vant2 a2 0 dc {vdd/4} ac 0
+vant3 a3 0 dc {vdd/4} ac 0
 
 * CODES
-vt0 t0 0 0
+vt0 t0 0 {vdd}
 vt1 t1 0 0
 vt2 t2 0 {vdd}
 vt3 t3 0 {vdd}
@@ -22,7 +22,8 @@ vif3 if3 0 {vdd}
 
 * RECEIVER BASEBAND IN PLACE
 * two copies carry the voltage and the current injection of the loop probe in one analysis
-.subckt baseband a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_p oi_n op_i on_i oq_p oq_n op_q on_q vdd vss
+.include $ROOT/cells/baseband.spice
+.subckt loop_copy a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_p oi_n op_i on_i oq_p oq_n op_q on_q vdd vss
 vampi vdd vdd_i 0
 vampq vdd vdd_q 0
 xbias vdd vss ib_i ib_q vcm bias_gen
@@ -31,36 +32,13 @@ ra0 a0 n0 240
 ra1 a1 n1 240
 ra2 a2 n2 240
 ra3 a3 n3 240
-* NODES
-xcl0 n0 t0 t1 t2 t3 t4 vss cl_bank
-xcl1 n1 t0 t1 t2 t3 t4 vss cl_bank
-xcl2 n2 t0 t1 t2 t3 t4 vss cl_bank
-xcl3 n3 t0 t1 t2 t3 t4 vss cl_bank
-cw0 n0 vss 300f
-cw1 n1 vss 300f
-cw2 n2 vss 300f
-cw3 n3 vss 300f
 
-* AMPLIFIERS
-* op_q is the Q amplifier's outn, and the probes sit between each output and its feedback pin
-xampi n0 n2 oi_p oi_n op_i on_i vcm ib_i vdd_i vss bb_amp
-xampq n1 n3 oq_n oq_p on_q op_q vcm ib_q vdd_q vss bb_amp
-
-* FEEDBACK BANKS
-xfr0 n0 op_i if0 if1 if2 if3 vss rfr_bank
-xfr2 n2 on_i if0 if1 if2 if3 vss rfr_bank
-xfr1 n1 on_q if0 if1 if2 if3 vss rfr_bank
-xfr3 n3 op_q if0 if1 if2 if3 vss rfr_bank
-xfi0 n0 op_q if0 if1 if2 if3 vss rfi_bank
-xfi2 n2 on_q if0 if1 if2 if3 vss rfi_bank
-xfi1 n1 op_i if0 if1 if2 if3 vss rfi_bank
-xfi3 n3 on_i if0 if1 if2 if3 vss rfi_bank
+* BASEBAND
+* op_q is the Q amplifier's outn, and the probes sit between each output and its feedback net
+xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_p oi_n oq_p oq_n op_i on_i op_q on_q
++ vcm ib_i ib_q vdd_i vdd_q vss baseband
 
 * OUTPUT LOADS
-cwip op_i vss 150f
-cwin on_i vss 150f
-cwqp op_q vss 150f
-cwqn on_q vss 150f
 clip op_i vss 1p
 clin on_i vss 1p
 clqp op_q vss 1p
@@ -70,11 +48,11 @@ rlin on_i vss 100k
 rlqp op_q vss 100k
 rlqn on_q vss 100k
 
-.ends baseband
+.ends loop_copy
 
 * COPIES AND LOOP PROBES
-xa a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_pa oi_na opa_i ona_i oq_pa oq_na opa_q ona_q vdd 0 baseband
-xb a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_pb oi_nb opb_i onb_i oq_pb oq_nb opb_q onb_q vdd 0 baseband
+xa a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_pa oi_na opa_i ona_i oq_pa oq_na opa_q ona_q vdd 0 loop_copy
+xb a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_pb oi_nb opb_i onb_i oq_pb oq_nb opb_q onb_q vdd 0 loop_copy
 vpp_i opa_i oi_pa dc 0 ac 0
 vpn_i ona_i oi_na dc 0 ac 0
 vpp_q opa_q oq_pa dc 0 ac 0
@@ -108,8 +86,8 @@ foreach code 15 0
 
 * OPERATING POINT
   op
-  let head_i = 1000*(v(vdd) - v(xa.xampi.tail) - @m.xa.xampi.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-  let head_q = 1000*(v(vdd) - v(xa.xampq.tail) - @m.xa.xampq.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+  let head_i = 1000*(v(vdd) - v(xa.xbb.xampi.tail) - @m.xa.xbb.xampi.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+  let head_q = 1000*(v(vdd) - v(xa.xbb.xampq.tail) - @m.xa.xbb.xampq.xtail.msky130_fd_pr__pfet_01v8[vdsat])
   let ia_i = 1000*abs(i(v.xa.vampi))
   let ia_q = 1000*abs(i(v.xa.vampq))
   let cm_i = 1000*abs((v(opa_i) + v(ona_i))/2 - v(xa.vcm))

@@ -15,6 +15,11 @@ PAD_F = 0.5e-12
 DC_BLOCK_F = 1e-9
 SETTLE = 300e-9
 STOP = 700e-9
+# package estimate a supply pin, and the exposed pad for ground
+BOND_OHM = 0.2
+BOND_H = 1e-9
+PADDLE_OHM = 0.05
+PADDLE_H = 0.1e-9
 
 
 class BenchError(RuntimeError):
@@ -60,6 +65,20 @@ def top_level(netlist):
 
     read((ROOT / "cells" / "robin_quad.spice").resolve())
     return "\n".join(lines)
+
+
+def supplies(vdd):
+    """vdd and vdd_lo each through a bond estimate, vss through the exposed pad."""
+    return [
+        f"vsupply vdd_board 0 {vdd}",
+        f"rbond vdd_board vdd_bond {BOND_OHM}",
+        f"lbond vdd_bond vdd {BOND_H:.3e}",
+        f"vsupply_lo vdd_lo_board 0 {vdd}",
+        f"rbond_lo vdd_lo_board vdd_lo_bond {BOND_OHM}",
+        f"lbond_lo vdd_lo_bond vdd_lo {BOND_H:.3e}",
+        f"rpaddle vss vss_paddle {PADDLE_OHM}",
+        f"lpaddle vss_paddle 0 {PADDLE_H:.3e}",
+    ]
 
 
 def lo_sources(freq, vdd):

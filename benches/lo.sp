@@ -26,7 +26,7 @@ xlo2 lo2 ring1 ring3 ring2 g2 vdd vss lo_buffer
 xlo3 lo3 ring2 ring0 ring3 g3 vdd vss lo_buffer
 
 * WIRE LOADS
-* gate wire about 100 um of met3, ring wire about 120 um of met2 to each neighbour side
+* gate wire about 200 um of met3 1 um wide, ring wire about 120 um of met2 to each neighbour side
 cg0 g0 0 20f
 cg1 g1 0 20f
 cg2 g2 0 20f
@@ -40,12 +40,12 @@ cr3 ring3 0 20f
 xsw rf g0 g1 g2 g3 n0 n1 n2 n3 vss switch_quad
 
 * RF SOURCE AND PAD
-vrf rf_src 0 0.6
+vrf rf_src 0 {vdd/4}
 rrf rf_src rf 50
 cpad rf 0 0.5p
 
 * BASEBAND NODES
-vcm cm 0 0.6
+vcm cm 0 {vdd/4}
 rb0 cm n0 1meg
 rb1 cm n1 1meg
 rb2 cm n2 1meg

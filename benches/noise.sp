@@ -8,10 +8,10 @@ xbias vdd 0 ib_i ib_q vcm bias_gen
 * each node sees the source and its switch as 4 (R_A + R_sw) of the node equation
 * the source part alone is made noiseless in the second run
 .param rsw=10
-vant0 a0 0 dc 0.6 ac 1
-vant1 a1 0 dc 0.6 ac 0
-vant2 a2 0 dc 0.6 ac 0
-vant3 a3 0 dc 0.6 ac 0
+vant0 a0 0 dc {vdd/4} ac 1
+vant1 a1 0 dc {vdd/4} ac 0
+vant2 a2 0 dc {vdd/4} ac 0
+vant3 a3 0 dc {vdd/4} ac 0
 rs0 a0 s0 200
 rs1 a1 s1 200
 rs2 a2 s2 200
@@ -23,7 +23,7 @@ rw3 s3 n3 {4*rsw}
 
 * CODES
 * trim at the nominal code, IF code 15
-vt0 t0 0 0
+vt0 t0 0 {vdd}
 vt1 t1 0 0
 vt2 t2 0 {vdd}
 vt3 t3 0 {vdd}
@@ -33,35 +33,12 @@ vif1 if1 0 {vdd}
 vif2 if2 0 {vdd}
 vif3 if3 0 {vdd}
 
-* NODES
-xcl0 n0 t0 t1 t2 t3 t4 0 cl_bank
-xcl1 n1 t0 t1 t2 t3 t4 0 cl_bank
-xcl2 n2 t0 t1 t2 t3 t4 0 cl_bank
-xcl3 n3 t0 t1 t2 t3 t4 0 cl_bank
-cw0 n0 0 300f
-cw1 n1 0 300f
-cw2 n2 0 300f
-cw3 n3 0 300f
-
-* AMPLIFIERS
-xampi n0 n2 i_outp i_outn i_outp i_outn vcm ib_i vdd 0 bb_amp
-xampq n1 n3 q_outn q_outp q_outn q_outp vcm ib_q vdd 0 bb_amp
-
-* FEEDBACK BANKS
-xfr0 n0 i_outp if0 if1 if2 if3 0 rfr_bank
-xfr2 n2 i_outn if0 if1 if2 if3 0 rfr_bank
-xfr1 n1 q_outn if0 if1 if2 if3 0 rfr_bank
-xfr3 n3 q_outp if0 if1 if2 if3 0 rfr_bank
-xfi0 n0 q_outp if0 if1 if2 if3 0 rfi_bank
-xfi2 n2 q_outn if0 if1 if2 if3 0 rfi_bank
-xfi1 n1 i_outp if0 if1 if2 if3 0 rfi_bank
-xfi3 n3 i_outn if0 if1 if2 if3 0 rfi_bank
+* BASEBAND
+.include $ROOT/cells/baseband.spice
+xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 i_outp i_outn q_outp q_outn i_outp i_outn q_outp q_outn
++ vcm ib_i ib_q vdd vdd 0 baseband
 
 * OUTPUT LOADS
-cwip i_outp 0 150f
-cwin i_outn 0 150f
-cwqp q_outp 0 150f
-cwqn q_outn 0 150f
 clip i_outp 0 1p
 clin i_outn 0 1p
 clqp q_outp 0 1p
@@ -75,7 +52,13 @@ rlqn q_outn 0 100k
 * The switch quad is replaced by its linear equivalent, so folding from the LO
 * harmonics is left out and the figure is an estimate.
 .control
-noise v(i_outp,i_outn) vant0 lin 1 10meg 10meg
+noise v(i_outp,i_outn) vant0 lin 1 10meg 10meg 1
+
+* CONTRIBUTIONS
+* every device's output noise, summed by block in the bench's post script
+print all > noise_parts.txt
+
+* SOURCE ALONE
 * each run opens a plot of its own, so the first result is carried in a variable
 let total = onoise_spectrum
 set total_v = "$&total"

@@ -5,10 +5,29 @@ import deck
 import if_project
 
 PINS = ["v(i_outp)", "v(i_outn)", "v(q_outp)", "v(q_outn)"]
-PORT = ["v(port)", "i(vport)", "i(vsupply)"]
+PORT = ["v(port)", "i(vport)", "i(vsupply)", "i(vsupply_lo)"]
 TONE_V = 2e-3  # open-circuit peak, about -50 dBm available, well inside the linear range
 TRAN_STEP = 2e-12
 MAX_STEP = 10e-12
+
+
+def lo_of(text):
+    """LO frequency from a bench parameter such as 0.8g or 1e9, within 0.8 to 1.0 GHz."""
+    scale = {"meg": 1e6, "g": 1e9}
+    value = text.strip().lower()
+    for suffix, factor in scale.items():
+        if value.endswith(suffix):
+            value, multiplier = value[: -len(suffix)], factor
+            break
+    else:
+        multiplier = 1.0
+    try:
+        freq = float(value) * multiplier
+    except ValueError:
+        raise deck.BenchError(f"LO frequency {text!r} is not a number") from None
+    if not 0.8e9 - 1 <= freq <= 1.0e9 + 1:
+        raise deck.BenchError(f"LO frequency {text} is outside 0.8 to 1.0 GHz")
+    return freq
 
 
 def if_of(code):
@@ -48,8 +67,8 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck
         f'.include "{env["netlist"]}"',
         deck.top_level(env["netlist"]),
         "",
-        "* SUPPLY",
-        f"vsupply vdd 0 {vdd}",
+        "* SUPPLIES",
+        *deck.supplies(vdd),
         "",
         "* LO PHASES",
         *deck.lo_sources(lo_freq, vdd),
@@ -65,7 +84,7 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck
         "",
         "* RECEIVER",
         "xdut rf_in lo0 lo1 lo2 lo3 if0 if1 if2 if3 t0 t1 t2 t3 t4 cal_chg cal_dis cal_strobe cal_cmp",
-        "+ i_outp i_outn q_outp q_outn vdd 0 robin_quad",
+        "+ i_outp i_outn q_outp q_outn vdd vdd_lo vss robin_quad",
         "",
         "* LOADS",
         *deck.output_loads(),
@@ -78,7 +97,7 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        "save " + " ".join(["i_outp", "i_outn", "q_outp", "q_outn", "port", "vport#branch", "vsupply#branch"]),
+        "save " + " ".join(["i_outp", "i_outn", "q_outp", "q_outn", "port", "vport#branch", "vsupply#branch", "vsupply_lo#branch"]),
         "run",
         f"wrdata {name}.txt " + " ".join(PINS + PORT),
         "rusage time",
@@ -123,6 +142,7 @@ def s11_db(columns, freq, start=deck.SETTLE):
 
 
 def power_mw(columns, vdd, lo_freq, start=deck.SETTLE):
-    """Supply power averaged over whole LO periods; i(vsupply) is negative while the chip draws current."""
-    average = -if_project.project(columns["time"], columns["i(vsupply)"], 0.0, start, period=1 / lo_freq).real
+    """Power from both supplies averaged over whole LO periods; a source's current is negative while the chip draws."""
+    drawn = columns["i(vsupply)"] + columns["i(vsupply_lo)"]
+    average = -if_project.project(columns["time"], drawn, 0.0, start, period=1 / lo_freq).real
     return vdd * average * 1e3

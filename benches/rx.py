@@ -1,19 +1,21 @@
+import os
+
 import deck
 import if_project
 import receiver
 
-LO = 1e9
 IF_CODE = 15
 
 
 def main():
     env = deck.environment()
     folder = env["folder"]
+    lo = receiver.lo_of(os.environ.get("SIGNOFF_FLO", "1g"))
     cal, logic = receiver.calibrated(env)
     offset = receiver.if_of(IF_CODE)
 
-    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, LO + offset)], IF_CODE, logic, LO)
-    image = receiver.run(folder, "image", env, [(receiver.TONE_V, LO - offset)], IF_CODE, logic, LO)
+    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, lo + offset)], IF_CODE, logic, lo)
+    image = receiver.run(folder, "image", env, [(receiver.TONE_V, lo - offset)], IF_CODE, logic, lo)
 
     wanted_pos, wanted_neg = receiver.sidebands(wanted, offset)
     image_pos, image_neg = receiver.sidebands(image, offset)
@@ -21,8 +23,8 @@ def main():
     print(f"gain_db = {receiver.gain_db(wanted, offset):.3f}")
     print(f"sideband_db = {if_project.db(abs(wanted_pos) / abs(wanted_neg)):.3f}")
     print(f"image_rejection_db = {if_project.db(abs(wanted_pos) / abs(image_neg)):.3f}")
-    print(f"s11_db = {receiver.s11_db(wanted, LO + offset):.3f}")
-    print(f"power_mw = {receiver.power_mw(wanted, env['vdd'], LO):.3f}")
+    print(f"s11_db = {receiver.s11_db(wanted, lo + offset):.3f}")
+    print(f"power_mw = {receiver.power_mw(wanted, env['vdd'], lo):.3f}")
     print(f"cpu_s = {wanted['cpu_s'] + image['cpu_s']:.1f}")
     return 0
 

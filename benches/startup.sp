@@ -16,49 +16,26 @@ vmbq ib_qa ib_q 0
 
 * ANTENNA EQUIVALENT
 * 240 ohm stands for 4 (R_sw + R_A) of the node equation
-vant a 0 0.6
+vant a 0 {vdd/4}
 ra0 a n0 240
 ra1 a n1 240
 ra2 a n2 240
 ra3 a n3 240
 
 * CODES
-vt0 t0 0 0
+vt0 t0 0 pwl(0 {vdd*hold} {ramp} {vdd})
 vt1 t1 0 0
 vt2 t2 0 pwl(0 {vdd*hold} {ramp} {vdd})
 vt3 t3 0 pwl(0 {vdd*hold} {ramp} {vdd})
 vt4 t4 0 0
 vif if 0 pwl(0 {vdd*hold} {ramp} {vdd})
 
-* NODES
-xcl0 n0 t0 t1 t2 t3 t4 0 cl_bank
-xcl1 n1 t0 t1 t2 t3 t4 0 cl_bank
-xcl2 n2 t0 t1 t2 t3 t4 0 cl_bank
-xcl3 n3 t0 t1 t2 t3 t4 0 cl_bank
-cw0 n0 0 300f
-cw1 n1 0 300f
-cw2 n2 0 300f
-cw3 n3 0 300f
-
-* AMPLIFIERS
-xampi n0 n2 i_outp i_outn i_outp i_outn vcm ib_ia vdd_i 0 bb_amp
-xampq n1 n3 q_outn q_outp q_outn q_outp vcm ib_qa vdd_q 0 bb_amp
-
-* FEEDBACK BANKS AT CODE 15
-xfr0 n0 i_outp if if if if 0 rfr_bank
-xfr2 n2 i_outn if if if if 0 rfr_bank
-xfr1 n1 q_outn if if if if 0 rfr_bank
-xfr3 n3 q_outp if if if if 0 rfr_bank
-xfi0 n0 q_outp if if if if 0 rfi_bank
-xfi2 n2 q_outn if if if if 0 rfi_bank
-xfi1 n1 i_outp if if if if 0 rfi_bank
-xfi3 n3 i_outn if if if if 0 rfi_bank
+* BASEBAND AT IF CODE 15
+.include $ROOT/cells/baseband.spice
+xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if if if if i_outp i_outn q_outp q_outn i_outp i_outn q_outp q_outn
++ vcm ib_ia ib_qa vdd_i vdd_q 0 baseband
 
 * OUTPUT LOADS
-cwip i_outp 0 150f
-cwin i_outn 0 150f
-cwqp q_outp 0 150f
-cwqn q_outn 0 150f
 clip i_outp 0 1p
 clin i_outn 0 1p
 clqp q_outp 0 1p
@@ -70,7 +47,7 @@ rlqn q_outn 0 100k
 
 * HELD STATE
 .ic v(i_outp)={vdd*hold} v(i_outn)={vdd*hold} v(q_outp)={vdd*hold} v(q_outn)={vdd*hold}
-.ic v(xampi.ga)={vdd*hold} v(xampi.gb)={vdd*hold} v(xampq.ga)={vdd*hold} v(xampq.gb)={vdd*hold}
+.ic v(xbb.xampi.ga)={vdd*hold} v(xbb.xampi.gb)={vdd*hold} v(xbb.xampq.ga)={vdd*hold} v(xbb.xampq.gb)={vdd*hold}
 
 .csparam ramp_time={ramp}
 .csparam held={hold}
@@ -79,7 +56,7 @@ rlqn q_outn 0 100k
 let tend = ramp_time*(1 - held)
 let tstop = tend + 30e-6
 let tmax = 20e-9 + ramp_time/200
-save vdd vcm i_outp i_outn q_outp q_outn xampi.ga xampi.gb xampq.ga xampq.gb vmbi#branch vmbq#branch vbg#branch
+save vdd vcm i_outp i_outn q_outp q_outn xbb.xampi.ga xbb.xampi.gb xbb.xampq.ga xbb.xampq.gb vmbi#branch vmbq#branch vbg#branch xbias.st
 tran $&tmax $&tstop 0 $&tmax
 
 * SETTLING MEASURES
@@ -91,7 +68,7 @@ let erri = abs(ibi/ibi_end - 1)
 let errq = abs(ibq/ibq_end - 1)
 let cmi = abs((v(i_outp) + v(i_outn))/2 - v(vcm))
 let cmq = abs((v(q_outp) + v(q_outn))/2 - v(vcm))
-let incm = abs((v(xampi.ga) + v(xampi.gb) + v(xampq.ga) + v(xampq.gb))/4 - v(vcm))
+let incm = abs((v(xbb.xampi.ga) + v(xbb.xampi.gb) + v(xbb.xampq.ga) + v(xbb.xampq.gb))/4 - v(vcm))
 let cmi_end = cmi[length(cmi)-1]
 let cmq_end = cmq[length(cmq)-1]
 let incm_end = 1000*incm[length(incm)-1]
@@ -140,6 +117,13 @@ if ibi_end < 10e-6
   let settle_us = 1e6*(tstop - tend) + 1000
 end
 if ibq_end < 10e-6
+  let settle_us = 1e6*(tstop - tend) + 1000
+end
+* the start-up must release: a kick device left on holds the core off its own operating point
+let st = v(xbias.st)
+let st_end = st[length(st)-1]
+echo start-up node at the end $&st_end V
+if st_end > 0.3
   let settle_us = 1e6*(tstop - tend) + 1000
 end
 let ibg = abs(i(vbg))

@@ -6,7 +6,7 @@ vss vss 0 0
 
 * BIAS
 * switch 0 on, the others off, 1 mA through it around VCM
-vcm n0 0 0.6
+vcm n0 0 {vdd/4}
 irf 0 rf 1m
 xdut rf vdd 0 0 0 n0 n1 n2 n3 vss switch_quad
 rn1 n1 0 1meg

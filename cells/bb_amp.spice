@@ -30,6 +30,10 @@ xcinb11 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcinb12 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcinb13 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcinb14 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+* A small fifteenth part, 0.22 unit, sets C_in/C_f to 14.22, so that the closed-loop gain
+* at code 15 sits near 14 after the 1.5 to 3% that the finite loop gain takes there.
+xcina15 inp ga sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinb15 inn gb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa fbp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcfb fbn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 * about 3 MOhm across each C_f, corner near 57 kHz
@@ -37,46 +41,48 @@ xrfa fbp ga vss sky130_fd_pr__res_high_po w=0.35 l=3000
 xrfb fbn gb vss sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * BIAS
-xpbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * INPUT STAGE
-* folded cascode, since a telescopic cascode does not fit between the 1.05 V tail and the 0.6 V first-stage output
-xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
-xina fa ga tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
-xinb fb gb tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
+* folded cascode, since a telescopic cascode does not fit between the tail (0.74 to 1.06 V) and the first-stage output near 0.6 V
+xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xina fa ga tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
+xinb fb gb tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
 * fold sinks set the first-stage common mode through the resistive sense at cm1
-* 500 kOhm sense, since it is most of the first-stage load at 1 MHz and sets the gain error at code 15
-xsinka fa cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
-xsinkb fb cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
-xncasa d1 vbn fa vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-xncasb d2 vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-xtopa d1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xtopb d2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+* 500 kOhm sense, light beside the 35 to 55 kOhm that the cascodes and loads leave on each side
+xsinka fa cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xsinkb fb cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xncasa d1 vbn fa vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xncasb d2 vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xtopa d1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xtopb d2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xrcma d1 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrcmb d2 cm1 vss sky130_fd_pr__res_high_po w=0.35 l=500
 * 0.1 pF across each sense resistor keeps the local common-mode loop from ringing near 20 MHz
 xccma d1 cm1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xccmb d2 cm1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-* cascode gate about 0.3 V above the fold node
+* cascode gate, fold nodes near 0.3 V
 xbnsrc vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT STAGE
 * Both output devices are AC-coupled from the first stage and DC-biased from mirrors of ibias,
 * so the second stage conducts whether or not the input pair does. The NMOS drivers also take
-* about a fifth of the first-stage output at DC, which closes the differential DC loop.
-xdrvn outn gdn vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
-xdrvp outp gdp vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
-xsrcn outn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
-xsrcp outp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
+* a fifth of the first-stage output at DC, which closes the differential DC loop.
+xdrvn outn gdn vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+xdrvp outp gdp vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+xsrcn outn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44
+xsrcp outp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44
 * NMOS bias, ratio 25 to the drivers
 xnbsrc nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 2 MOhm and 1 pF, corner near 70 kHz
+* 2 MOhm and 2 pF, corner near 40 kHz; 2 pF passes about 0.8 of the first stage past the driver's gate
 xrdrvn nbias gdn vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xrdrvp nbias gdp vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xcdrvn d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcdrvp d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcdrvn1 d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcdrvn2 d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcdrvp1 d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcdrvp2 d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * DIFFERENTIAL DC PATH
 * 8 MOhm from the first stage in a divider with the 2 MOhm mirror bias. Without it the driver
 * and source mismatch sets an open-loop output offset that drives the first stage to its limit.
@@ -97,14 +103,18 @@ xrdcp5 dcp4 dcp5 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdcp6 dcp5 dcp6 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdcp7 dcp6 dcp7 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdcp8 dcp7 gdp vss sky130_fd_pr__res_high_po w=0.35 l=1000
-* class AB on the PMOS side, 1 MOhm and 2 pF
+* class AB on the PMOS side, 1 MOhm and 3 pF
 xrabn ibias pgn vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrabp ibias pgp vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xcabn d1 pgn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcabp d2 pgp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcabn1 d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcabn2 d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcabn3 d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcabp1 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcabp2 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcabp3 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * MILLER COMPENSATION
-* about 4 kOhm in series, zero near 230 MHz
+* 4 kOhm in series, zero near 250 MHz
 xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=16
 xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=16
 xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 0.17 pF
@@ -116,17 +126,19 @@ xrsa fbp cms vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrsb fbn cms vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcsa fbp cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsb fbn cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmtail cmt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xcmsense cmd cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xcmref cmfb vcm cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xcmdiode cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcmmirror cmfb cmd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* zero near 30 MHz for the common-mode loop at code 0
+xcmtail cmt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcmsense cmd cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcmref cmfb vcm cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* a low overdrive keeps the sense pair saturated with the outputs near vdd/4 at ff_hot
+xcmdiode cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xcmmirror cmfb cmd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 3.3 kOhm and 2.4 pF, zero near 20 MHz for the common-mode loop at code 0
 xrcmc cmfb cmz vss sky130_fd_pr__res_high_po w=1.41 l=13.1
-xccmc cmz vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-* The sinks carry about a quarter of the output current. They pull the outputs down from vdd
+xccmc1 cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xccmc2 cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+* The sinks carry about 30% of the output current. They pull the outputs down from vdd
 * without the input pair, and leave enough range for the common-mode drift of the first stage.
-xsinkn outn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xsinkp outp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xsinkn outn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xsinkp outp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 .ends

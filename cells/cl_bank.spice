@@ -1,19 +1,20 @@
 .subckt cl_bank node t0 t1 t2 t3 t4 vss
 
 * FIXED PART
-* 304 units plus the amplifier's 14 units of C_in give 0.72 of the nominal 413 pF
-xcf node vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=304 m=304
+* 289 units plus the amplifier's C_in give 0.68 of the nominal 487 pF
+xcf node vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mult=289 m=289
 
 * TRIM BITS
-* bottom-plate switches, about 0.8 ohm on the MSB and scaled with the bit
-xc0 node b0 sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=10 m=10
-xc1 node b1 sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=20 m=20
-xc2 node b2 sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=40 m=40
-xc3 node b3 sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=80 m=80
-xc4 node b4 sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=160 m=160
-xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=2 ad=17.4 as=17.4 pd=121.2 ps=121.2
-xs1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=4 ad=34.8 as=34.8 pd=242.3 ps=242.3
-xs2 b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=8 ad=69.6 as=69.6 pd=484.6 ps=484.6
-xs3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=16 ad=139.2 as=139.2 pd=969.3 ps=969.3
-xs4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=32 ad=278.4 as=278.4 pd=1938.6 ps=1938.6
+* LSB of 11 units, 2.5% of the nominal node, so that the replica at one eleventh trims in whole units
+* bottom-plate switches of 6 um a unit, 0.7 ohm on the MSB
+xc0 node b0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mult=11 m=11
+xc1 node b1 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mult=22 m=22
+xc2 node b2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mult=44 m=44
+xc3 node b3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mult=88 m=88
+xc4 node b4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mult=176 m=176
+xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=2 ad=9.57 as=19.14 pd=66.58 ps=133.16
+xs1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=132 l=0.15 nf=4 ad=19.14 as=28.71 pd=133.16 ps=199.74
+xs2 b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=8 ad=38.28 as=47.85 pd=266.32 ps=332.9
+xs3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 w=528 l=0.15 nf=16 ad=76.56 as=86.13 pd=532.64 ps=599.22
+xs4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1056 l=0.15 nf=32 ad=153.12 as=162.69 pd=1065.28 ps=1131.86
 .ends cl_bank

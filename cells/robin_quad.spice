@@ -1,41 +1,20 @@
 .include mixer_core.spice
-.include cl_bank.spice
-.include bb_amp.spice
-.include rfi_bank.spice
-.include rfr_bank.spice
+.include baseband.spice
 .include bias_gen.spice
 .include cal_replica.spice
 .include strongarm.spice
 
 .subckt robin_quad rf_in lo0 lo1 lo2 lo3 if0 if1 if2 if3 t0 t1 t2 t3 t4
-+ cal_chg cal_dis cal_strobe cal_cmp i_outp i_outn q_outp q_outn vdd vss
++ cal_chg cal_dis cal_strobe cal_cmp i_outp i_outn q_outp q_outn vdd vdd_lo vss
 
 * MIXER CORE
-xmix rf_in lo0 lo1 lo2 lo3 n0 n1 n2 n3 vdd vss mixer_core
+* own supply pin, so that the buffers' current at four times the LO rate stays off vdd
+xmix rf_in lo0 lo1 lo2 lo3 n0 n1 n2 n3 vdd_lo vss mixer_core
 
-* NODE CAPACITANCE
-xcl0 n0 t0 t1 t2 t3 t4 vss cl_bank
-xcl1 n1 t0 t1 t2 t3 t4 vss cl_bank
-xcl2 n2 t0 t1 t2 t3 t4 vss cl_bank
-xcl3 n3 t0 t1 t2 t3 t4 vss cl_bank
-
-* BASEBAND AMPLIFIERS
-* the Q amplifier's outputs are crossed at the pins, so that i_out + j q_out
-* rotates positively for a tone above the LO
-xampi n0 n2 i_outp i_outn i_outp i_outn vcm ib_i vdd vss bb_amp
-xampq n1 n3 q_outn q_outp q_outn q_outp vcm ib_q vdd vss bb_amp
-
-* OWN-PATH FEEDBACK
-xfr0 n0 i_outp if0 if1 if2 if3 vss rfr_bank
-xfr2 n2 i_outn if0 if1 if2 if3 vss rfr_bank
-xfr1 n1 q_outn if0 if1 if2 if3 vss rfr_bank
-xfr3 n3 q_outp if0 if1 if2 if3 vss rfr_bank
-
-* CROSS FEEDBACK
-xfi0 n0 q_outp if0 if1 if2 if3 vss rfi_bank
-xfi2 n2 q_outn if0 if1 if2 if3 vss rfi_bank
-xfi1 n1 i_outp if0 if1 if2 if3 vss rfi_bank
-xfi3 n3 i_outn if0 if1 if2 if3 vss rfi_bank
+* BASEBAND
+* outputs tied to the feedback nets, which the loop bench keeps apart for its probes
+xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 i_outp i_outn q_outp q_outn
++ i_outp i_outn q_outp q_outn vcm ib_i ib_q vdd vdd vss baseband
 
 * BIAS
 xbias vdd vss ib_i ib_q vcm bias_gen
@@ -44,17 +23,12 @@ xbias vdd vss ib_i ib_q vcm bias_gen
 xrep cal_chg cal_dis t0 t1 t2 t3 t4 vrep vth vdd vss cal_replica
 xcmp vrep vth cal_strobe cal_cmp cal_cmpb vdd vss strongarm
 
+* SUPPLY DECOUPLING
+* 120 CU a supply, about 110 pF, puts the resonance with a 1 nH bond near 0.5 GHz, below the LO
+xdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=120 m=120
+xdeclo vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=120 m=120
+
 * WIRE LOAD ESTIMATES
-* star from the core to four banks and an amplifier input
-cw_n0 n0 vss 300f
-cw_n1 n1 vss 300f
-cw_n2 n2 vss 300f
-cw_n3 n3 vss 300f
-* amplifier outputs to the banks of both paths and the pins
-cw_oip i_outp vss 150f
-cw_oin i_outn vss 150f
-cw_oqp q_outp vss 150f
-cw_oqn q_outn vss 150f
 cw_lo0 lo0 vss 20f
 cw_lo1 lo1 vss 20f
 cw_lo2 lo2 vss 20f

@@ -1,6 +1,6 @@
 // Successive-approximation trim of the node capacitance against the RC replica.
 module cal_sar #(
-  parameter int unsigned RESET_CODE = 12,
+  parameter int unsigned RESET_CODE = 13,
   parameter int unsigned BIAS_CYCLES = 64,
   parameter int unsigned DIS_CYCLES = 16,
   parameter int unsigned CHG_CYCLES = 65

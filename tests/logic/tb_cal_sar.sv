@@ -10,7 +10,7 @@ module tb_cal_sar;
   localparam int CHARGE = 65;
   localparam int TRIAL = DISCHARGE + CHARGE + 1;
   localparam int DONE_EDGE = BIAS + 5 * TRIAL;
-  localparam int RESET_CODE = 12;
+  localparam int RESET_CODE = 13;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
