@@ -41,7 +41,7 @@ signoff: cosim layout-extract
 
 # CROSSINGS
 # outside CI: every bench's shortest run at the crossings, table in doc/crossings.md
-crossings: cosim
+crossings: cosim layout-extract
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # NOT BUILT YET
