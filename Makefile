@@ -3,6 +3,9 @@ TEMP ?= 27
 VDD ?= 1.8
 IF ?= 10
 JOBS ?= 3
+# Four runs at a time finish the receiver benches sooner than eight on this machine's eight
+# vCPUs, where a transient's CPU time grows with the load past four runs.
+SIGNOFF_JOBS ?= 4
 
 CONFIG := signoff/robin_quad.toml
 PYTHON ?= python3
@@ -37,7 +40,7 @@ test: unit cosim logic logic_reset signoff
 
 # every configuration in signoff/; both run whatever the first gives
 signoff: cosim layout-extract
-	$(SIGNOFF) run signoff/mixer_core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/mixer_core.toml; core=$$?; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG) && exit $$core
 
 # CROSSINGS
 # outside CI: every bench's shortest run at the crossings, table in doc/crossings.md

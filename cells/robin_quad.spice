@@ -24,7 +24,7 @@ xrep cal_chg cal_dis t0 t1 t2 t3 t4 vrep vth vdd vss cal_replica
 xcmp vrep vth cal_strobe cal_cmp cal_cmpb vdd vss strongarm
 
 * SUPPLY DECOUPLING
-* 120 CU a supply, about 110 pF, puts the resonance with a 1 nH bond near 0.5 GHz, below the LO
+* 120 units of 21.4 um a supply, about 110 pF, put the resonance with a 1 nH bond near 0.5 GHz, below the LO
 xdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=120 m=120
 xdeclo vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=120 m=120
 

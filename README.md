@@ -58,14 +58,14 @@ The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left
 
 ## Set-up
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (and matplotlib for `tools/plot_rx.py`), and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic and netgen, Python 3 with NumPy, pytest and the klayout module (and matplotlib for `tools/plot_rx.py`, the klayout program for the layout picture), and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
 make tb     # the whole receiver at transistor level for 700 ns (CORNER=tt TEMP=27 VDD=1.8 IF=10)
 make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.toml
 ```
 
-`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout`, `make model` and `make sweep` are not built yet.
+`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`, klayout.db) and runs `signoff run signoff/mixer_core.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS and the core's own gap row. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model` and `make sweep` are not built yet.
 
 ## Ports
 
@@ -79,7 +79,9 @@ make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.to
 | cal_cmp | out | comparator decision to cal_sar, high when the replica has crossed 12/19 of vdd |
 | i_outp, i_outn | out | differential I baseband at VCM, for a load of 1 pF and 100 kOhm a pin |
 | q_outp, q_outn | out | differential Q baseband at VCM, wired so that i_out + j q_out rotates positively for a tone at LO + IF |
-| vdd, vss | supply | 1.71 to 1.89 V |
+| vdd | supply | 1.71 to 1.89 V, amplifiers, bias and calibration |
+| vdd_lo | supply | 1.71 to 1.89 V, the mixer core (LO buffers) |
+| vss | supply | ground, the exposed pad |
 
 cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] and cmp, and drives the replica, the strobe, trim[4:0] and cal_done. After reset release it waits 64 cycles, then runs five trials MSB first and raises cal_done 474 cycles after release (14.8 us). With trim_load high at reset release it holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, since res_high_po moves the time constant by about 6% between -40 and 85 C.
 
@@ -87,10 +89,12 @@ cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] an
 
 | Folder | Contents |
 |---|---|
-| cells | one block a file in hand-written SPICE, with robin_quad.spice as the top level |
+| cells | one block a file in hand-written SPICE, with robin_quad.spice as the top level and baseband.spice as the baseband in place |
+| layout | the drawn mixer core and its picture |
+| crossings | the configuration of the crossing corners for `make crossings` |
 | rtl, mk | the calibration logic and its d_cosim build |
 | benches | ngspice decks and the command benches (rx, blocker, cal, tb) |
-| tools | the projection routine if_project.py and small helpers |
+| tools | the projection routine if_project.py, the crossing table, the extraction's finger merge and small helpers |
 | tests | unit tests of the routines, logic benches |
-| signoff | the sign-off configuration, the copy of the locked limits and the list of open items |
+| signoff | the sign-off configurations (receiver and drawn core), the copy of the locked limits and the list of open items |
 | doc | design notes, the design review table |
