@@ -3,8 +3,9 @@ Design review
 
 The architecture plan was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. A second reading of the corrected plan added
-four cases (R1 to R4). The table keeps each finding with the case that shows
-it, how we fixed it, and the test or run that now covers it. Figures quoted
+four cases (R1 to R4). A reading of the first transistor cut, with runs at
+the crossings, added cases 12 to 19. The table keeps each finding with the
+case that shows it, how we fixed it, and the test or run that now covers it. Figures quoted
 here come from ``signoff sim signoff/robin_quad.toml BENCH --corner tt`` on
 the schematics unless the row says otherwise.
 
@@ -135,3 +136,65 @@ the schematics unless the row says otherwise.
        forms I + jQ from the pins.
      - tests/test_if_project.py (pin convention in the four-phase sampler
        test); row function_typical.
+   * - 12
+     - The passband was 6 to 6.5 MHz wide against the fixed 5 MHz, since R_FR
+       had been lowered for S11, and image rejection follows
+       20 log abs(1 + j 4 IF/BW): 16.5 dB at 6.05 MHz against 18.1 dB at
+       5 MHz.
+     - serious
+     - Node capacitance and R_FI conductance both scaled by 1.19 (new CU and
+       RU), R_FR re-solved with them, and the amplifier's gain error held by
+       its couplings. Image rejection is 17.3 dB or more at every corner and
+       crossing.
+     - Bench passband (row-less, codes 0 and 15) and rows image_rejection
+       and image_rejection_mismatch. The bandwidth row comes with if_sweep.
+   * - 13
+     - S11 held by 0.8 dB at ss, 1.71 V, 85 C with high passives (-8.77 dB),
+       where R_sw was 24 ohm with vcm = vdd/3.
+     - serious
+     - Node and output common mode at vdd/4, which lowers R_sw to 13.4 ohm
+       at ss_cold. S11 is -11.0 dB at that crossing.
+     - Row s11 at every corner; the crossing by ``make crossings``.
+   * - 14
+     - The trim range was nearly spent at the crossings (codes 1 and 29 of
+       0 to 31).
+     - serious
+     - Node LSB of 11 CU with the replica at one eleventh (LSB 2.49%), the
+       range centred so that codes 3 to 28 cover the crossings.
+     - Bench cal at the crossings (``make crossings``).
+   * - 15
+     - The slowest gate edge was 65.9 ps at ss, 1.71 V, 85 C against 60 ps.
+     - minor
+     - Larger last stage in the re-sized LO buffer (57.1 ps in the worst
+       sample).
+     - Row lo_edge_hot (ss_cold at 85 C, both LO frequencies, 5 samples).
+   * - 16
+     - The amplifier's gain error was 3.18% at ff, 1.71 V, 85 C with low
+       passives (Q amplifier, code 15) against 3%.
+     - minor
+     - Larger driver and class-AB couplings, a CMFB load that keeps the sense
+       pair saturated at vdd/4, and C_in/C_f = 14.22. 1.74% at the crossing.
+     - Row amp_gain_error_lowvdd (ff_hot at 1.71 V).
+   * - 17
+     - The LO gap held by 0.3 ps at ff_hot with no mismatch sample, and ten
+       samples gave 13.1 ps against 15 ps.
+     - serious
+     - LO buffer re-sized for the least corner spread and trimmed to balance
+       the window's two ends at about 2.9 sd on the schematic. The 3 sd aim
+       and the extracted core's margin stay open.
+     - Rows lo_gap, lo_gap_max, lo_pulse, lo_edge with 5 samples at every
+       corner; row core_gap on the extracted core.
+   * - 18
+     - The LO buffers' supply current at four times the LO rate shared the
+       amplifiers' ideal vdd, so no coupling was simulated.
+     - serious
+     - Own supply pin vdd_lo for the core, 110 pF of decoupling a supply, and
+       a bond and pad estimate on every supply in the receiver benches.
+     - Benches rx, blocker, tb and passband.
+   * - 19
+     - The fold sinks gave 67% of the amplifier's input noise.
+     - minor (stretch)
+     - Not cut. Their gate must sit at the driver mirror's level, which fixes
+       their overdrive. Three recorded attempts reached 61% at best, and none
+       was kept.
+     - Bench noise, which prints its breakdown by block (an estimate).

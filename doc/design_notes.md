@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the decisions behind the first transistor-level cut of robin-quad, the failures met on the way with their causes and fixes, and what is still open. Every figure names its run. "sim" means `signoff sim signoff/robin_quad.toml BENCH --corner C` on the schematics. Block runs from the first design passes used scratch configurations with the same corners and are marked as such.
+These notes keep the decisions behind the transistor-level cuts of robin-quad, the failures met on the way with their causes and fixes, and what is still open. Every figure names its run. "sim" means `signoff sim signoff/robin_quad.toml BENCH --corner C` on the schematics, and "crossing" the same on `crossings/robin_quad_crossings.toml`, which adds the crossing corners. Block runs from the design passes used scratch configurations or scratch copies of a deck with the same corners and are marked as such. The second cut (lower common mode, larger node, centred trim range, re-sized LO buffer and amplifier couplings, core supply pin, drawn core) is described beside the first in each section.
 
 ## Receiver
 
@@ -19,20 +19,31 @@ The rx and blocker benches find the trim code in the calibration deck and then h
 
 Waveforms of the final bench at tt (IF code 15, trim 12, a 420 ns run of the tb deck with the gates, nodes, rf_in and supply saved, outside signoff): the four gates are clean 25% pulses in order with short gaps, the nodes sit at 0.597 V with about 1 mV of baseband swing in four phases, rf_in stays at VCM with 15 mV dips at the switching edges, and the supply current swings from 5.6 to 11.1 mA at four times the LO rate around a mean of 7.1 mA.
 
-Estimated wire loads sit on the nets between blocks in `cells/robin_quad.spice`: 300 fF on each node (star to four banks and an amplifier input), 150 fF on each amplifier output, 200 fF on each trim line and smaller loads elsewhere. The mixer core has none inside, since it will be drawn and extracted.
+Estimated wire loads sit on the nets between blocks: 300 fF on each node (star to four banks and an amplifier input) and 150 fF on each amplifier output in `cells/baseband.spice`, 200 fF on each trim line and smaller loads elsewhere in `cells/robin_quad.spice`. The mixer core has none, since the receiver benches simulate its extraction. The baseband in place (both amplifiers, the four cl_banks and the eight feedback banks) is one subcircuit, `cells/baseband.spice`, used by the top level and by the amp_loop, startup and noise benches. Its outputs and feedback nets are separate pins, so amp_loop can break the loops between them.
+
+## Supply
+
+The mixer core has its own supply pin, vdd_lo, so that the LO buffers' current at four times the LO rate (5.6 to 11.1 mA in the first cut) stays off the amplifiers' vdd. Each supply has 120 MIM units of 21.4 um as decoupling on chip, about 110 pF. The receiver benches feed vdd and vdd_lo each through 0.2 ohm and 1 nH (a bond wire) and vss through 0.05 ohm and 0.1 nH (the exposed pad with several down-bonds), so the rows are judged with the coupling simulated. The resonance of 1 nH with the decoupling sits near 0.48 GHz, below the LO. The power row adds both supplies.
+
+vss takes the exposed pad's estimate rather than a bond wire, because the RF current returns through the node capacitors to vss, and 1 nH there (6 ohm at 1 GHz) would sit in series with the 50 ohm port.
+
+A 150 ns run of the receiver deck at tt took the same CPU time with and without the package network (147 s against 155 s, run side by side). The on-chip ripple was not printed by a bench.
 
 ## Banks
 
-All banks share two units, so that the replica tracks the nodes by count:
+All banks share two units, so that the replica tracks the nodes by count. The second cut scales the node capacitance and the R_FI conductance both by k = 1.19, which holds the IF and narrows the band by 1/k, so both units changed size and every count stays a count:
 
-| Unit | Device | Value at tt |
-|---|---|---|
-| RU | res_high_po, w = 1.41, l = 45.6 | 10.78 kOhm |
-| CU | cap_mim_m3_1, w = l = 21.4 | 0.929 pF |
+| Unit | Device | Value at tt | first cut |
+|---|---|---|---|
+| RU (R_FI, replica, R_FR bits) | res_high_po, w = 1.41, l = 38 | 9.03 kOhm | l = 45.6, 10.78 kOhm |
+| CU (cl_bank, replica) | cap_mim_m3_1, w = l = 23.3 | 1.100 pF | w = l = 21.4, 0.929 pF |
+| C_in, C_f | cap_mim_m3_1, w = l = 21.4, 14 and 1 units | 0.929 pF | same |
 
-- cl_bank: 304 CU fixed, bits of 10, 20, 40, 80 and 160 CU with bottom-plate NMOS switches (60 to 960 um, about 0.8 ohm on the MSB). With the amplifier's 14 CU of C_in the node spans 297 to 583 pF, 0.72 to 1.41 of the nominal 413 pF. Measured with a scratch .ac deck at tt (kit models, not through signoff): 284 pF at code 0 and 570 pF at code 31 without C_in.
-- rfi_bank: 5 RU fixed plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side, under 1% of its branch at tt. 543 ohm with every bit on (539 ohm ideal), from an operating point in the same scratch deck.
-- rfr_bank: 3.97 kOhm fixed plus bits of long units (143 kOhm each, 1, 2, 4 and 8 of them) that add conductance with the code. The slope absorbs B sin(phi) of the amplifier's lag, taken from the measured closed-loop phase at 10 MHz (6.4 deg at tt). The fixed part sets the node's real part, which trades S11 at ss_cold against image rejection at ff_hot (section S11 and image rejection).
+- cl_bank: 289 CU fixed, bits of 11, 22, 44, 88 and 176 CU with bottom-plate NMOS switches of 6 um a unit (0.72 ohm on the MSB). With the amplifier's C_in and the wire load the node spans 332 to 707 pF, 0.68 to 1.45 of the 487 pF nominal, in steps of 12.1 pF (2.49%). In the first cut it was 304 CU with bits of 10 to 160 CU, 0.72 to 1.41 of 413 pF.
+- rfi_bank: 5 RU fixed plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%).
+- rfr_bank: 4.2 kOhm fixed (l = 17) plus bits of long units (120 kOhm, l = 518, the first cut's conductance times k), re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k. The first cut had 3.97 kOhm and 143 kOhm units.
+
+R_rep is 5 RU where the exact ratio would be 4.94 RU, so the IF sits about 1.2% high at every code.
 
 ## S11 and image rejection
 
@@ -51,28 +62,135 @@ With the plan's R_FR (7.23 kOhm fixed) the first full run gave S11 = -6.8 dB at 
 
 We took 3.97 kOhm (l = 16), between the last two, which leaves about 0.8 dB of S11 margin at ss_cold and about 1 dB of image-rejection margin at ff_hot. Three mismatch samples moved image rejection by up to 0.2 dB below nominal at a corner in the first full run. The ways to more margin are a lower R_sw (a wider switch, which costs LO power that the 14 mW row has little room for), less spread in the amplifier's lag, or an R_FR step that follows the trim code. None of them is built yet.
 
+### Second cut
+
+Targets: S11 of -9.5 dB or lower and image rejection of 16 dB or higher, with the three locked mismatch samples, at every corner and crossing, within the 14 mW power row. The levers were taken in the expected order: the lower common mode, then the node scaling with R_FR re-solved. The fixed R_FR goes from 3.97 kOhm (l = 16) to 4.2 kOhm (l = 17), and the code bits' unit from 143 kOhm to 120 kOhm (l = 518, the first cut's conductance times k), following (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k. The trim-driven R_FR step at high codes was not built: both targets hold with more than 1 dB to spare without it.
+
+Attempt 1 has the scaled node and R_FR above, with the S2 amplifier (rx, corners by sim, crossings on the crossings file, both through the patience configuration):
+
+| Corner | trim | gain (dB) | image rejection (dB) | S11 (dB) | power (mW) |
+|---|---|---|---|---|---|
+| tt | 13 | 27.456 | 17.786 | -15.219 | 13.271 |
+| ss_cold | 5 | 28.891 | 18.761 | -11.189 | 9.663 |
+| ff_hot | 24 | 26.165 | 17.290 | -17.188 | 18.170 |
+| ss_hot_high | 3 | 28.490 | 18.424 | -10.618 | 12.113 |
+| ff_lowv_hot_low | 24 | 26.163 | 17.764 | -16.264 | 15.353 |
+| ss_cold_low | 28 | 25.575 | 17.951 | -16.687 | 12.278 |
+| ff_hot_high | 3 | 28.934 | 17.652 | -12.818 | 14.191 |
+
+The final design has the same node with the final amplifier (first cut's first stage, larger couplings, C_in/C_f = 14.22):
+
+| Corner | trim | gain (dB) | sideband (dB) | image rejection (dB) | S11 (dB) | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 13 | 27.487 | 72.415 | 17.772 | -16.060 | 13.251 |
+| ss_cold | 5 | 28.920 | 67.191 | 18.744 | -11.647 | 9.608 |
+| ff_hot | 24 | 26.158 | 73.778 | 17.282 | -18.196 | 18.217 |
+| ss_hot_high | 3 | 28.498 | 68.970 | 18.385 | -11.010 | 12.105 |
+| ff_lowv_hot_low | 24 | 26.142 | 72.197 | 17.706 | -17.120 | 15.396 |
+| ss_cold_low | 28 | 25.627 | 70.623 | 17.967 | -17.505 | 12.119 |
+| ff_hot_high | 3 | 28.899 | 71.377 | 17.573 | -13.633 | 14.311 |
+
+Power is a row at tt only (13.251 mW against 14). The mixer core files changed between these runs (another owner's LO buffer re-size), which is the likely cause of the 0.8 to 1 dB S11 moves at tt and ff_hot between the two tables.
+
 ## LO path and switch quad
 
-One lo_buffer channel is an input NAND2 of lo and nand_next, an inverter to the phase node, a two-high gating NAND2 of the phase and nand_prev that drives nand_out (the ring net to both neighbours), and three inverters to the switch gate. The gap is the fall delay of the next channel's gating NAND less the skew of the driver chain. The gating NAND alone gives about 55 ps at tt, so the chain is skewed the other way: the first inverter has a high threshold (n 2.4, p 4 um) and the second a weak pull-up (n 6, p 9 um). The first inverter's NMOS width is the gap trim, about 3 ps per 0.1 um. The last stage (n 12, p 40 um) makes 60 ps edges into about 120 fF at ss_cold.
+One lo_buffer channel is an input NAND2 of lo and nand_next, an inverter to the phase node, a two-high gating NAND2 of the phase and nand_prev that drives nand_out (the ring net to both neighbours), and three inverters to the switch gate. The gap is the gating NAND's fall in the next channel plus the rise path of its chain (stage-1 rise, stage-2 fall, stage-3 rise) less the fall path of this channel's chain, all counted from the ring net's rise. Each path is 130 to 190 ps long, so the 15 to 35 ps window is a small difference of two long delays. PMOS-driven transitions slow by 1.5 to 1.8 times from ff_hot to ss_cold and NMOS-driven ones by 1.15 to 1.3 times, and the rise path holds one PMOS transition more than the fall path, so the first cut's gap spread 2.2 to 1 over the corners.
 
-The switches are nfet_01v8, W = 96 um (24 fingers), L = 0.15 um.
+The second cut keeps the topology and re-sizes for the least spread with the edge at ss, 85 C under 60 ps: a stronger stage-1 pull-up, a stage-2 pull-up that stays weak against its pull-down, and a larger last stage. The first inverter's NMOS stays the gap trim (+0.1 um moves the gap by +2.0 ps at ff_hot, +2.7 ps at ss_cold and +3.1 ps at ss, 85 C).
 
-Bench lo (20 fF on each gate and ring net, 40 ps LO edges through 50 ohm, RF port through 50 ohm and 0.5 pF, 413 pF on each node), scratch configuration with the project's corners:
+| Device | W (um) | nf | first cut |
+|---|---|---|---|
+| enable_na, enable_nb, enable_pa | 1 | 1 | same |
+| enable_pb, gate_pa | 0.42 | 1 | same |
+| phase_n / phase_p | 1.5 / 3.5 | 1 | same |
+| gate_na, gate_nb | 4.95 | 1 | 5 |
+| gate_pb | 6 | 2 | same |
+| drive1_n (gap trim) | 2.185 | 1 | 2.4 |
+| drive1_p | 6 | 1 | 4 |
+| drive2_n | 6.3 | 2 | 6 |
+| drive2_p | 12.45 | 3 | 9 |
+| drive3_n | 16.5 | 3 | 12 |
+| drive3_p | 47.5 | 10 | 40 |
+| switch | 96 | 24 | same, L = 0.15 |
 
-| Corner | LO | gap (ps) | pulse (ps) | edge (ps) | LO power (mW) | R_sw (ohm) |
+All lengths are 0.15 um. The kit's model depends on the finger width, so nf is part of the size (drive2_p with nf = 2 in place of 3 moved the gap by 4.6 ps). Junction areas follow the shared-diffusion rule of the kit's symbols, int((nf+1)/2) drain and int((nf+2)/2) source regions of W/nf by 0.29 um. The switch has rf on its 12 inner drains (ad 13.92 against 27.84 um² before).
+
+With the common mode at vdd/4 and the shared junctions the first cut's sizes gave 14.12 ps at ff_hot, under the 15 ps row, and a 65.9 ps edge at ss, 85 C. Attempts (1 GHz, gap at ff_hot / ss_cold / ss 85 C, scratch runs of the lo deck):
+
+| Attempt | gap (ps) | edge ss, 85 C (ps) | LO power (mW) |
+|---|---|---|---|
+| first cut, 0.6 V, per-finger junctions | 15.4 / 34.3 / 34.07 | 65.9 | 4.37 tt |
+| first cut, vdd/4, shared junctions | 14.12 / 31.04 / 30.47 | 65.1 | 4.31 tt |
+| linear step on eight widths | 16.23 / 29.21 / 29.49 | 71.5 | 4.98 ff_hot |
+| weak stage-2 pull-up | 7.69 / 6.85 / 14.18 | 65.5 | 5.04 ff_hot |
+| skew in stage 1 | 18.41 / 34.10 / 38.73 | 62.1 | 5.08 ff_hot |
+| search over six widths, drive1_n 2.2 | 18.01 / 28.64 / 29.70 | 56.6 | 4.73 tt |
+| second cut, drive1_n 2.185 | 17.69 / 28.22 / 29.23 | 56.6 | 4.73 tt |
+
+The weak stage-2 pull-up nearly removes the spread, but its slow rise makes the edge too slow at ss, 85 C, and every way of raising its gap brought the spread back.
+
+Bench lo (sim lo at each corner and both LO frequencies, 5 mismatch samples a row as CI runs them). Each cell gives the nominal figure and then the worst sample:
+
+| Corner | LO | gap min (ps) | gap max (ps) | pulse (ps) | edge (ps) | LO power (mW) |
 |---|---|---|---|---|---|---|
-| tt | 1.0 GHz | 21.1 | 228.9 | 53.2 | 4.37 | 17.1 |
-| ss_cold | 1.0 GHz | 34.3 | 215.7 | 58.2 | 3.74 | 24.4 |
-| ff_hot | 1.0 GHz | 15.4 | 234.6 | 53.0 | 5.07 | 14.1 |
-| tt | 0.8 GHz | 20.6 | 291.9 | 53.2 | 3.51 | |
-| ss_cold | 0.8 GHz | 32.2 | 280.3 | 58.3 | 3.03 | |
-| ff_hot | 0.8 GHz | 15.3 | 297.2 | 53.0 | 4.06 | |
+| tt | 0.8 GHz | 19.79 / 17.09 | 19.79 / 21.98 | 292.7 / 287.2 | 47.2 / 47.3 | 3.79 |
+| tt | 1 GHz | 20.03 / 17.31 | 20.03 / 22.23 | 230.0 / 224.4 | 47.2 / 47.4 | 4.73 |
+| ss_cold | 0.8 GHz | 27.93 / 23.75 | 27.94 / 31.32 | 284.6 / 276.8 | 53.5 / 53.8 | 3.28 |
+| ss_cold | 1 GHz | 28.22 / 24.25 | 28.22 / 31.92 | 221.8 / 213.8 | 53.4 / 53.6 | 4.07 |
+| ff_hot | 0.8 GHz | 17.65 / 15.62 | 17.65 / 19.23 | 294.9 / 290.6 | 43.9 / 44.0 | 4.40 |
+| ff_hot | 1 GHz | 17.69 / 15.65 | 17.69 / 19.27 | 232.3 / 228.1 | 43.8 / 44.0 | 5.50 |
+| ss, 85 C | 0.8 GHz | 27.82 / 24.08 | 27.82 / 30.83 | 284.7 / 276.9 | 56.9 / 57.1 | 3.42 |
+| ss, 85 C | 1 GHz | 29.23 / 25.53 | 29.23 / 32.75 | 220.8 / 212.6 | 56.6 / 56.8 | 4.23 |
 
-Two budgets of the plan are missed here, and we chose to keep them missed for now:
-- R_sw is 17 ohm at tt against 8 to 12 ohm. This kit's nfet_01v8 gives about 1.64 kOhm um at the switch's bias, so 10 ohm needs about 164 um, and a chain sized for that drew 5.7 mW. With 17 ohm the receiver still meets s11 and conversion_gain at every corner, because R_FR is sized on the whole node, but the S11 margin at ss_cold is under 1 dB (section S11 and image rejection).
-- The LO path takes 4.37 mW at tt against 3.5 mW. The switch gates alone take 0.31 mW a channel. The chip total stays under the 14 mW row (12.8 mW at tt).
+The ss, 85 C case is kept as the rows lo_edge_hot and lo_gap_max_hot (corner ss_cold at 85 C). Its least gap is 24.08 ps, so the gap minimum has no row there. At ff, 1.71 V, 85 C the gap is 22.4 to 22.6 ps and the edge 47.9 ps.
 
-The gap margin is thin at the corners: 0.4 ps at ff_hot and 0.7 ps at ss_cold. Mismatch and drawn wiring will part the four channels, which the identical channels of the bench do not show.
+Ten samples at the window's two ends (sim lo --samples 10; each sample's figure is the worst of its four channels):
+
+| Corner | LO | gap min mean, sd, worst (ps) | gap max mean, sd, worst (ps) | margin |
+|---|---|---|---|---|
+| ff_hot | 0.8 GHz | 16.43, 0.50, 15.62 | 18.32, 0.62, 19.23 | 2.9 sd to 15 ps |
+| ff_hot | 1 GHz | 16.47, 0.50, 15.65 | 18.36, 0.62, 19.27 | 2.9 sd to 15 ps |
+| ss_cold | 1 GHz | 25.62, 1.15, 23.75 | 29.91, 1.28, 31.92 | 4.0 sd to 35 ps |
+| ss, 85 C | 1 GHz | 26.73, 1.10, 24.90 | 30.83, 1.37, 32.75 | 3.0 sd to 35 ps |
+
+drive1_n at 2.2 um gave 3.6 sd at ff_hot and 2.7 sd at ss, 85 C, so 2.185 um balances the two ends at about 2.9 sd. The 3 sd aim is missed by a little on the schematic, and more on the extraction (section Mixer core layout). Sizing has reached its limit here, since the gap stays a difference of two chain delays. A skewed last stage (slow rise, fast fall), which makes the gap one delay, is the next step and changes the drawn core.
+
+R_sw from bench switch at vdd/4: 12.55 ohm at tt, 13.44 ohm at ss_cold and 11.79 ohm at ff_hot (17.1, 24.4 and 14.1 ohm at 0.6 V). LO power is 4.73 mW at tt and 1 GHz, 0.36 mW over the first cut and 1.23 mW over the plan's 3.5 mW, which buys the edge at ss, 85 C and the centring.
+
+## Mixer core layout
+
+`layout/mixer_core.py` draws the core with klayout.db from the kit's layers, with the device sizes in a table at its top. One channel (LO buffer, switch and the gate wire between them) is drawn once and placed four times as mirror images, so the four gate wires are equal by construction. The switches sit at the centre, each 24 fingers of 4 um with a dummy finger at each end and rf on the inner drains. The rf straps meet on a met2 bar at the centre, where rf is labelled. Each buffer is an NMOS row on a vss rail with a p-tap strip, a PMOS row in an n-well under a vdd rail, and five met2 lanes between them. The ring nets run as met3 stubs to four met4 spines at the centre, 2 um apart, which loads them within 0.44 fF of each other. A p-tap ring on li and met1 surrounds the core as vss.
+
+![Mixer core layout](mixer_core_layout.png)
+
+The dummy fingers have their gate tied to the outer diffusion, so gate, source and drain all sit on the node and LVS drops them as shorted. With the gates on vss LVS kept them and failed the device count. The core is 45.15 x 50.15 um (mixer_core.area_um2 = 2264.3).
+
+`make layout` writes build/gds/mixer_core.gds and runs `signoff run signoff/mixer_core.toml` (kind analog): Magic's full DRC and the kit's KLayout deck, netgen LVS, capacitance-only extraction and the row core_gap on the core alone. The planted fault lo_wire_crossed takes channel 1's nand_prev from ring2 instead of ring0 in a patched copy of the script, and LVS fails on it. Signoff run of mixer_core.toml on commit be2534a (clean clone under `.ci/run`): SIGNOFF PASS, with DRC clean, LVS matched, the fault caught and core_gap 15.87 ps at ff_hot and 0.8 GHz.
+
+Extraction of the drawn core (signoff extract, capacitance only, 315 capacitors), each net's capacitance summed over its capacitors to every other net:
+
+| Net | fF |
+|---|---|
+| rf | 82.3 (18.2 to each node, 1.8 to each gate, 1.5 to vss) |
+| g0 to g3 | 23.2 each |
+| ring0 to ring3 | 17.3 to 17.8 |
+| n0 to n3 | 23.8 each |
+
+The lo bench's estimates were 20 fF on each gate and ring net. Most of rf's capacitance is the coupling of the switch's interleaved drain and source lines to the nodes. A scratch layout with 0.40 um in place of 0.30 um between the switch gates gave 16.6 fF a node for 33% more junction area, so 0.30 um stays.
+
+Gap, pulse and edge on the extracted core (bench core, no mismatch):
+
+| Corner | LO | gap min / max (ps) | pulse (ps) | edge (ps) |
+|---|---|---|---|---|
+| ff_hot | 0.8 GHz | 15.87 / 17.08 | 295.2 | 46.3 |
+| ff_hot | 1 GHz | 16.00 / 17.19 | 232.6 | 46.3 |
+| ss_cold | 0.8 GHz | 25.27 / 26.38 | 285.6 | 55.1 |
+| ss_cold | 1 GHz | 27.46 / 28.55 | 220.7 | 55.0 |
+| ss, 85 C | 1 GHz | 29.67 / 31.15 | 218.0 | 58.9 |
+
+The extracted gaps span 15.9 to 31.2 ps, 3.7 ps wider than on the schematic, and the ring nets, which are not mirrored, part the channels by about 1.2 ps. With the sample spreads of the schematic this leaves less than 2 sd at ff_hot, and the core row runs no mismatch sample. A first draft with heavier ring wiring (21 fF a ring net) met the gap at ff_hot with 16.2 ps but missed pulse, largest gap and edge at ss_cold (198.7, 50.8 and 60.9 ps), so the layout has no spare load to trade.
+
+The receiver benches simulate this extraction. Magic writes each finger as its own device (228 in all), which cost 22% more CPU in a 100 ns receiver run (73 s against 60 s on the schematic, the three decks run side by side). `tools/lean_netlist.py` merges the parallel fingers of each device back into one multi-finger device with the summed junctions and drops the shorted dummies (68 devices, every capacitor kept). The same run on the merged netlist took 61 s. The models configuration points its extracted key at that netlist (`make layout-extract`).
 
 ## Baseband amplifier and bias
 
@@ -101,6 +219,48 @@ The lag at 10 MHz is 8.2 deg at ss_cold against the plan's 7 deg (closed-loop po
 
 Start-up (bench startup, 1 us and 1 ms ramps, and a case that starts with both outputs and the OTA inputs at vdd) settles within 0.24 us at every corner. The OTA inputs then return through R_dc (C_in + C_f), about 42 us, and are still up to 0.38 V off vcm 30 us after the held case at ff_hot. settle_us does not cover this slow return.
 
+### Second cut
+
+bias_gen's divider is now four equal res_high_po units (vcm = vdd/4, 4.5 uA), and the benches' 0.6 V sources follow as {vdd/4}.
+
+The first-stage gain was never the limit it was taken for. In place at ff_hot, code 15, the open-loop gain at 1 MHz was 612 with 18 deg of lag (first stage 163, second stage 3.8, the driver coupling passing 0.61 of the first stage and the class-AB coupling 0.76). With C_p near 1.3 pF the local feedback factor is 0.0605, so the local loop gain is about 37 and takes about 2.7% of gain, plus 0.26% from the 3 MOhm across C_f. The Tian loop gain of the bench (54 dB at 1 MHz) is larger because it also holds the outer path through the node.
+
+Attempts, all in a scratch copy of amp_loop's deck with one bb_amp changed (ngspice with signoff's start-up file):
+
+| Variant | Change from the first cut | gain error ff_hot (%) | PM ff_hot (deg) | lag 10 MHz ff_hot (deg) | startup from held outputs |
+|---|---|---|---|---|---|
+| first cut, vdd/4, old node | none | 3.06 | 55.6 | 5.38 | 0.19 to 0.30 us |
+| A | sinks L = 2, loads L = 1, sense pull-up, CMFB diode W 16 L 1 | 2.70 | 55.2 | 5.73 | not run |
+| S2 | split sinks (three quarters from an ibias mirror at L = 2), loads L = 1, couplings 2 and 3 pF, CMFB diode | 1.96 | 53.7 | 5.27 | 15 us at tt, never at ss_cold |
+| O12 | couplings 2 and 3 pF, CMFB diode | 2.93 | 56.0 | 5.52 | 0.07 to 1.08 us |
+| G | O12 with loads L = 0.75, sense caps 0.2 pF | 2.02 | 54.1 | 5.93 | 15.4 us at ss_cold |
+| H | O12 with sinks W 240 L 2, sense caps 0.2 pF | 2.87 | 54.2 | 5.78 | 8.2 us at tt |
+| final | O12 with C_in/C_f = 14.22 | 1.43 | 58.8 | 5.51 | 0.07 to 1.12 us |
+
+The node scaling was already in place from S2 on, so the code-15 load is 1/1.19 of the first cut's. Every variant that raised the first stage's output resistance (longer loads, longer sinks) failed the start-up case with held outputs. Its inputs return through R_dc (C_in + C_f) in about 42 us, and when the input pair turns back on near 14 us the differential loop bursts (d1 - d2 of +-0.49 V, outputs +-1 V, near 5.5 MHz) while the amplifier's gain is still low and the R_FI quadrature current overloads the node. With the first cut's first stage the burst stays under the 30 mV settling band. The split sink has a second fault of its own: with the input pair off its mirror still sinks 353 uA against the 160 uA loads, so the first stage latches low.
+
+The final amplifier keeps the first cut's first stage and changes:
+- driver coupling 1 to 2 pF (two 1 pF units, corner near 40 kHz), class-AB coupling 2 to 3 pF (three 1 pF units), so that the second stage gets about 0.8 of the first stage's swing;
+- CMFB diode and mirror W 8 L 2 to W 16 L 1, which keeps the sense pair saturated with the outputs near vdd/4 at ff_hot (output common-mode error 19.4 mV before, 2.4 mV after);
+- a small fifteenth C_in part (w = l = 10 um, 0.22 unit), so C_in/C_f = 14.22 and the closed-loop gain at code 15 sits near 14 after the 1.5 to 3% that the finite loop gain takes there; the IF moves with the realised gain, so this also centres the IF;
+- the CMFB zero capacitor (34.5 um) is two 24.4 um units, and the class-AB capacitors (31.5 um) are three 22.2 um units, all within the kit's 30 um MIM limit;
+- shared-diffusion areas on every multi-finger device, int((nf+1)/2) drains and int((nf+2)/2) sources of W/nf by 0.29 um.
+
+amp_loop after the change (sim, nominal):
+
+| Figure | tt | ss_cold | ff_hot | ff_hot at 1.71 V (crossing) |
+|---|---|---|---|---|
+| gain_error_pct | 0.896 | 0.826 | 1.433 | 1.735 |
+| pm_deg | 60.96 | 63.60 | 58.82 | 59.76 |
+| cmfb_pm_deg | 78.29 | 82.72 | 74.56 | 75.74 |
+| phase_10m_deg | 6.82 | 8.75 | 5.51 | 5.91 |
+| ugf_mhz | 81.6 | 64.9 | 99.2 | 92.6 |
+| tail_headroom_mv | 678 | 474 | 853 | 726 |
+| supply_ma (an amplifier) | 2.484 | 1.728 | 3.479 | 3.315 |
+| out_cm_error_mv | 0.78 | 0.43 | 2.45 | 3.25 |
+
+startup after the change (sim): settle_us at most 0.114 (tt), 0.228 (ss_cold) and 1.119 us (ff_hot) over the 1 us and 1 ms ramps and the held case.
+
 ## Calibration
 
 The replica charges C_rep through R_rep from vdd for 65 cycles of the 32 MHz clock, then the StrongARM compares vrep with 12/19 of vdd. R_rep is 4.5 RU (two parallel strings of nine) and C_rep is 32 CU fixed plus bits of 1 to 16 CU, one tenth of the node bank in the same units. chg falls on the edge on which the strobe rises, so the comparator reads a held voltage. The vth divider is 19 units of two parallel RU with 32 CU on vth, which keeps the strobe's kickback common mode. The StrongARM input pair is 64 um by 2 um a side for offset, with inverter buffers into a NOR SR latch.
@@ -119,6 +279,22 @@ Bench cal, scratch configuration with the project's corners plus the two far end
 
 With 5 mismatch samples a corner the worst error was 1.83% (ss, high passives, 85 C). Comparator offset from a scratch bisection deck, 20 samples a corner: sigma 0.92 mV at tt, 0.67 mV at ss_cold and 1.23 mV at ff_hot. That deck is not part of the project, so the offset figure has no row.
 
+### Second cut
+
+The replica sits at one eleventh of the node: 27 CU fixed plus bits of 1 to 16 CU, and two parallel strings of ten RU (45.2 kOhm). The trim range is set so that the needed span (0.749 to 1.388 of nominal, from the first cut's crossing codes) sits between codes 2.7 and 28.4. cal (sim at the corners, crossings at the rest), after the change:
+
+| Corner | trim code | tau (us) | error after (%) | error untrimmed at code 12 (%) |
+|---|---|---|---|---|
+| tt | 13 | 2.0073 | 0.367 | -2.123 |
+| ss_cold | 5 | 1.9850 | 0.748 | 20.771 |
+| ff_hot | 24 | 2.0029 | 0.147 | -23.271 |
+| ss_hot_high | 3 | 1.9773 | 1.135 | 28.254 |
+| ff_lowv_hot_low | 24 | 2.0038 | 0.192 | -23.234 |
+| ss_cold_low | 28 | 2.0049 | 0.245 | -28.737 |
+| ff_hot_high | 3 | 2.0057 | 0.286 | 30.108 |
+
+Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in cal_sar is now 13, the tt result. The logic bench carries the same value in its own localparam, which was changed with it, and `make -f mk/logic.mk logic logic_reset` gives failures = 0 and unknown_outputs = 0. The d_cosim library was rebuilt from the new RTL.
+
 ## Noise
 
 Bench noise is an estimate from .noise on the linear equivalent. The switch quad is replaced by 4(R_A + R_sw) on each node, 200 ohm for the source and 40 ohm for the switch, so folding from the LO harmonics is left out. The noise figure is the whole output noise at 10 MHz over the part that the four source resistors give, found from a second run with those resistors noiseless. A lone res_high_po unit gave exactly its thermal noise in .noise (13.37 nV/rtHz for 10.78 kOhm at 27 C), so the kit's poly resistors do make noise there.
@@ -130,6 +306,44 @@ Bench noise is an estimate from .noise on the linear equivalent. The switch quad
 | ff_hot | 21.8 | 125 |
 
 Sim noise at each corner, on commit 3f6130c. The plan expected about 13 dB at this power. We have not yet split the output noise by its sources, so the share of each amplifier's noise carried into the other path's node through R_FI (the plan's reading of the gap) is not measured.
+
+### Second cut
+
+Bench noise now prints its breakdown by block through `benches/noise_parts.py` (its post script), which sums every device's output noise from ngspice's `print all` after the first noise run. It fails when a device falls in no block or when the parts do not add up to the total within 1%.
+
+| Run | nf_db | output (nV/rtHz) | input pairs | fold sinks | rest of the amplifiers | banks | source | switch | fold sinks' share of the amplifiers |
+|---|---|---|---|---|---|---|---|---|---|
+| first cut, vdd/4, old node (sim tt) | 23.03 | 176.9 | 21.67% | 66.01% | 11.41% | 0.31% | 0.50% | 0.10% | 66.6% |
+| S3, split sinks with the first cut's loads (scratch) | 23.94 | 200.0 | 25.15% | 60.90% | 13.18% | 0.29% | 0.40% | 0.08% | 61.4% |
+| final (sim tt) | 24.55 | 217.2 | 21.72% | 66.19% | 11.42% | 0.25% | 0.35% | 0.07% | 66.6% |
+
+The fold sinks' share was not cut. Their gate sits at the first stage's output common mode, which must equal the driver mirror's gate voltage (near 0.62 V) because a fifth of the first stage reaches the drivers at DC, so the sinks' overdrive and gm/I are fixed by that level. The attempts: a pull-up shift of the sense (A: d1 95 mV under the driver mirror at ss_cold, driver current -31%), a split sink from an ibias mirror (S2, S3: share 61%, latches with the input pair off), a degenerated sink (the first stage 134 mV above the driver mirror, driver current +50%), and a mirror fed by slices of the input pair (the slices go into triode at ff_hot, where the tail is 0.74 V, and the main sink's gm/I only falls from 11.6 to 9). Three recorded attempts, so the share stays at its best figure, 61% (S3, not kept), and 66.6% in the final design. The noise figure rose by 1.5 dB with the node scaling, since B grows with k and carries each amplifier's noise into the other path's node. The stretch row stays missed.
+
+## Passband
+
+Bench passband (row-less) calibrates, then runs the receiver for a 2 us window with 21 tones of 0.5 mV each, 0.5 MHz apart, across IF +-5 MHz, and projects each tone onto its own frequency. At tt (trim code 13):
+
+| IF code | core | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) |
+|---|---|---|---|---|---|---|
+| 0 | extracted | 2.497 | -0.11% | -0.127 to 5.121 | 5.247 | 27.28 |
+| 15 | schematic | 10.316 | +3.16% | 7.718 to 12.915 | 5.197 | 27.53 |
+
+The code-15 run was made before the receiver configuration took the drawn core. The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model, which is not built yet. The code-15 centre sits 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+
+## Crossings
+
+`make crossings` runs the benches at the crossings of the specification's ranges (ss at 1.71 V and 85 C with high passives, ff at 1.71 V and 85 C with low passives, ss at 1.71 V and -40 C with low passives, ff at 1.89 V and 85 C with high passives, and the receiver with a 0.8 GHz LO at tt and ss_cold) and writes `doc/crossings.md`, which names its generator and commit. It runs outside CI. The committed table holds the cal, lo, amp_loop and startup benches. The receiver's crossing runs (two 700 ns transients each) took longer than this pass allowed beside the CI rehearsal, so its figures below come from the sim runs of the margin work on the schematic core, and the 0.8 GHz LO case of the receiver was not run on the second cut.
+
+| Crossing | trim | gain (dB) | image rejection (dB) | S11 (dB) | first cut S11 (dB) | own-row misses |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, 85 C, high passives | 3 | 28.50 | 18.39 | -11.01 | -8.77 | none (LO edge 57.1 ps in the worst sample, row lo_edge_hot) |
+| ff, 1.71 V, 85 C, low passives | 24 | 26.14 | 17.71 | -17.12 | -13.45 | none (gain error 1.74%, row amp_gain_error_lowvdd) |
+| ss, 1.71 V, -40 C, low passives | 28 | 25.63 | 17.97 | -17.51 | -12.33 | none |
+| ff, 1.89 V, 85 C, high passives | 3 | 28.90 | 17.57 | -13.63 | -12.18 | none |
+
+The trim codes at the crossings run from 3 to 28, so three codes remain at each end of the range.
+
+The committed table (commit 16b6844) has one miss. The start with the outputs and OTA inputs held at vdd and a 1 us ramp settles in 9.77 us at ss, 1.71 V, -40 C with low passives, against 5 us (the row bias_startup_cases holds 0.38 us or less at the project's corners and the other crossings). It is the held-output return of the section Baseband amplifier: low passives give the smallest C_in and C_f with the slow transistors, and the differential loop rings while the input pair turns back on. The case has no corner in the project's configuration, since it needs slow transistors with low passives, so it stands in signoff/pending with its figure. The tool exits non-zero on it, as it does on any failed run.
 
 ## Simulation cost
 
@@ -157,6 +371,18 @@ Then the whole rx bench at tt (wanted and image transients) on the final design 
 
 At ss_cold the used setting gave 27.577 dB, 17.658 dB and -8.831 dB against 27.574, 17.652 and -8.834 at reltol 1e-3. The benches use trap at reltol 2e-3 with a 10 ps step ceiling, within 0.013 dB of the reference. The rx bench saves only the four outputs, the port and the supply current.
 
+### Second cut
+
+The second cut's receiver transients cost several times the first cut's figures on this machine, and we could not take an idle measurement in this pass, since every run was made beside other simulations. Figures with the load average of the machine at the time:
+
+| Run | load | CPU a 700 ns transient (s) |
+|---|---|---|
+| first cut (f4d17b4), tb at tt, schematic | about 5 | 461 |
+| second cut, rx at tt, schematic core, from the sim runs of the margin work | about 7 | 623 |
+| second cut, rx at the three corners and four crossings, same runs | 4 to 13 | 504 to 664 |
+
+The first cut's own notes give 134 s for the same tb run alone, so this machine's cores under load run the same deck about 3.4 times slower than the figures above. The extracted core adds nothing measurable once its fingers are merged (section Mixer core layout). The 3 CPU-minute aim for a transient on an idle machine is therefore not shown here. The bench limits (`minutes`) are 45 for rx and passband and 30 for blocker and tb, so that a loaded CI run does not stop a transient that is merely slow.
+
 ## Design failures
 
 | Block | Failure | Cause | Fix |
@@ -183,14 +409,24 @@ At ss_cold the used setting gave 27.577 dB, 17.658 dB and -8.831 dB against 27.5
 | rx bench | S11 -6.8 dB at ss_cold | the node's real part falls at ss_cold with high resistors, the amplifier's larger lag and a higher R_sw | fixed R_FR from 7.23 to 3.97 kOhm (section S11 and image rejection) |
 | rx bench | output common mode drifted from 0.546 to 0.626 V through the measurement window | every LO phase started low, so no switch conducted in the operating point, rf_in floated behind the 1 nF DC block, and the block recharged through the nodes for about 600 ns | phase 0 is centred on t = 0, so switch 0 conducts in the operating point. The common mode is then flat at 0.597 V from the start, and at tt gain moved from 27.63 to 27.43 dB and S11 from -12.3 to -11.7 dB |
 | rx bench | two runs stopped with "time is not increasing" | wrdata printed 9 digits, and ngspice took steps finer than that near 700 ns | 15 digits, and the reader keeps the last row of a repeated printed time while still failing on time that goes backwards |
+| lo_buffer | gap 14.12 ps at ff_hot and a 65.1 ps edge at ss, 85 C | the lower common mode slows the gate's fall, and the first cut's last stage was too weak at the hot slow crossing | re-sized chain and last stage, gap trim 2.185 um |
+| mixer_core layout | core_gap 11.67 ps at ff_hot on the first drawn core | the drawn core carried the first cut's buffer sizes, and the extracted loads shorten the gap | drawn with the re-sized buffer, 15.87 ps |
+| mixer_core layout | LVS device count 40 against 36 | dummy fingers with the gate on vss and both sides on the node are not dropped | dummy gates tied to their own node, so the dummy is shorted |
+| mixer_core layout | 22% more CPU in the receiver transient | Magic writes each finger as its own device | parallel fingers merged by tools/lean_netlist.py |
+| bb_amp | output common mode 19.4 mV under vcm at ff_hot | at vdd/4 the CMFB sense pair went into triode against its 0.75 V diode load | CMFB diode and mirror W 16, L 1 |
+| bb_amp | start from held outputs never settled at ss_cold | longer first-stage loads raised its output resistance, and the differential loop burst when the input pair turned back on while the node was overloaded | the first cut's first stage kept, gain error taken from the couplings and C_in/C_f instead |
+| rx bench | runs stopped at the 20-minute bench limit | the receiver transient costs several times more CPU under load on this machine | limits of 45 minutes for rx and passband, 30 for blocker and tb |
 
 ## Open
 
-- The plan's budgets for R_sw and LO power are missed (section LO path and switch quad).
-- The amplifier's lag at 10 MHz is 8.2 deg at ss_cold against 7 deg.
-- The OTA inputs need about 150 us to return after a start with the outputs at vdd. No row covers it yet.
-- The vth divider draws 17.6 uA at all times. It is not switched off after calibration.
-- The comparator's input gate loads vrep by about 0.5% of tau at code 12, a load that the main nodes do not have.
-- The comparator offset (sigma 0.67 to 1.23 mV) comes from a scratch deck with 20 samples a corner. The project has no offset bench or row yet.
-- S11 at ss_cold and image rejection at ff_hot both hold with less than 1 dB to spare.
-- The crossing corners of the plan (ss at 85 C, ff at 1.71 V, ff with high passives at 85 C, ss with low passives at -40 C, a 0.8 GHz LO on the receiver) were run only for the calibration path. They have not been run for the other blocks.
+- The start from held outputs misses 5 us at ss, 1.71 V, -40 C with low passives (9.77 us, section Crossings).
+- The receiver's crossing runs and its 0.8 GHz LO case have no run on the extracted core, and the 0.8 GHz case none on the second cut at all.
+- Image rejection with 20 mismatch samples at ff_hot (outside CI) was not run. The locked three samples a corner run in CI.
+- The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
+- The core row (core_gap) runs no mismatch sample.
+- The fold sinks still give 66.6% of the amplifier's noise (section Noise), and the noise figure estimate is 24.6 dB against the 6 dB stretch.
+- LO power is 4.73 mW against the plan's 3.5 mW, and R_sw 12.55 ohm at tt against 8 to 12 ohm.
+- A receiver transient's CPU time was measured only under load on this machine (section Simulation cost). The 3 CPU-minute aim on an idle machine is not shown, and CI takes far longer than 30 minutes here.
+- The OTA inputs need about 150 us to return after a start with the outputs at vdd. No row covers it.
+- The vth divider draws its current at all times. It is not switched off after calibration.
+- The comparator's offset comes from a scratch deck with 20 samples a corner. The project has no offset bench or row.
