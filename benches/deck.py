@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -14,7 +15,8 @@ RF_SOURCE_OHM = 50
 PAD_F = 0.5e-12
 DC_BLOCK_F = 1e-9
 SETTLE = 300e-9
-STOP = 700e-9
+# three cycles of the 10 MHz IF; a tone at a lower IF gets its next whole cycle
+WINDOW = 300e-9
 # package estimate a supply pin, and the exposed pad for ground
 BOND_OHM = 0.2
 BOND_H = 1e-9
@@ -24,6 +26,12 @@ PADDLE_H = 0.1e-9
 
 class BenchError(RuntimeError):
     pass
+
+
+def stop_for(freq):
+    """End of a run that holds whole cycles of freq, at least WINDOW of them, after SETTLE."""
+    cycles = max(1, math.ceil(WINDOW * freq * (1 - 1e-9)))
+    return SETTLE + cycles / freq
 
 
 def environment():

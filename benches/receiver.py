@@ -9,6 +9,9 @@ PORT = ["v(port)", "i(vport)", "i(vsupply)", "i(vsupply_lo)"]
 TONE_V = 2e-3  # open-circuit peak, about -50 dBm available, well inside the linear range
 TRAN_STEP = 2e-12
 MAX_STEP = 10e-12
+# KLU took 23% less CPU than Sparse on the same transient; Sparse stays the fallback, since
+# KLU stopped one deck of the pair at its first step (design notes, section Simulation cost)
+SOLVERS = ["klu", "sparse"]
 
 
 def lo_of(text):
@@ -58,9 +61,14 @@ def bench_main(name, body):
         sys.exit(1)
 
 
-def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck.STOP):
-    """Deck of the receiver with the logic lines driving the trim. Returns the deck's path."""
+def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=None, solver=SOLVERS[0]):
+    """Deck of the receiver with the logic lines driving the trim. Returns the deck's path.
+
+    stop defaults to whole cycles of the lowest tone offset from the LO (deck.stop_for).
+    """
     vdd = env["vdd"]
+    if stop is None:
+        stop = deck.stop_for(min(abs(freq - lo_freq) for _, freq in tones))
     lines = [
         f"robin_quad receiver, {name}",
         f'.include "{env["header"]}"',
@@ -91,7 +99,7 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck
         "",
         "* ANALYSIS",
         # checked against tighter runs in the design notes, section Simulation cost
-        ".options reltol=2e-3",
+        f".options reltol=2e-3 {solver}",
         f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "set wr_singlescale",
@@ -110,8 +118,18 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=deck
 
 
 def run(folder, name, *args, **kwargs):
-    path = write(folder, name, *args, **kwargs)
-    _, cpu = deck.run_ngspice(path, folder / f"{name}.log")
+    """One receiver transient. A KLU run that stops on its time step is rerun with Sparse, and says so."""
+    for solver in SOLVERS:
+        path = write(folder, name, *args, solver=solver, **kwargs)
+        try:
+            _, cpu = deck.run_ngspice(path, folder / f"{name}.log")
+            break
+        except deck.BenchError as error:
+            if solver == SOLVERS[-1] or "Timestep too small" not in str(error):
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}_{solver}.log")
+            print(f"{name}: {solver} stopped on its time step, rerun with {SOLVERS[-1]}; see {name}_{solver}.log",
+                  file=sys.stderr)
     columns = if_project.read_wrdata(folder / f"{name}.txt", PINS + PORT)
     columns["cpu_s"] = cpu
     return columns

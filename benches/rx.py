@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import deck
 import if_project
@@ -14,8 +15,11 @@ def main():
     cal, logic = receiver.calibrated(env)
     offset = receiver.if_of(IF_CODE)
 
-    wanted = receiver.run(folder, "wanted", env, [(receiver.TONE_V, lo + offset)], IF_CODE, logic, lo)
-    image = receiver.run(folder, "image", env, [(receiver.TONE_V, lo - offset)], IF_CODE, logic, lo)
+    # the two transients side by side, one ngspice thread each
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(receiver.run, folder, name, env, [(receiver.TONE_V, freq)], IF_CODE, logic, lo)
+                for name, freq in (("wanted", lo + offset), ("image", lo - offset))]
+        wanted, image = [job.result() for job in runs]
 
     wanted_pos, wanted_neg = receiver.sidebands(wanted, offset)
     image_pos, image_neg = receiver.sidebands(image, offset)

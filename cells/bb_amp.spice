@@ -36,9 +36,10 @@ xcina15 inp ga sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinb15 inn gb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa fbp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 xcfb fbn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-* about 3 MOhm across each C_f, corner near 57 kHz
-xrfa fbp ga vss sky130_fd_pr__res_high_po w=0.35 l=3000
-xrfb fbn gb vss sky130_fd_pr__res_high_po w=0.35 l=3000
+* 2 MOhm across each C_f, corner near 86 kHz. At ss, 1.71 V, -40 C with low passives 3 MOhm
+* brought the inputs back from vdd so late that the R_FI loop burst as the input pairs turned on.
+xrfa fbp ga vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xrfb fbn gb vss sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * BIAS
 xpbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -71,8 +72,8 @@ xbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 * a fifth of the first-stage output at DC, which closes the differential DC loop.
 xdrvn outn gdn vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
 xdrvp outp gdp vss vss sky130_fd_pr__nfet_01v8_lvt w=125 l=0.3 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
-xsrcn outn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44
-xsrcp outp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44
+xsrcn outn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xsrcp outp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 * NMOS bias, ratio 25 to the drivers
 xnbsrc nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -136,7 +137,7 @@ xcmmirror cmfb cmd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64
 xrcmc cmfb cmz vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 xccmc1 cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xccmc2 cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-* The sinks carry about 30% of the output current. They pull the outputs down from vdd
+* The sinks carry about a fifth of the output current. They pull the outputs down from vdd
 * without the input pair, and leave enough range for the common-mode drift of the first stage.
 xsinkn outn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xsinkp outp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

@@ -61,7 +61,7 @@ The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic and netgen, Python 3 with NumPy, pytest and the klayout module (and matplotlib for `tools/plot_rx.py`, the klayout program for the layout picture), and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
-make tb     # the whole receiver at transistor level for 700 ns (CORNER=tt TEMP=27 VDD=1.8 IF=10)
+make tb     # the whole receiver at transistor level, 300 ns of settling and at least 300 ns of whole IF cycles (CORNER=tt TEMP=27 VDD=1.8 IF=10)
 make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.toml
 ```
 

@@ -92,6 +92,24 @@ The final design has the same node with the final amplifier (first cut's first s
 
 Power is a row at tt only (13.251 mW against 14). The mixer core files changed between these runs (another owner's LO buffer re-size), which is the likely cause of the 0.8 to 1 dB S11 moves at tt and ff_hot between the two tables.
 
+### On the extracted core
+
+The drawn core puts 82.3 fF on rf_in (section Mixer core layout) and loads the gate nets, and the receiver benches also gained the package network and decoupling of section Supply. Each cell gives the nominal figure, then the range of the three locked mismatch samples:
+
+| Corner | run | trim | gain (dB) | image rejection (dB) | S11 (dB) | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | schematic core (table above) | 13 | 27.487 | 17.772 | -16.060 | 13.251 |
+| tt | extracted, CI rehearsal of 16b6844 | 13 | 27.27 | 18.14 / 17.85 to 18.09 | -12.98 | 14.198 |
+| tt | extracted, sim of this change | 13 | 27.153 | 18.016 / 17.761 to 17.963 | -13.197 / -13.511 to -13.361 | 13.761 |
+| ss_cold | schematic core | 5 | 28.920 | 18.744 | -11.647 | 9.608 |
+| ss_cold | extracted, CI rehearsal of 16b6844 | 5 | 28.58 | 19.39 / from 18.92 | -8.975 / -9.78 to -9.18 | |
+| ss_cold | extracted, sim of this change | 5 | 28.468 | 19.275 / 18.803 to 19.121 | -9.148 / -9.937 to -9.313 | 10.089 |
+| ff_hot | schematic core | 24 | 26.158 | 17.282 | -18.196 | 18.217 |
+| ff_hot | extracted, CI rehearsal of 16b6844 | 24 | 25.97 | 17.57 / from 17.42 | -16.14 | 19.3 |
+| ff_hot | extracted, sim of this change | 24 | 25.840 | 17.433 / 17.286 to 17.425 | -16.183 / -16.309 to -15.966 | 18.662 |
+
+"This change" is the bb_amp change of section Baseband amplifier (PMOS sources and the resistor across C_f) with the 600 ns run of section Simulation cost. The extraction costs S11 about 3 dB at tt and 2.5 dB at ss_cold, and leaves image rejection within 0.4 dB. Image rejection holds its 16 dB target everywhere; S11 misses its -9.5 dB target at ss_cold by 0.35 dB in the nominal run, while every sample meets it. A lower fixed R_FR would buy S11 at the cost of image rejection at ff_hot and of bandwidth (section Passband), which is why it was not taken after the extraction: 3.74 kOhm against 4.2 kOhm gave 0.64 dB of S11 at ss_cold and cost 0.42 dB of image rejection at ff_hot in the first cut's sweep above.
+
 ## LO path and switch quad
 
 One lo_buffer channel is an input NAND2 of lo and nand_next, an inverter to the phase node, a two-high gating NAND2 of the phase and nand_prev that drives nand_out (the ring net to both neighbours), and three inverters to the switch gate. The gap is the gating NAND's fall in the next channel plus the rise path of its chain (stage-1 rise, stage-2 fall, stage-3 rise) less the fall path of this channel's chain, all counted from the ring net's rise. Each path is 130 to 190 ps long, so the 15 to 35 ps window is a small difference of two long delays. PMOS-driven transitions slow by 1.5 to 1.8 times from ff_hot to ss_cold and NMOS-driven ones by 1.15 to 1.3 times, and the rise path holds one PMOS transition more than the fall path, so the first cut's gap spread 2.2 to 1 over the corners.
@@ -261,6 +279,19 @@ amp_loop after the change (sim, nominal):
 
 startup after the change (sim): settle_us at most 0.114 (tt), 0.228 (ss_cold) and 1.119 us (ff_hot) over the 1 us and 1 ms ramps and the held case.
 
+The receiver on the extracted core drew 14.198 mW at tt in the CI rehearsal of commit 16b6844, over the 14 mW row, against 13.251 mW on the schematic core: the drawn core's gate and ring nets load the LO buffers, which draw 5.16 mW from vdd_lo in the receiver deck. The crossing ss, 1.71 V, -40 C with low passives also missed the start from held outputs (9.77 us, section Crossings). Two changes to bb_amp mend both:
+- PMOS sources W 175 (nf 35) to W 160 (nf 32). They mirror ibias at 16 times in place of 17.5 times against the drivers' 12.5 times, so each output branch draws about 7% less and the sinks carry about a fifth of the output current in place of 29%.
+- 2 MOhm in place of 3 MOhm across each C_f. With 3 MOhm the OTA inputs came back from vdd so late at that crossing that the differential loop burst as the input pairs turned on (the failure of the first attempts above).
+
+| Run | tt | ss_cold | ff_hot | ff at 1.71 V, low passives, 85 C | ss at 1.71 V, low passives, -40 C |
+|---|---|---|---|---|---|
+| gain_error_pct (sim and crossing amp_loop) | 1.123 | 0.848 | 1.766 | 2.073 | not run |
+| pm_deg | 60.82 | 63.54 | 58.61 | 59.54 | not run |
+| settle_us, worst case (sim and crossing startup) | 0.377 | 0.229 | 2.315 | 1.987 | 0.211 (9.69 before) |
+| power_mw (sim rx, extracted core) | 13.761 (14.198 before) | 10.089 | 18.662 | | |
+
+The gain error rises by 0.2 to 0.35 points with the lower resistor and the narrower sources. At ff, 1.89 V, 85 C with high passives the held start now settles in 3.98 us, the slowest case of all, against 5.
+
 ## Calibration
 
 The replica charges C_rep through R_rep from vdd for 65 cycles of the 32 MHz clock, then the StrongARM compares vrep with 12/19 of vdd. R_rep is 4.5 RU (two parallel strings of nine) and C_rep is 32 CU fixed plus bits of 1 to 16 CU, one tenth of the node bank in the same units. chg falls on the edge on which the strobe rises, so the comparator reads a held voltage. The vth divider is 19 units of two parallel RU with 32 CU on vth, which keeps the strobe's kickback common mode. The StrongARM input pair is 64 um by 2 um a side for offset, with inverter buffers into a NOR SR latch.
@@ -381,7 +412,26 @@ The second cut's receiver transients cost several times the first cut's figures 
 | second cut, rx at tt, schematic core, from the sim runs of the margin work | about 7 | 623 |
 | second cut, rx at the three corners and four crossings, same runs | 4 to 13 | 504 to 664 |
 
-The first cut's own notes give 134 s for the same tb run alone, so this machine's cores under load run the same deck about 3.4 times slower than the figures above. The extracted core adds nothing measurable once its fingers are merged (section Mixer core layout). The 3 CPU-minute aim for a transient on an idle machine is therefore not shown here. The bench limits (`minutes`) are 45 for rx and passband and 30 for blocker and tb, so that a loaded CI run does not stop a transient that is merely slow.
+The first cut's own notes give 134 s for the same tb run alone. The bench limits (`minutes`) are 60 for rx and passband and 45 for blocker and tb, so that a loaded CI run does not stop a transient that is merely slow.
+
+The CI rehearsal of commit 16b6844 took 93 minutes on this machine with other simulations beside it, and the rx bench 5264 s of it: twelve points, each a calibration and then its two transients one after the other, four points at a time. Three changes cut it:
+- KLU in place of Sparse as ngspice's matrix solver. On the same tt transient, run side by side: 223.7 s against 290.1 s, gain 27.282 against 27.274 dB, S11 -13.005 against -12.978 dB, power equal to 0.001 mW. KLU stopped 6 of the 24 rx transients of the sim runs below with "Timestep too small" within the first 0.02 ps, every time at tt or ss_cold and the same deck every time it was rerun, so receiver.run reruns such a deck with Sparse and says so on stderr.
+- 600 ns in place of 700 ns at the 10 MHz IF: 300 ns of settling, then three whole IF cycles. deck.stop_for gives a lower IF its next whole cycle (700 ns at codes 0, 5 and 10). From the same tt runs, projected over 300 to 600 ns against 300 to 700 ns: gain 27.269 against 27.274 dB, image rejection 18.143 against 18.143 dB, S11 -13.006 against -12.978 dB. Settling of 200 ns was rejected: gain -0.047 dB and image rejection -0.057 dB against 300 ns.
+- The rx bench runs its wanted and image transients side by side, one ngspice thread each, so that a point takes one transient's time.
+
+Tried and not kept, each against the same deck: a 15 or 20 ps step ceiling in place of 10 ps (214.7 and 221.2 s against 222.0 s, since the edges set the step and each step then takes more iterations), and device bypass (about 14% less CPU, but S11 moved by 0.55 dB and gain by 0.13 dB in a tt sample).
+
+A 100 ns part of the tt deck with `rusage all` spent 68% of its time loading the devices, 16% factoring and 5% solving, with 3.5 Newton iterations a time point and 14% of the time points rejected.
+
+CPU of a 600 ns receiver transient (rx at tt, ss_cold and ff_hot with the locked samples, sim of this change, 24 transients, eight at a time):
+
+| Solver | transients | CPU (s) |
+|---|---|---|
+| KLU | 18 | 192 to 213 |
+| Sparse, after KLU stopped | 6 | 237 to 259 |
+| KLU, the tt sample 2 wanted deck alone on the machine | 1 | 220 |
+
+The lone run took longer than the same deck beside seven others, so this machine's speed moves with more than its own load. The aim of 3 CPU minutes for a 700 ns transient on an idle machine is not met: the 600 ns transient takes 3.2 to 3.7 minutes. The wall time of the rx sim at one corner (four points, eight transients) was 218 to 274 s. Blocker at tt took 210 s of CPU.
 
 ## Design failures
 
