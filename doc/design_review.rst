@@ -4,7 +4,8 @@ Design review
 The architecture plan was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. A second reading of the corrected plan added
 four cases (R1 to R4). A reading of the first transistor cut, with runs at
-the crossings, added cases 12 to 19. The table keeps each finding with the
+the crossings, added cases 12 to 19, and the runs on the extracted core cases
+20 and 21. The table keeps each finding with the
 case that shows it, how we fixed it, and the test or run that now covers it. Figures quoted
 here come from ``signoff sim signoff/robin_quad.toml BENCH --corner tt`` on
 the schematics unless the row says otherwise.
@@ -173,7 +174,8 @@ the schematics unless the row says otherwise.
        passives (Q amplifier, code 15) against 3%.
      - minor
      - Larger driver and class-AB couplings, a CMFB load that keeps the sense
-       pair saturated at vdd/4, and C_in/C_f = 14.22. 1.74% at the crossing.
+       pair saturated at vdd/4, and C_in/C_f = 14.22. 1.74% at the crossing,
+       2.07% after the power trim of case 20.
      - Row amp_gain_error_lowvdd (ff_hot at 1.71 V).
    * - 17
      - The LO gap held by 0.3 ps at ff_hot with no mismatch sample, and ten
@@ -198,3 +200,17 @@ the schematics unless the row says otherwise.
        their overdrive. Three recorded attempts reached 61% at best, and none
        was kept.
      - Bench noise, which prints its breakdown by block (an estimate).
+   * - 20
+     - Supply power was 14.198 mW at tt on the extracted core against
+       14 mW, since the drawn gate and ring nets load the LO buffers.
+     - serious
+     - bb_amp's PMOS sources at W 160 in place of 175: 13.761 mW.
+     - Row power (rx at tt).
+   * - 21
+     - The start from outputs held at vdd settled in 9.77 us at ss, 1.71 V,
+       -40 C with low passives against 5 us.
+     - serious
+     - 2 MOhm in place of 3 MOhm across each C_f, so the OTA inputs return
+       before the input pairs turn on: 0.21 us.
+     - Bench startup at the crossings (``make crossings``); row
+       bias_startup_cases at the three corners.

@@ -28,3 +28,16 @@ def test_tightest_row_wins(tmp_path):
     second.write_text('[[spec]]\nname = "b"\nfigure = "lo.gap_min_ps"\nmin = 16\n[[spec]]\nname = "c"\nfigure = "noise.nf_db"\nmax = 6\nstretch = true\n')
     assert crossings.limits([first, second]) == {"lo.gap_min_ps": (16, None)}
     assert crossings.limits([second, first]) == {"lo.gap_min_ps": (16, None)}
+
+
+def test_a_missed_row_is_not_a_failed_run():
+    output = "rx ff: gain_db=25.7\nrow power, missed on the schematic: 15.711 mW (at most 14) at ff_lowv_hot_low\n"
+    assert crossings.outcome(1, output, [("ff_lowv_hot_low", {"gain_db": 25.7})]) == ""
+
+
+def test_a_crash_or_a_point_without_figures_fails():
+    assert crossings.outcome(1, "rx: ngspice failed on wanted.sp\n", [("tt", {"gain_db": 27.0})]) == "rx: ngspice failed on wanted.sp"
+    assert crossings.outcome(0, "done\n", [("tt", {})]) == "done"
+    assert crossings.outcome(0, "", []) == "signoff sim exit 0"
+    missed = "row power, missed on the schematic: 15 mW\n"
+    assert crossings.outcome(1, missed, [("tt", {})]) != ""

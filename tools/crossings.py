@@ -88,12 +88,18 @@ def run_case(bench, label, corner, params, out_root):
         logs = [point / "command.log", point / "run.log"]
         text = "\n".join(log.read_text(errors="replace") for log in logs if log.is_file())
         points.append((point.name, figures_of(text)))
-    failed = done.returncode != 0 or not points or any(not figures for _, figures in points)
-    note = ""
-    if failed:
-        tail = [line for line in (done.stdout + done.stderr).split("\n") if line.strip()][-3:]
-        note = " / ".join(tail) or f"signoff sim exit {done.returncode}"
-    return bench, label, points, note
+    return bench, label, points, outcome(done.returncode, done.stdout + done.stderr, points)
+
+
+def outcome(returncode, output, points):
+    """Empty when the run gave figures at every point and signoff sim's exit, if any, came from rows it
+    judged missed; else the last lines of its output. sim judges a row at whatever corner it runs, so a
+    row stated at tt alone (power) misses at a hot fast crossing."""
+    lines = [line for line in output.split("\n") if line.strip()]
+    missed = [line for line in lines if re.match(r"^row \S+, missed", line)]
+    if points and all(figures for _, figures in points) and (returncode == 0 or missed):
+        return ""
+    return " / ".join(lines[-3:]) or f"signoff sim exit {returncode}"
 
 
 def table(bench, names, results, bounds):

@@ -110,6 +110,8 @@ The drawn core puts 82.3 fF on rf_in (section Mixer core layout) and loads the g
 
 "This change" is the bb_amp change of section Baseband amplifier (PMOS sources and the resistor across C_f) with the 600 ns run of section Simulation cost. The extraction costs S11 about 3 dB at tt and 2.5 dB at ss_cold, and leaves image rejection within 0.4 dB. Image rejection holds its 16 dB target everywhere; S11 misses its -9.5 dB target at ss_cold by 0.35 dB in the nominal run, while every sample meets it. A lower fixed R_FR would buy S11 at the cost of image rejection at ff_hot and of bandwidth (section Passband), which is why it was not taken after the extraction: 3.74 kOhm against 4.2 kOhm gave 0.64 dB of S11 at ss_cold and cost 0.42 dB of image rejection at ff_hot in the first cut's sweep above.
 
+Image rejection with 20 mismatch samples at ff_hot, its worst corner (`signoff sim signoff/robin_quad.toml rx --corner ff_hot --samples 20`, extracted core, this change, outside CI): 17.167 to 17.746 dB, mean 17.42 dB, sd 0.157 dB, trim code 24 or 25. The worst sample sits 2.2 dB above the 15 dB row and 1.2 dB above the 16 dB target. The locked three samples a corner in CI stay as they are.
+
 ## LO path and switch quad
 
 One lo_buffer channel is an input NAND2 of lo and nand_next, an inverter to the phase node, a two-high gating NAND2 of the phase and nand_prev that drives nand_out (the ring net to both neighbours), and three inverters to the switch gate. The gap is the gating NAND's fall in the next channel plus the rise path of its chain (stage-1 rise, stage-2 fall, stage-3 rise) less the fall path of this channel's chain, all counted from the ring net's rise. Each path is 130 to 190 ps long, so the 15 to 35 ps window is a small difference of two long delays. PMOS-driven transitions slow by 1.5 to 1.8 times from ff_hot to ss_cold and NMOS-driven ones by 1.15 to 1.3 times, and the rise path holds one PMOS transition more than the fall path, so the first cut's gap spread 2.2 to 1 over the corners.
@@ -363,18 +365,24 @@ The code-15 run was made before the receiver configuration took the drawn core. 
 
 ## Crossings
 
-`make crossings` runs the benches at the crossings of the specification's ranges (ss at 1.71 V and 85 C with high passives, ff at 1.71 V and 85 C with low passives, ss at 1.71 V and -40 C with low passives, ff at 1.89 V and 85 C with high passives, and the receiver with a 0.8 GHz LO at tt and ss_cold) and writes `doc/crossings.md`, which names its generator and commit. It runs outside CI. The committed table holds the cal, lo, amp_loop and startup benches. The receiver's crossing runs (two 700 ns transients each) took longer than this pass allowed beside the CI rehearsal, so its figures below come from the sim runs of the margin work on the schematic core, and the 0.8 GHz LO case of the receiver was not run on the second cut.
+`make crossings` runs the benches at the crossings of the specification's ranges (ss at 1.71 V and 85 C with high passives, ff at 1.71 V and 85 C with low passives, ss at 1.71 V and -40 C with low passives, ff at 1.89 V and 85 C with high passives, and the receiver with a 0.8 GHz LO at tt and ss_cold) and writes `doc/crossings.md`, which names its generator and commit. It runs outside CI. The committed table comes from commit 40e4b96, the second cut with the receiver on the extracted core. Two of its rx rows say "run failed" beside their figures: signoff sim judges every row at the corner it runs, so the power row, which the specification states at tt, missed at the two fast crossings (15.7 and 14.9 mW) and sim exited with 1. The generator now tells a missed row from a run that gave no figure.
 
-| Crossing | trim | gain (dB) | image rejection (dB) | S11 (dB) | first cut S11 (dB) | own-row misses |
-|---|---|---|---|---|---|---|
-| ss, 1.71 V, 85 C, high passives | 3 | 28.50 | 18.39 | -11.01 | -8.77 | none (LO edge 57.1 ps in the worst sample, row lo_edge_hot) |
-| ff, 1.71 V, 85 C, low passives | 24 | 26.14 | 17.71 | -17.12 | -13.45 | none (gain error 1.74%, row amp_gain_error_lowvdd) |
-| ss, 1.71 V, -40 C, low passives | 28 | 25.63 | 17.97 | -17.51 | -12.33 | none |
-| ff, 1.89 V, 85 C, high passives | 3 | 28.90 | 17.57 | -13.63 | -12.18 | none |
+Receiver at the crossings, before and after the extraction (no mismatch sample). The schematic-core figures come from the sim runs of the margin work, the extracted ones from `make crossings` on 40e4b96:
+
+| Crossing | trim | gain (dB) | image rejection (dB) | S11 (dB) | S11 on the schematic core (dB) | first cut S11 (dB) | own-row misses |
+|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, 85 C, high passives | 3 | 27.98 | 18.95 | -8.58 | -11.01 | -8.77 | none (LO edge 57.1 ps in the worst sample, row lo_edge_hot) |
+| ff, 1.71 V, 85 C, low passives | 24 | 25.74 | 17.93 | -14.52 | -17.12 | -13.45 | none (gain error 2.07%, row amp_gain_error_lowvdd) |
+| ss, 1.71 V, -40 C, low passives | 28 | 24.94 | 18.27 | -13.85 | -17.51 | -12.33 | none |
+| ff, 1.89 V, 85 C, high passives | 3 | 28.75 | 17.88 | -11.40 | -13.63 | -12.18 | none |
+| tt, 0.8 GHz LO | 13 | 27.26 | 17.97 | -15.49 | not run | -14.50 | none |
+| ss_cold, 0.8 GHz LO | 5 | 28.67 | 19.06 | -10.73 | not run | -9.83 | none |
+
+Image rejection before the extraction was 18.39, 17.71, 17.97 and 17.57 dB at the first four crossings. The extraction costs S11 2.3 to 3.7 dB at the crossings, as at the corners, and the worst crossing, ss at 85 C with high passives, keeps 0.58 dB to the -8 dB row and misses the -9.5 dB target by 0.92 dB.
 
 The trim codes at the crossings run from 3 to 28, so three codes remain at each end of the range.
 
-The committed table (commit 16b6844) has one miss. The start with the outputs and OTA inputs held at vdd and a 1 us ramp settles in 9.77 us at ss, 1.71 V, -40 C with low passives, against 5 us (the row bias_startup_cases holds 0.38 us or less at the project's corners and the other crossings). It is the held-output return of the section Baseband amplifier: low passives give the smallest C_in and C_f with the slow transistors, and the differential loop rings while the input pair turns back on. The case has no corner in the project's configuration, since it needs slow transistors with low passives, so it stands in signoff/pending with its figure. The tool exits non-zero on it, as it does on any failed run.
+The table of commit 16b6844 had one miss: the start with the outputs and OTA inputs held at vdd and a 1 us ramp settled in 9.77 us at ss, 1.71 V, -40 C with low passives, against 5 us. The 2 MOhm across C_f (section Baseband amplifier) mends it: 0.039 us on 40e4b96. The slowest case of that table is now the held start at ff, 1.89 V, 85 C with high passives, 3.98 us against 5.
 
 ## Simulation cost
 
@@ -466,17 +474,19 @@ The lone run took longer than the same deck beside seven others, so this machine
 | bb_amp | output common mode 19.4 mV under vcm at ff_hot | at vdd/4 the CMFB sense pair went into triode against its 0.75 V diode load | CMFB diode and mirror W 16, L 1 |
 | bb_amp | start from held outputs never settled at ss_cold | longer first-stage loads raised its output resistance, and the differential loop burst when the input pair turned back on while the node was overloaded | the first cut's first stage kept, gain error taken from the couplings and C_in/C_f instead |
 | rx bench | runs stopped at the 20-minute bench limit | the receiver transient costs several times more CPU under load on this machine | limits of 45 minutes for rx and passband, 30 for blocker and tb |
+| robin_quad | power 14.198 mW at tt against 14 mW in the CI rehearsal of 16b6844 | the extracted gate and ring nets load the LO buffers, 5.16 mW from vdd_lo in the receiver deck | bb_amp's PMOS sources W 175 to 160, 13.761 mW |
+| bb_amp | start from held outputs 9.69 us at ss, 1.71 V, -40 C, low passives | 3 MOhm across C_f returned the OTA inputs so late that the differential loop burst as the input pairs turned on | 2 MOhm, 0.211 us |
+| rx bench | CI rehearsal of 16b6844 took 93 minutes | twelve rx points, each with two 700 ns transients one after the other, on Sparse | KLU with a Sparse rerun, 600 ns at the 10 MHz IF, the two transients side by side |
+| rx bench | KLU stopped 6 of 24 transients with "Timestep too small" within 0.02 ps of the start | not found; the same deck stops every time, and a 1 ps first step or another tolerance lets it pass | the bench reruns such a deck with Sparse and says so |
 
 ## Open
 
-- The start from held outputs misses 5 us at ss, 1.71 V, -40 C with low passives (9.77 us, section Crossings).
-- The receiver's crossing runs and its 0.8 GHz LO case have no run on the extracted core, and the 0.8 GHz case none on the second cut at all.
-- Image rejection with 20 mismatch samples at ff_hot (outside CI) was not run. The locked three samples a corner run in CI.
+- S11 misses its -9.5 dB target at ss_cold on the extracted core by 0.35 dB in the nominal run (-9.148 dB, section S11 and image rejection). The row's -8 dB holds.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
 - The core row (core_gap) runs no mismatch sample.
 - The fold sinks still give 66.6% of the amplifier's noise (section Noise), and the noise figure estimate is 24.6 dB against the 6 dB stretch.
-- LO power is 4.73 mW against the plan's 3.5 mW, and R_sw 12.55 ohm at tt against 8 to 12 ohm.
-- A receiver transient's CPU time was measured only under load on this machine (section Simulation cost). The 3 CPU-minute aim on an idle machine is not shown, and CI takes far longer than 30 minutes here.
-- The OTA inputs need about 150 us to return after a start with the outputs at vdd. No row covers it.
+- LO power is 4.73 mW against the plan's 3.5 mW (5.16 mW on the extracted core in the receiver deck), and R_sw 12.55 ohm at tt against 8 to 12 ohm.
+- A 600 ns receiver transient takes 3.2 to 3.7 CPU minutes, over the 3 minute aim for 700 ns (section Simulation cost).
+- After a start with the outputs at vdd the OTA inputs return through R_dc (C_in + C_f), a time constant of about 28 us with 2 MOhm (42 us before), and the return itself was not measured again. No row covers it.
 - The vth divider draws its current at all times. It is not switched off after calibration.
 - The comparator's offset comes from a scratch deck with 20 samples a corner. The project has no offset bench or row.
