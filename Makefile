@@ -3,8 +3,8 @@ TEMP ?= 27
 VDD ?= 1.8
 IF ?= 10
 JOBS ?= 3
-# Four runs at a time finish the receiver benches sooner than eight on this machine's eight
-# vCPUs, where a transient's CPU time grows with the load past four runs.
+# Four jobs, each rx point with its two transients side by side, keep about eight ngspice runs on
+# the machine's eight vCPUs; with three times that many a transient took five times the CPU.
 SIGNOFF_JOBS ?= 4
 
 CONFIG := signoff/robin_quad.toml

@@ -21,40 +21,43 @@ robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the s
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left on a clean clone of commit 3f6130c (`.ci/run`, 8 cores, 577 s). Every figure is from the schematics with estimated wire loads, since the layout is not drawn yet. The run ended in SIGNOFF OPEN. The rows that are not measured (the model, its agreement with the transistors and the logic's OpenROAD flow) are not built yet and stand in `signoff/pending`. The noise figure is a stretch row, reported as missed. `doc/datasheet.md` gives the figures by corner.
+The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left on a clean clone of commit c172b30 (`.ci/run`, 8 vCPUs, 1184 s, with two other simulations beside it). The receiver rows (rx and blocker) simulate the drawn mixer core from its capacitance-only extraction; every other block is its schematic with estimated wire loads, and signoff's status column says "on the schematic" for all of them. The lo rows judge the core's schematic children, and `signoff/mixer_core.toml` judges the drawn core alone (DRC, LVS and its gap row: SIGNOFF PASS in the same run). The run ended in SIGNOFF OPEN. The rows that are not measured (the model, its agreement with the transistors and the logic's OpenROAD flow) are not built yet and stand in `signoff/pending`. The noise figure is a stretch row, reported as missed. `doc/datasheet.md` gives the figures by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 81.239 | dB | tt | 81.239 | 81.239 | met on the schematic |
-| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 73.775 | dB | ss_cold | 73.775 | 81.512 | met on the schematic |
-| conversion gain, RF port to differential I output, IF 10 MHz, after trim (transistors) | at least 18 | 25.607 | dB | ff_hot | 25.607 | 27.577 | met on the schematic |
-| image rejection at a 10 MHz IF, after trim (transistors) | at least 15 | 15.995 | dB | ff_hot | 15.995 | 17.658 | met on the schematic |
-| image rejection at a 10 MHz IF, after trim, with mismatch (transistors) | at least 15 | 15.884 | dB | ff_hot sample 3 | 15.884 | 18.028 | met on the schematic |
-| S11 at LO + IF, IF 10 MHz (transistors) | at most -8 | -8.831 | dB | ss_cold | -14.842 | -8.831 | met on the schematic |
-| rejection of a tone 40 MHz off the passband, relative to in-band (transistors) | at least 18 | 22.706 | dB | tt | 22.706 | 22.706 | met on the schematic |
-| supply power with a 1 GHz LO (transistors) | at most 14 | 12.821 | mW | tt | 12.821 | 12.821 | met on the schematic |
-| replica time constant error after calibration (transistors and logic) | at most 5 | 1.514 | % | ff_hot | 0.232 | 1.514 | met on the schematic |
-| replica time constant error after calibration, with mismatch (transistors and logic) | at most 5 | 1.556 | % | ff_hot sample 3 | 0.158 | 1.556 | met on the schematic |
-| replica time constant error before calibration, at the reset code (transistors) | no limit | 0.232 | % | tt | -21.477 | 23.752 | measured on the schematic (stretch) |
-| calibration settled after reset release (transistors and logic) | at most 25 | 14.789 | us | ss_cold | 14.788 | 14.789 | met on the schematic |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 71.53 | dB | tt | 71.53 | 71.53 | met on the schematic |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 62.884 | dB | ss_cold | 62.884 | 71.53 | met on the schematic |
+| conversion gain, RF port to differential I output, IF 10 MHz, after trim (transistors) | at least 18 | 25.84 | dB | ff_hot | 25.84 | 28.468 | met on the schematic |
+| image rejection at a 10 MHz IF, after trim (transistors) | at least 15 | 17.433 | dB | ff_hot | 17.433 | 19.275 | met on the schematic |
+| image rejection at a 10 MHz IF, after trim, with mismatch (transistors) | at least 15 | 17.286 | dB | ff_hot sample 2 | 17.286 | 19.121 | met on the schematic |
+| S11 at LO + IF, IF 10 MHz (transistors) | at most -8 | -9.148 | dB | ss_cold | -16.183 | -9.148 | met on the schematic |
+| rejection of a tone 40 MHz off the passband, relative to in-band (transistors) | at least 18 | 24.532 | dB | tt | 24.532 | 24.532 | met on the schematic |
+| supply power with a 1 GHz LO (transistors) | at most 14 | 13.761 | mW | tt | 13.761 | 13.761 | met on the schematic |
+| replica time constant error after calibration (transistors and logic) | at most 5 | 0.748 | % | ss_cold | 0.147 | 0.748 | met on the schematic |
+| replica time constant error after calibration, with mismatch (transistors and logic) | at most 5 | 0.853 | % | ss_cold sample 2 | 0.048 | 0.853 | met on the schematic |
+| replica time constant error before calibration, at the reset code (transistors) | no limit | 0.367 | % | tt | -21.32 | 23.845 | measured on the schematic (stretch) |
+| calibration settled after reset release (transistors and logic) | at most 25 | 14.789 | us | ff_hot | 14.788 | 14.789 | met on the schematic |
 | calibrated IF against its setting, worst of the 16 codes (model) | at most 10 |  | % |  |  |  | not measured |
 | model against transistors, conversion gain at three IF settings | at most 1 |  | dB |  |  |  | not measured |
-| baseband amplifier loop phase margin in place (transistors) | at least 50 | 55.222 | deg | ff_hot | 55.222 | 59.947 | met on the schematic |
-| common-mode feedback loop phase margin (transistors) | at least 45 | 73.526 | deg | ff_hot | 73.526 | 80.405 | met on the schematic |
-| bias reference settled after the supply ramp (transistors) | at most 5 | 0.063812 | us | tt | 0 | 0.063812 | met on the schematic |
-| noise figure, an estimate from .noise on the linear equivalent | at most 6 | 23.076 | dB | tt | 23.076 | 23.076 | missed on the schematic (stretch) |
+| baseband amplifier loop phase margin in place (transistors) | at least 50 | 58.608 | deg | ff_hot | 58.608 | 63.536 | met on the schematic |
+| common-mode feedback loop phase margin (transistors) | at least 45 | 75.46 | deg | ff_hot | 75.46 | 83.163 | met on the schematic |
+| bias reference settled after the supply ramp (transistors) | at most 5 | 0.2292 | us | ss_cold | 0.070085 | 0.2292 | met on the schematic |
+| noise figure, an estimate from .noise on the linear equivalent | at most 6 | 24.538 | dB | tt | 24.538 | 24.538 | missed on the schematic (stretch) |
 | self-checking bench of the calibration logic, failed checks (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stock OpenROAD flow on the calibration logic, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| least gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at least 15 | 15.28 | ps | ff_hot flo=0.8g | 15.28 | 34.32 | met on the schematic |
-| largest gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at most 35 | 34.32 | ps | ss_cold flo=1g | 15.28 | 34.32 | met on the schematic |
-| shortest switch gate pulse at 50% (transistors, estimated wire loads) | at least 200 | 215.68 | ps | ss_cold flo=1g | 215.68 | 297.22 | met on the schematic |
-| slowest 10-90% edge at the switch gates (transistors, estimated wire loads) | at most 60 | 58.328 | ps | ss_cold flo=0.8g | 52.991 | 58.328 | met on the schematic |
-| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15 (transistors, in place) | at most 3 | 2.8974 | % | ff_hot | 2.1726 | 2.8974 | met on the schematic |
-| Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 339.48 | mV | ss_cold | 339.48 | 707.68 | met on the schematic |
-| bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.23872 | us | ff_hot hold=1 ramp=1u | 0 | 0.23872 | met on the schematic |
+| least gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at least 15 | 15.62 | ps | ff_hot flo=0.8g sample 2 | 15.62 | 27.05 | met on the schematic |
+| largest gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at most 35 | 31.92 | ps | ss_cold flo=1g sample 5 | 17.18 | 31.92 | met on the schematic |
+| shortest switch gate pulse at 50% (transistors, estimated wire loads) | at least 200 | 213.82 | ps | ss_cold flo=1g sample 5 | 213.82 | 294.19 | met on the schematic |
+| slowest 10-90% edge at the switch gates (transistors, estimated wire loads) | at most 60 | 53.774 | ps | ss_cold flo=0.8g sample 4 | 43.892 | 53.774 | met on the schematic |
+| slowest 10-90% edge at the switch gates, ss at 1.71 V and 85 C (transistors, estimated wire loads) | at most 60 | 57.082 | ps | ss_cold flo=0.8g temp=85 sample 4 | 56.592 | 57.082 | met on the schematic |
+| largest gap between adjacent switch gates at 50%, ss at 1.71 V and 85 C (transistors, estimated wire loads) | at most 35 | 32.75 | ps | ss_cold flo=1g temp=85 sample 5 | 26.66 | 32.75 | met on the schematic |
+| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15 (transistors, in place) | at most 3 | 1.7656 | % | ff_hot | 0.84757 | 1.7656 | met on the schematic |
+| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15, at 1.71 V (transistors, in place) | at most 3 | 2.073 | % | ff_hot vdd=1.71 | 2.073 | 2.073 | met on the schematic |
+| Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 474.76 | mV | ss_cold | 474.76 | 854.79 | met on the schematic |
+| bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 2.3149 | us | ff_hot hold=1 ramp=1m | 0 | 2.3149 | met on the schematic |
 
 ## Set-up
 

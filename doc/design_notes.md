@@ -360,8 +360,10 @@ Bench passband (row-less) calibrates, then runs the receiver for a 2 us window w
 |---|---|---|---|---|---|---|
 | 0 | extracted | 2.497 | -0.11% | -0.127 to 5.121 | 5.247 | 27.28 |
 | 15 | schematic | 10.316 | +3.16% | 7.718 to 12.915 | 5.197 | 27.53 |
+| 0 | extracted, after the bb_amp change | 2.470 | -1.19% | -0.219 to 5.159 | 5.378 | 27.20 |
+| 15 | extracted, after the bb_amp change | 10.335 | +3.35% | 7.822 to 12.849 | 5.027 | 27.20 |
 
-The code-15 run was made before the receiver configuration took the drawn core. The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model, which is not built yet. The code-15 centre sits 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+The first code-15 run was made before the receiver configuration took the drawn core. The last two rows are sim passband at tt with `--at if_code=0` and `--at if_code=15` on commit c172b30 (the code-15 deck ran on Sparse after KLU stopped at its first step). The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model, which is not built yet. The code-15 centre sits 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
 
 ## Crossings
 
@@ -439,7 +441,9 @@ CPU of a 600 ns receiver transient (rx at tt, ss_cold and ff_hot with the locked
 | Sparse, after KLU stopped | 6 | 237 to 259 |
 | KLU, the tt sample 2 wanted deck alone on the machine | 1 | 220 |
 
-The lone run took longer than the same deck beside seven others, so this machine's speed moves with more than its own load. The aim of 3 CPU minutes for a 700 ns transient on an idle machine is not met: the 600 ns transient takes 3.2 to 3.7 minutes. The wall time of the rx sim at one corner (four points, eight transients) was 218 to 274 s. Blocker at tt took 210 s of CPU.
+The lone run took longer than the same deck beside seven others, so this machine's speed moves with more than its own load. With about 24 runs on the eight vCPUs (`make crossings` beside the 20-sample run of section S11 and image rejection) a receiver transient took about 1000 s of CPU, so more runs than vCPUs cost throughput as well as time; the Makefile keeps signoff at four jobs, about eight ngspice runs. The aim of 3 CPU minutes for a 700 ns transient on an idle machine is not met: the 600 ns transient takes 3.2 to 3.7 minutes. The wall time of the rx sim at one corner (four points, eight transients) was 218 to 274 s. Blocker at tt took 210 s of CPU.
+
+The CI rehearsal of commit c172b30 (clean clone, `.ci/run`, with the two passband runs of section Passband beside it) took 1184 s. Its bench table gives the rx bench 6720 s of analysis over 62 ngspice runs (24 transients, 6 Sparse reruns and the calibration decks), with the transients at 198 to 360 s, and blocker 254 s.
 
 ## Design failures
 
