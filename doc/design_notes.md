@@ -429,7 +429,7 @@ The CI rehearsal of commit 16b6844 took 93 minutes on this machine with other si
 - 600 ns in place of 700 ns at the 10 MHz IF: 300 ns of settling, then three whole IF cycles. deck.stop_for gives a lower IF its next whole cycle (700 ns at codes 0, 5 and 10). From the same tt runs, projected over 300 to 600 ns against 300 to 700 ns: gain 27.269 against 27.274 dB, image rejection 18.143 against 18.143 dB, S11 -13.006 against -12.978 dB. Settling of 200 ns was rejected: gain -0.047 dB and image rejection -0.057 dB against 300 ns.
 - The rx bench runs its wanted and image transients side by side, one ngspice thread each, so that a point takes one transient's time.
 
-Tried and not kept, each against the same deck: a 15 or 20 ps step ceiling in place of 10 ps (214.7 and 221.2 s against 222.0 s, since the edges set the step and each step then takes more iterations), and device bypass (about 14% less CPU, but S11 moved by 0.55 dB and gain by 0.13 dB in a tt sample).
+Tried and not kept, each against the same deck: a 15 or 20 ps step ceiling in place of 10 ps (214.7 and 221.2 s against 222.0 s, since the edges set the step and each step then takes more iterations), device bypass (about 14% less CPU, but S11 moved by 0.55 dB and gain by 0.13 dB in a tt sample), reltol 3e-3 in place of 2e-3 (83,082 time points against 87,425 in the tt sample 2 deck, 5% fewer, with no CPU gain measurable beside this machine's own spread), and a 1 ps first step, which let 4 of the 6 decks that KLU stopped start on KLU but not the other two.
 
 A 100 ns part of the tt deck with `rusage all` spent 68% of its time loading the devices, 16% factoring and 5% solving, with 3.5 Newton iterations a time point and 14% of the time points rejected.
 
