@@ -9,8 +9,8 @@ PORT = ["v(port)", "i(vport)", "i(vsupply)", "i(vsupply_lo)"]
 TONE_V = 2e-3  # open-circuit peak, about -50 dBm available, well inside the linear range
 TRAN_STEP = 2e-12
 MAX_STEP = 10e-12
-# KLU took 23% less CPU than Sparse on the same transient; Sparse stays the fallback, since
-# KLU stopped one deck of the pair at its first step (design notes, section Simulation cost)
+# KLU took 23% less CPU than Sparse on the same transient. Sparse stays the fallback, since KLU
+# stops some decks at their first step, 6 of the 24 rx transients (design notes, section Simulation cost)
 SOLVERS = ["klu", "sparse"]
 
 
