@@ -29,6 +29,10 @@ vss takes the exposed pad's estimate rather than a bond wire, because the RF cur
 
 A 150 ns run of the receiver deck at tt took the same CPU time with and without the package network (147 s against 155 s, run side by side). The on-chip ripple was not printed by a bench.
 
+Waveforms of the receiver on the extracted core, outside signoff: the rx wanted deck at tt from the CI run of c60cf37, rerun for 600 ns with the gates, nodes, rf_in and both on-chip supplies saved, and a 6 ns part of it with the trim and calibration lines. From 300 ns on, the four gates are clean 25% pulses in order, the nodes sit at 0.449 V with 6.4 mV peak to peak at the LO rate, rf_in at 0.446 V with 48 mV peak to peak, both outputs' common mode at 0.448 V, and I and Q swing 46 mV peak to peak differential with Q a quarter period behind I. vdd ripples by 4.5 mV and vdd_lo by 5.7 mV peak to peak, against the hand estimate of about 2 mV; the board currents are 4.8 mA on vdd and 2.9 mA on vdd_lo.
+
+At 1.5 to 2 ns, when the logic's reset loads the trim code (13, from 0 in the operating point), the on-chip rails, the nodes and the outputs all jump by about 0.2 V together and ring for about 3 ns: vdd 1.39 to 2.13 V, vdd_lo 1.40 to 2.14 V, n0 0.06 to 0.78 V, board currents -10 to 18 mA. They move together, so it is vss that moves. The likely path, not isolated by a run: the deck drives the trim lines from the d_cosim bridge, referenced to board ground with 0.1 ns edges, into the bank switch gates, and their charge returns through the 0.1 nH ground estimate. Everything settles within 0.01 V by 5 ns, 295 ns before the measurement window, so no row figure carries it. It is a fault of the bench's trim drivers rather than of the receiver, but the same load steps occur at each trial of a calibration; the trim lines' drivers in silicon sit on the chip's own rails with finite strength, and they are not simulated as transistors (section Open).
+
 ## Banks
 
 All banks share two units, so that the replica tracks the nodes by count. The second cut scales the node capacitance and the R_FI conductance both by k = 1.19, which holds the IF and narrows the band by 1/k, so both units changed size and every count stays a count:
@@ -494,3 +498,4 @@ The CI rehearsal of commit c172b30 (clean clone, `.ci/run`, with the two passban
 - After a start with the outputs at vdd the OTA inputs return through R_dc (C_in + C_f), a time constant of about 28 us with 2 MOhm (42 us before), and the return itself was not measured again. No row covers it.
 - The vth divider draws its current at all times. It is not switched off after calibration.
 - The comparator's offset comes from a scratch deck with 20 samples a corner. The project has no offset bench or row.
+- The receiver decks drive the trim lines from the d_cosim bridge against board ground with 0.1 ns edges, which bounces the chip's ground by about 0.2 V for 3 ns when the trim loads (section Supply). The trim drivers are not transistors in the deck, and the ripple on vdd_lo (5.7 mV) is above the 2 mV estimate.
