@@ -5,7 +5,7 @@ The architecture plan was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. A second reading of the corrected plan added
 four cases (R1 to R4). A reading of the first transistor cut, with runs at
 the crossings, added cases 12 to 19, and the runs on the extracted core cases
-20 and 21. The table keeps each finding with the
+20 to 22. The table keeps each finding with the
 case that shows it, how we fixed it, and the test or run that now covers it. Figures quoted
 here come from ``signoff sim signoff/robin_quad.toml BENCH --corner tt`` on
 the schematics unless the row says otherwise.
@@ -214,3 +214,12 @@ the schematics unless the row says otherwise.
        before the input pairs turn on: 0.21 us.
      - Bench startup at the crossings (``make crossings``); row
        bias_startup_cases at the three corners.
+   * - 22
+     - When the logic loads the trim code at reset, the chip's ground, rails
+       and nodes jump by about 0.2 V and ring for 3 ns (vdd 1.39 to
+       2.13 V), since the deck's trim lines come from the d_cosim bridge
+       against board ground with 0.1 ns edges.
+     - minor
+     - None yet: the bounce settles 295 ns before the measurement window.
+       Trim drivers as transistors on the chip's rails are open.
+     - Waveforms of the rx deck at tt (design notes, section Supply).
