@@ -14,42 +14,41 @@ SIGNOFF ?= signoff
 # process corner to the configuration's corner, whose passives follow the process
 corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,ff_hot))
 
-.PHONY: all tb cal test unit signoff crossings model sweep check-args clean
+.PHONY: all tb cal test unit signoff crossings check-args clean
 
 all: cosim
 
 include mk/logic.mk
+include mk/flow.mk
+include mk/model.mk
 include mk/layout.mk
+include mk/docs.mk
 
 check-args:
 	@$(PYTHON) tools/check_args.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(IF)'
 
 # WHOLE RECEIVER
-tb: check-args cosim
+tb: check-args cosim python-deps
 	$(SIGNOFF) sim $(CONFIG) tb --corner $(call corner_name,$(CORNER)) --at temp=$(TEMP) --at vdd=$(VDD) --at if_mhz=$(IF)
 
 # CALIBRATION
-cal: check-args cosim
+cal: check-args cosim python-deps
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(call corner_name,$(CORNER)) --at temp=$(TEMP) --at vdd=$(VDD)
 
 # TESTS
-unit:
+unit: python-deps
 	$(PYTHON) -m pytest -q tests
 
 test: unit cosim logic logic_reset signoff
 
 # every configuration in signoff/; both run whatever the first gives
-signoff: cosim layout-extract
+signoff: cosim layout-extract python-deps
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/mixer_core.toml; core=$$?; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG) && exit $$core
 
 # CROSSINGS
 # outside CI: every bench's shortest run at the crossings, table in doc/crossings.md
-crossings: cosim layout-extract
+crossings: cosim layout-extract python-deps
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
-
-# NOT BUILT YET
-model sweep:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

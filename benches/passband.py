@@ -107,6 +107,11 @@ def main():
     print(f"centre_mhz = {(high + low) / 2e6:.3f}")
     print(f"centre_error_pct = {((high + low) / 2 / centre - 1) * 100:.2f}")
     print(f"cpu_s = {run['cpu_s']:.1f}")
+
+    # S11 AT EACH TONE
+    # the tones sit on whole cycles of the window at RF too, so each projects alone
+    for f in offsets:
+        print(f"s11 {f / 1e6:+.2f} MHz {receiver.s11_db(run, lo + f):.3f} dB")
     return 0
 
 

@@ -4,8 +4,8 @@ Design review
 The architecture plan was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. A second reading of the corrected plan added
 four cases (R1 to R4). A reading of the first transistor cut, with runs at
-the crossings, added cases 12 to 19, and the runs on the extracted core cases
-20 to 22. The table keeps each finding with the
+the crossings, added cases 12 to 19, the runs on the extracted core cases
+20 to 22, and the model and the logic's flow cases 23 and 24. The table keeps each finding with the
 case that shows it, how we fixed it, and the test or run that now covers it. Figures quoted
 here come from ``signoff sim signoff/robin_quad.toml BENCH --corner tt`` on
 the schematics unless the row says otherwise.
@@ -33,9 +33,9 @@ the schematics unless the row says otherwise.
        rejection.
      - blocker
      - C_T = 413 pF a node, R_FI unit 10.8 kOhm, replica 41 pF and 48 kOhm.
-     - Rows image_rejection and oob_rejection (benches rx and blocker). The
-       model test of the load-less case comes with the model, which is not
-       built yet.
+     - Rows image_rejection and oob_rejection (benches rx and blocker);
+       tests/test_rx_model.py checks that the model's load-less case gives
+       1/(pi N R_S C).
    * - 3
      - Gating each NAND on the neighbours' switch gates makes the gap the
        whole chain delay, 284 to 592 ps, so no gate pulse forms.
@@ -118,16 +118,26 @@ the schematics unless the row says otherwise.
      - About 0.5 pF on rf_in carries charge between paths, shifting the IF by
        up to 8.8% at code 0, which the model's node equation leaves out.
      - serious
-     - Not built yet. The model must fit an RF-node susceptance from a run of
-       the mixer core with its pad.
-     - Listed in signoff/pending with the model.
+     - The model steps through the LO period with rf_in as a node: the
+       bench's pad plus the extracted core's rf_in (0.81 pF at tt), and each
+       switch's conductance over the period from a transient of the
+       extracted core. With ideal switches the same capacitance put the
+       centre 5.1% low at code 0; with the measured conduction the model is
+       within 0.8% of the transistors (design notes, section Model).
+     - Bench if_sweep (row if_accuracy at every corner: 5.14, 6.91 and
+       5.02% worst code); the model-against-transistor passband table in
+       the design notes.
    * - R3
      - The antenna and switch part of G_v does not track the trim, so the
        bandwidth spreads from 3.9 to 6.2 MHz while every row passes.
      - serious
-     - Not built yet. if_sweep must measure the -3 dB bandwidth at every code
-       and corner against a stated tolerance.
-     - Listed in signoff/pending with if_sweep.
+     - if_sweep measures the -3 dB bandwidth at every code and corner on the
+       model against 5 MHz +-10% (row if_bandwidth). It finds 4.94 to 5.55
+       MHz at tt, 4.17 to 5.35 at ss_cold and 5.16 to 5.63 at ff_hot, so the
+       row is missed at every corner. Not repaired: the banks' re-design
+       (R_FR bits over the codes, an R_FR step with the trim) is open.
+     - Row if_bandwidth (bench if_sweep), listed in signoff/pending with
+       its figures.
    * - R4
      - With the Q pins wired like the I pins, I + jQ puts the wanted tone on
        -IF, and a modem set for +IF selects the image.
@@ -220,6 +230,28 @@ the schematics unless the row says otherwise.
        2.13 V), since the deck's trim lines come from the d_cosim bridge
        against board ground with 0.1 ns edges.
      - minor
-     - None yet: the bounce settles 295 ns before the measurement window.
-       Trim drivers as transistors on the chip's rails are open.
+     - None yet: the bounce settles about 190 ns before the measurement
+       window (295 ns before the release synchroniser of case 23). Trim
+       drivers as transistors on the chip's rails are open.
      - Waveforms of the rx deck at tt (design notes, section Supply).
+   * - 23
+     - rst_n is released between edges of the 32 MHz clock, so the SAR's
+       first state can split.
+     - serious
+     - Two-flop release synchroniser in cal_sar: reset asserts at once and
+       releases on the second rising edge; cal_done 476 cycles after release.
+     - Bench logic_reset, which releases on a rising edge and at five
+       offsets between edges (a zero-delay run cannot show the split, and
+       the RTL without the synchroniser also passes it); the logic bench's
+       edge counts (66 failures without the synchroniser); the flow's
+       recovery and removal checks (bench logic_flow).
+   * - 24
+     - The model could agree with the transistors on gain at one IF and not
+       on the passband's place and width.
+     - serious
+     - The model compared with the transistor passband at codes 0 and 15 at
+       tt: centres 2.490 and 10.329 MHz against 2.470 and 10.335, bandwidths
+       5.372 and 4.937 MHz against 5.378 and 5.027, edges within 0.05 MHz.
+     - Design notes, section Model (sim if_sweep and sim passband); row
+       model_agreement at codes 5, 10 and 15 at every corner (bench
+       model_gain, worst 0.043 dB).

@@ -35,6 +35,9 @@ logic_reset: $(LOGIC_DIR)/tb_reset.vvp
 	cat $(LOGIC_DIR)/tb_reset.log
 	grep -q "^unknown_outputs = [0-9][0-9]*$$" $(LOGIC_DIR)/tb_reset.log
 
+# the logic bench runs cal_sar around the replica's model
+$(LOGIC_DIR)/tb_cal_sar.vvp: model/replica_model.sv
+
 $(LOGIC_DIR)/%.vvp: tests/logic/%.sv rtl/cal_sar.sv
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^

@@ -29,10 +29,21 @@ module cal_sar #(
   state_t     state;
   logic [6:0] count;
   logic [4:0] bit_mask;
+  logic [1:0] rst_sync;
+  logic       rst_sync_n;
+
+  // RESET SYNCHRONISER
+  // asserts with rst_n, releases on the second clock edge after it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= '0;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = rst_sync[1];
 
   // STATE MACHINE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       state    <= START;
       count    <= '0;
       bit_mask <= '0;

@@ -1,4 +1,4 @@
-// Self-checking bench of cal_sar around a time-constant model of the replica.
+// Self-checking bench of cal_sar around the real-number model of the replica.
 `timescale 1ns / 1ps
 
 module tb_cal_sar;
@@ -9,11 +9,12 @@ module tb_cal_sar;
   localparam int DISCHARGE = 16;
   localparam int CHARGE = 65;
   localparam int TRIAL = DISCHARGE + CHARGE + 1;
-  localparam int DONE_EDGE = BIAS + 5 * TRIAL;
+  localparam int SYNC = 2;
+  localparam int DONE_EDGE = SYNC + BIAS + 5 * TRIAL;
   localparam int RESET_CODE = 13;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       trim_load = 1'b0;
   logic [4:0] trim_in = '0;
   logic       cmp;
@@ -24,7 +25,6 @@ module tb_cal_sar;
   logic       cal_done;
 
   int failures = 0;
-  int target = 0;
   int edges = 0;
 
   cal_sar dut (
@@ -49,35 +49,41 @@ module tb_cal_sar;
     end
   endtask
 
-  // REPLICA MODEL
-  // tau grows with the code, and the target code is the last one that still crosses in 65 cycles
-  real charge_start;
-  real discharge_start = 0.0;
-  real tau_ns;
-  bit  discharged = 1'b0;
-  logic latched = 1'b0;
+  // REPLICA
+  // the passives are scaled so that the crossing lands half a code above the target, which the search must find
+  localparam real VDD = 1.8;
+  real r_rep;
+  real c_fixed;
+  real c_lsb;
+  real threshold;
+  real vdd = VDD;
+  real vrep;
 
-  function automatic real tau_of(input int code);
-    return CHARGE * PERIOD / $ln(19.0 / 7.0) * (32.0 + code) / (32.0 + target + 0.5);
+  replica_model replica (
+    .chg      (chg),
+    .dis      (dis),
+    .strobe   (strobe),
+    .trim     (trim),
+    .vdd      (vdd),
+    .r_rep    (r_rep),
+    .c_fixed  (c_fixed),
+    .c_lsb    (c_lsb),
+    .threshold(threshold),
+    .vrep     (vrep),
+    .cmp      (cmp)
+  );
+
+  // tau at which vrep reaches the threshold at the strobe
+  function automatic real tau_crossing();
+    return CHARGE * PERIOD * 1.0e-9 / $ln(1.0 / (1.0 - replica.THRESHOLD));
   endfunction
 
-  always @(posedge dis) discharge_start = $realtime;
-
-  always @(posedge chg) begin
-    charge_start = $realtime;
-    tau_ns = tau_of(trim);
-    discharged = !dis && charge_start - discharge_start > DISCHARGE * PERIOD - 1.0;
-  end
-
-  // the comparator decides as the strobe rises, and its latch holds until the next strobe
-  real level;
-
-  always @(posedge strobe) begin
-    level = discharged ? 1.0 - $exp(-($realtime - charge_start) / tau_ns) : 1.0;
-    latched = level > THRESHOLD;
-  end
-
-  assign #1 cmp = latched;
+  task automatic place(input int code);
+    c_fixed = replica.C_FIXED;
+    c_lsb = replica.C_LSB;
+    threshold = replica.THRESHOLD;
+    r_rep = tau_crossing() / (c_fixed + (code + 0.5) * c_lsb);
+  endtask
 
   // PROTOCOL MONITOR
   int  chg_run = 0;
@@ -124,6 +130,8 @@ module tb_cal_sar;
     rst_n = 1'b0;
     trim_load = load;
     trim_in = value;
+    #1;
+    check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done, "outputs not reset before a clock edge");
     repeat (3) @(negedge clk);
     check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done, "outputs not at their reset values");
     edges = 0;
@@ -137,21 +145,21 @@ module tb_cal_sar;
   endtask
 
   task automatic search(input int code);
-    target = code;
+    place(code);
     reset_and_release(1'b0, 5'd0);
     repeat (DONE_EDGE + 40) @(negedge clk);
     check(cal_done, $sformatf("target %0d: cal_done low", code));
-    check(trim == 5'(code), $sformatf("target %0d: trim %0d", code, trim));
+    check(trim == 5'(code), $sformatf("target %0d: trim %0d, tau %0.4f us", code, trim, replica.tau * 1.0e6));
     check(strobes == 5, $sformatf("target %0d: %0d strobes", code, strobes));
     check(edge_done == DONE_EDGE, $sformatf("target %0d: cal_done at edge %0d, not %0d", code, edge_done, DONE_EDGE));
-    check(first_chg == BIAS + DISCHARGE, $sformatf("target %0d: first charge at edge %0d", code, first_chg));
+    check(first_chg == SYNC + BIAS + DISCHARGE, $sformatf("target %0d: first charge at edge %0d", code, first_chg));
     check(!chg && dis, $sformatf("target %0d: replica not parked discharged", code));
   endtask
 
   task automatic warm_start(input int code);
-    target = 31 - code;
+    place(31 - code);
     reset_and_release(1'b1, 5'(code));
-    @(negedge clk);
+    repeat (SYNC + 1) @(negedge clk);
     trim_in = ~5'(code);
     repeat (DONE_EDGE + 40) @(negedge clk);
     check(trim == 5'(code), $sformatf("warm start %0d: trim %0d", code, trim));
@@ -161,9 +169,9 @@ module tb_cal_sar;
   endtask
 
   task automatic reset_mid_search();
-    target = 20;
+    place(20);
     reset_and_release(1'b0, 5'd0);
-    repeat (BIAS + 2 * TRIAL + 30) @(negedge clk);
+    repeat (SYNC + BIAS + 2 * TRIAL + 30) @(negedge clk);
     search(7);
   endtask
 

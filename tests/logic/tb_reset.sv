@@ -1,9 +1,16 @@
-// Reset test of cal_sar: every output is known while reset is held and after the first clocks.
+// Reset test of cal_sar: every output is known in reset and after releases on and between clock edges.
 `timescale 1ns / 1ps
 
 module tb_reset;
 
+  localparam real PERIOD = 31.25;
+  localparam int RELEASES = 7;
+  // release offsets after a rising edge: on it, 1 ps after, between, on the falling edge, 1 ps before
+  // the next, and on the next edge from a delay of one period
+  real offset[RELEASES] = '{0.0, 0.001, 5.0, 15.625, 25.0, 31.249, 31.25};
+
   logic       clk = 1'b0;
+  logic       running = 1'b0;
   logic       rst_n;
   logic       trim_load;
   logic [4:0] trim_in;
@@ -29,6 +36,8 @@ module tb_reset;
     .cal_done (cal_done)
   );
 
+  always #(PERIOD / 2) if (running) clk = ~clk;
+
   // counts each output bit that is X or Z
   task automatic count(input string when);
     logic [8:0] outputs = {chg, dis, strobe, trim, cal_done};
@@ -50,22 +59,33 @@ module tb_reset;
     #5 count("after an asynchronous reset with no clock");
 
     // CLOCK RUNNING IN RESET
-    repeat (4) begin
-      #15.625 clk = 1'b1;
-      #15.625 clk = 1'b0;
-    end
+    running = 1'b1;
+    repeat (4) @(negedge clk);
     count("after four clocks in reset");
 
-    // RELEASE WITH KNOWN INPUTS
-    trim_load = 1'b0;
-    trim_in = 5'd0;
-    cmp = 1'b0;
-    rst_n = 1'b1;
-    repeat (100) begin
-      #15.625 clk = 1'b1;
-      #15.625 clk = 1'b0;
+    // RELEASES ON AND BETWEEN EDGES
+    // odd releases load a stored code, even ones search with cmp toggling each cycle
+    for (int release_index = 0; release_index < RELEASES; release_index++) begin
+      trim_load = release_index[0];
+      trim_in = 5'(release_index * 9);
+      cmp = 1'b0;
+      @(posedge clk);
+      #(offset[release_index]) rst_n = 1'b1;
+      #0.001 count($sformatf("just after release %0d at %0.3f ns", release_index, offset[release_index]));
+      repeat (3) @(negedge clk);
+      count($sformatf("three clocks after release %0d", release_index));
+      repeat (500) begin
+        @(negedge clk);
+        cmp = ~cmp;
+      end
+      count($sformatf("500 clocks after release %0d", release_index));
+
+      // asynchronous assertion between edges
+      #3 rst_n = 1'b0;
+      #0.001 count($sformatf("just after reset %0d asserted", release_index));
+      repeat (3) @(negedge clk);
+      count($sformatf("three clocks into reset %0d", release_index));
     end
-    count("100 clocks after release");
 
     $display("unknown_outputs = %0d", unknown);
     $finish;

@@ -1,0 +1,59 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import deck
+import model_blocks
+import receiver
+
+sys.path.insert(0, str(deck.ROOT / "model"))
+import fit  # noqa: E402
+import model_run  # noqa: E402
+
+IF_CODES = (5, 10, 15)
+
+
+def main():
+    env = deck.environment()
+    folder = env["folder"]
+    lo = receiver.lo_of(os.environ.get("SIGNOFF_FLO", "1g"))
+    cal, logic = receiver.calibrated(env)
+
+    # TRANSISTORS
+    # the three receiver transients side by side, the block runs beside them
+    with ThreadPoolExecutor(len(IF_CODES)) as pool:
+        runs = {code: pool.submit(receiver.run, folder, f"code{code}", env,
+                                  [(receiver.TONE_V, lo + receiver.if_of(code))], code, logic, lo)
+                for code in IF_CODES}
+        blocks = model_blocks.run_all(folder / "blocks", env, lo, cal)
+        transistors = {code: run.result() for code, run in runs.items()}
+
+    # MODEL
+    params, checks = fit.fit(blocks)
+    params_path = folder / "params.txt"
+    fit.write(params_path, params, f"the block runs of model_gain in {folder.name}")
+    binary = model_run.build(folder / "model")
+
+    errors = []
+    for code in IF_CODES:
+        offset = receiver.if_of(code)
+        measured = receiver.gain_db(transistors[code], offset)
+        modelled = model_run.gain_db(binary, params_path, code, folder / "model", receiver.TONE_V)
+        errors.append(modelled - measured)
+        print(f"code {code} if_mhz {offset / 1e6:.1f} transistors_db {measured:.3f} model_db {modelled:.3f}"
+              f" error_db {modelled - measured:+.3f}")
+    print(f"trim_code = {cal['code']}")
+    print(f"gain_error_db = {max(abs(e) for e in errors):.3f}")
+    print(f"cpu_s = {blocks['cpu_s'] + sum(run['cpu_s'] for run in transistors.values()):.1f}")
+    return 0
+
+
+def checked():
+    try:
+        return main()
+    except model_run.ModelError as error:
+        raise deck.BenchError(str(error)) from None
+
+
+if __name__ == "__main__":
+    receiver.bench_main("model_gain", checked)

@@ -1,0 +1,138 @@
+"""Parameters of model/rx_model.sv from the block runs of benches/model_blocks.py at one corner.
+
+    python3 model/fit.py BLOCKS_JSON PARAMS_OUT
+"""
+import cmath
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES = range(16)
+
+
+def amplifier(row):
+    """Closed-loop gain of the two amplifiers, averaged, as a complex number at row's frequency."""
+    return (complex(*row["a_i"]) + complex(*row["a_q"])) / 2
+
+
+def high_pass(rows):
+    """w_hp of A = a_0 (s / (s + w_hp)) / (1 + s / w_p) through the gains of rows at the lowest IF code.
+
+    1/A = c0 + j (w c1 - c2 / w) with c0 = (1 + w_hp / w_p) / a_0, c1 = 1 / (a_0 w_p) and
+    c2 = w_hp / a_0: c0 is the mean real part, c1 and c2 a least-squares line in the imaginary part.
+    The pole is R_f across C_f, the same at every code.
+    """
+    omegas = np.array([2 * math.pi * row["freq"] for row in rows])
+    inverse = np.array([1 / amplifier(row) for row in rows])
+    c0 = float(np.mean(inverse.real))
+    (c1, c2), *_ = np.linalg.lstsq(np.column_stack([omegas, -1 / omegas]), inverse.imag, rcond=None)
+    if c1 <= 0 or c2 <= 0 or c0 * c0 <= 4 * c1 * c2:
+        raise ValueError(f"amplifier gains {[complex(1 / v) for v in inverse]} at the lowest code do not fit a band-pass")
+    # c0 = 1/a_0 + a_0 c1 c2, the root near 1/c0
+    a_0 = (c0 - math.sqrt(c0 * c0 - 4 * c1 * c2)) / (2 * c1 * c2)
+    return a_0 * c2
+
+
+def low_pass(rows, w_hp):
+    """a_0 and w_p at one code, with w_hp known: 1 / (A (1 + w_hp / s)) = 1 / a_0 + s / (a_0 w_p)."""
+    omegas = np.array([2 * math.pi * row["freq"] for row in rows])
+    inverse = np.array([1 / (amplifier(row) * (1 + w_hp / (1j * w))) for row, w in zip(rows, omegas)])
+    a_0 = 1 / float(np.mean(inverse.real))
+    slope = float(np.dot(omegas, inverse.imag) / np.dot(omegas, omegas))
+    if slope <= 0:
+        raise ValueError(f"amplifier gains at {[row['freq'] for row in rows]} Hz show no lag")
+    return a_0, 1 / (a_0 * slope)
+
+
+def band_pass_gain(a_0, w_p, w_hp, freq):
+    s = 2j * math.pi * freq
+    return a_0 * (s / (s + w_hp)) / (1 + s / w_p)
+
+
+def fit(blocks):
+    """Model parameters and the fit's own checks."""
+    params = {
+        ("r_s", -1): blocks["source_ohm"],
+        # the bench's pad and the drawn core's rf_in, both seen by the port
+        ("c_rf", -1): blocks["pad_f"] + blocks["c_rf_core"],
+        ("r_sw", -1): blocks["r_sw"],
+        ("f_lo", -1): blocks["lo_freq"],
+    }
+    c_codes, real_residual, pole_error_db, pole_error_deg = [], [], [], []
+    w_hp = high_pass(blocks["amp"]["0"])
+    params[("w_hp", -1)] = w_hp
+    for code in CODES:
+        # keys are strings, as JSON keeps them
+        rows = blocks["amp"][str(code)]
+        centre = rows[1]
+        g_fi = blocks["g_fi"][str(code)]
+        g_fr = blocks["g_fr"][str(code)]
+        gain = amplifier(centre)
+        a_0, w_p = low_pass(rows, w_hp)
+        params[("g_fi", code)] = g_fi
+        params[("g_fr", code)] = g_fr
+        params[("a_0", code)] = a_0
+        params[("w_p", code)] = w_p
+
+        # NODE
+        # Y+ = j w C_T + (1 + A) G_FR + G_FI - j A G_FI
+        omega = 2 * math.pi * centre["freq"]
+        y_plus = complex(*centre["y_plus"])
+        c_codes.append((y_plus.imag - gain.imag * g_fr + gain.real * g_fi) / omega)
+        real_model = g_fr * (1 + gain.real) + g_fi + gain.imag * g_fi
+        real_residual.append((y_plus.real - real_model) / y_plus.real)
+        # what the banks and the amplifier's gain leave of the node's real part (the amplifier's input)
+        params[("g_x", code)] = y_plus.real - real_model
+
+        # BAND-PASS FIT at the IF and either side
+        for row in rows:
+            measured = amplifier(row)
+            modelled = band_pass_gain(a_0, w_p, w_hp, row["freq"])
+            pole_error_db.append(20 * math.log10(abs(modelled) / abs(measured)))
+            pole_error_deg.append(math.degrees(cmath.phase(modelled / measured)))
+
+    # SWITCHES
+    # conductance a step of the LO period, over the switch bench's on-conductance
+    for k, profile in enumerate(blocks["switch_profile"]):
+        for step, conductance in enumerate(profile):
+            params[(f"w{k}", step)] = conductance * blocks["r_sw"]
+    peak = max(max(profile) for profile in blocks["switch_profile"])
+
+    c_in_place = sum(c_codes) / len(c_codes)
+    params[("c_t", -1)] = c_in_place + blocks["c_node_core"]
+    checks = {
+        "trim_code": blocks["trim_code"],
+        "c_t_pf": params[("c_t", -1)] * 1e12,
+        "c_t_spread_pct": (max(c_codes) - min(c_codes)) / c_in_place * 100,
+        "switch_peak_over_bench": peak * blocks["r_sw"],
+        "node_real_residual_pct": max(abs(r) for r in real_residual) * 100,
+        "amp_fit_error_db": max(abs(e) for e in pole_error_db),
+        "amp_fit_error_deg": max(abs(e) for e in pole_error_deg),
+    }
+    return params, checks
+
+
+def write(path, params, source):
+    lines = [f"# generated by model/fit.py from {source}; name, IF code (-1 for all), value"]
+    for (name, code), value in sorted(params.items(), key=lambda item: (item[0][0][0] == "w", item[0][1], item[0][0])):
+        lines.append(f"{name} {code} {value:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    blocks = json.loads(Path(argv[1]).read_text())
+    params, checks = fit(blocks)
+    write(argv[2], params, argv[1])
+    for name, value in checks.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

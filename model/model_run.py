@@ -1,0 +1,89 @@
+"""Build and run model/rx_model.sv in Icarus, and read its passband like the transistor bench."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import if_project  # noqa: E402
+import passband  # noqa: E402
+
+SOURCE = ROOT / "model" / "rx_model.sv"
+SETTLE = 500e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def if_of(code):
+    return 0.5e6 * (5 + code)
+
+
+def build(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "rx_model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(SOURCE)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not binary.is_file():
+        raise ModelError(f"iverilog failed on {SOURCE.name}: {done.stderr.strip() or done.stdout.strip()}")
+    return binary
+
+
+def simulate(binary, params, code, tones, stop, folder, name):
+    """One run of the model; tones are (open-circuit peak, frequency). Returns time, i_out, q_out."""
+    folder = Path(folder)
+    tones_path = folder / f"{name}_tones.txt"
+    out_path = folder / f"{name}.txt"
+    tones_path.write_text("".join(f"{amplitude:.9e} {freq:.9e}\n" for amplitude, freq in tones))
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+tones={tones_path}",
+                           f"+out={out_path}", f"+if_code={code}", f"+stop={stop:.9e}"],
+                          capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or not out_path.is_file():
+        raise ModelError(f"model run {name} failed; see {folder / (name + '.log')}")
+    data = np.loadtxt(out_path, skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ModelError(f"model run {name}: output unreadable or not finite")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def lo_of(params):
+    for line in Path(params).read_text().split("\n"):
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "f_lo":
+            return float(parts[2])
+    raise ModelError(f"{params} gives no f_lo")
+
+
+def gain_db(binary, params, code, folder, tone_v, offset=None):
+    """Gain of one tone of open-circuit peak tone_v at LO + offset (default the code's IF), as the rx bench reads it:
+    differential I amplitude over half the open-circuit amplitude."""
+    offset = if_of(code) if offset is None else offset
+    lo = lo_of(params)
+    stop = SETTLE + math.ceil(300e-9 * offset) / offset
+    time, i_out, _ = simulate(binary, params, code, [(tone_v, lo + offset)], stop, folder, f"gain_code{code}")
+    return if_project.db(abs(if_project.amplitude(time, i_out, offset, SETTLE)) / (tone_v / 2))
+
+
+def passband_of(binary, params, code, folder):
+    """The passband bench's tones and -3 dB edges, on the model. Returns offsets, levels and (peak, low, high)."""
+    lo = lo_of(params)
+    offsets = passband.tone_offsets(if_of(code))
+    tones = [(passband.TONE_V, lo + f) for f in offsets]
+    time, i_out, q_out = simulate(binary, params, code, tones, SETTLE + passband.WINDOW, folder, f"passband_code{code}")
+    z = i_out + 1j * q_out
+    levels = [if_project.db(abs(if_project.project(time, z, f, SETTLE)) / (passband.TONE_V / 2)) for f in offsets]
+    order = np.argsort(offsets)
+    offsets = [offsets[i] for i in order]
+    levels = [levels[i] for i in order]
+    try:
+        return offsets, levels, passband.edges(offsets, levels)
+    except ValueError as error:
+        raise ModelError(f"model passband at IF code {code}: {error}") from None

@@ -1,0 +1,202 @@
+// Real-number model of robin-quad's four baseband nodes behind the switch quad, stepped at T_LO/64.
+`timescale 1ps / 1fs
+
+module rx_model;
+
+  localparam int STEPS_PER_LO = 64;
+  localparam int MAX_TONES = 64;
+  localparam real PI = 3.14159265358979;
+
+  // PARAMETERS
+  // read from the file that model/fit.py writes; code -1 holds for every IF code
+  real r_s;   // source
+  real c_rf;  // rf_in to ground: the bench's pad and the drawn core
+  real r_sw;  // switch on-resistance
+  real w[4][STEPS_PER_LO];  // each switch's conductance over 1/r_sw, a step of the LO period each
+  real c_t;   // node capacitance at the trimmed code
+  real g_fr;  // own-path bank at the IF code
+  real g_fi;  // cross bank at the IF code
+  real g_x;   // rest of the node's real part at the IF code, the amplifier's input
+  real a_0;   // amplifier's closed-loop gain, one-pole fit through its gain and phase at the code's IF
+  real w_p;   // its low-pass pole
+  real w_hp;  // its high-pass pole, from R_f across C_f
+  real f_lo;
+
+  // STIMULUS
+  // open-circuit source voltage, a sum of tones: amplitude (V peak) and frequency (Hz) a line
+  int  n_tones = 0;
+  real tone_v[MAX_TONES];
+  real tone_f[MAX_TONES];
+
+  // STATE
+  real v[4];          // node voltages
+  real v_rf = 0.0;    // rf_in
+  real y_i = 0.0;     // I amplifier, outp - outn
+  real y_q = 0.0;     // Q amplifier, outp - outn
+  real u_i = 0.0, u_q = 0.0;  // amplifiers' low-pass part
+  real l_i = 0.0, l_q = 0.0;  // and what their high-pass takes away
+  real h;
+  longint n = 0;
+
+  // OUTPUT PINS
+  // the Q amplifier's outputs are crossed at the pins, so that i + jq rotates positively above the LO
+  real i_outp = 0.0, i_outn = 0.0, q_outp = 0.0, q_outn = 0.0;
+
+  task automatic pins;
+    i_outp = y_i / 2;
+    i_outn = -y_i / 2;
+    q_outp = -y_q / 2;
+    q_outn = y_q / 2;
+  endtask
+
+  // READ
+  int if_code;
+  string params_file, tones_file, out_file;
+  real stop_s;
+
+  function automatic int open_or_die(input string path, input string mode);
+    int fd = $fopen(path, mode);
+    if (fd == 0) $fatal(1, "rx_model: cannot open %s", path);
+    return fd;
+  endfunction
+
+  task automatic read_params;
+    int fd, code, found;
+    string line, name;
+    real value;
+    bit [10:0] seen = '0;
+    int switch_index;
+    int profile_seen = 0;
+    fd = open_or_die(params_file, "r");
+    while ($fgets(line, fd)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      found = $sscanf(line, "%s %d %f", name, code, value);
+      if (found != 3) $fatal(1, "rx_model: unparsed line in %s: %s", params_file, line);
+      if ($sscanf(name, "w%d", switch_index) == 1) begin
+        if (switch_index < 0 || switch_index > 3 || code < 0 || code >= STEPS_PER_LO)
+          $fatal(1, "rx_model: profile entry out of range in %s: %s", params_file, line);
+        w[switch_index][code] = value;
+        profile_seen++;
+        continue;
+      end
+      if (code != -1 && code != if_code) continue;
+      if (name == "r_s") begin r_s = value; seen[0] = 1; end
+      else if (name == "c_rf") begin c_rf = value; seen[1] = 1; end
+      else if (name == "r_sw") begin r_sw = value; seen[2] = 1; end
+      else if (name == "c_t") begin c_t = value; seen[3] = 1; end
+      else if (name == "g_fr") begin g_fr = value; seen[4] = 1; end
+      else if (name == "g_fi") begin g_fi = value; seen[5] = 1; end
+      else if (name == "a_0") begin a_0 = value; seen[6] = 1; end
+      else if (name == "w_p") begin w_p = value; seen[7] = 1; end
+      else if (name == "f_lo") begin f_lo = value; seen[8] = 1; end
+      else if (name == "w_hp") begin w_hp = value; seen[9] = 1; end
+      else if (name == "g_x") begin g_x = value; seen[10] = 1; end
+      else $fatal(1, "rx_model: unknown parameter %s in %s", name, params_file);
+    end
+    $fclose(fd);
+    if (seen != '1) $fatal(1, "rx_model: %s lacks parameters for code %0d (found %b)", params_file, if_code, seen);
+    if (profile_seen != 4 * STEPS_PER_LO)
+      $fatal(1, "rx_model: %s gives %0d switch profile entries, not %0d", params_file, profile_seen, 4 * STEPS_PER_LO);
+  endtask
+
+  task automatic read_tones;
+    int fd, found;
+    string line;
+    real amplitude, freq;
+    fd = open_or_die(tones_file, "r");
+    while ($fgets(line, fd)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      found = $sscanf(line, "%f %f", amplitude, freq);
+      if (found != 2) $fatal(1, "rx_model: unparsed line in %s: %s", tones_file, line);
+      if (n_tones == MAX_TONES) $fatal(1, "rx_model: more than %0d tones in %s", MAX_TONES, tones_file);
+      tone_v[n_tones] = amplitude;
+      tone_f[n_tones] = freq;
+      n_tones++;
+    end
+    $fclose(fd);
+  endtask
+
+  // ONE STEP
+  task automatic step;
+    real t, v_oc, g_all, g_sum, v_inf, tau, decay, share, to, pole, low;
+    real g[4], dv[4];
+    int bin;
+
+    // source at the step's midpoint
+    t = (n + 0.5) * h;
+    v_oc = 0.0;
+    for (int i = 0; i < n_tones; i++) v_oc += tone_v[i] * $sin(2.0 * PI * tone_f[i] * t);
+
+    // switch conductances at this step of the LO period
+    bin = n % STEPS_PER_LO;
+    for (int k = 0; k < 4; k++) g[k] = w[k][bin] / r_sw;
+
+    // RF NODE
+    // c_rf dv_rf/dt = (v_oc - v_rf)/r_s + sum g_k (v_k - v_rf), solved exactly over the step
+    g_all = 1.0 / r_s;
+    g_sum = v_oc / r_s;
+    for (int k = 0; k < 4; k++) begin
+      g_all += g[k];
+      g_sum += g[k] * v[k];
+    end
+    v_inf = g_sum / g_all;
+    tau = c_rf / g_all;
+    decay = $exp(-h / tau);
+    // time integral of v_rf - v_inf over the step, per unit time
+    share = (v_rf - v_inf) * tau * (1.0 - decay) / h;
+    v_rf = v_inf + (v_rf - v_inf) * decay;
+
+    // NODES
+    // c_t dv_j/dt = g_j (v_rf - v_j) + g_fr (own output - v_j) + g_fi (cross output - v_j) - g_x v_j
+    dv[0] = g_fr * (i_outp - v[0]) + g_fi * (q_outp - v[0]);
+    dv[1] = g_fr * (q_outn - v[1]) + g_fi * (i_outp - v[1]);
+    dv[2] = g_fr * (i_outn - v[2]) + g_fi * (q_outn - v[2]);
+    dv[3] = g_fr * (q_outp - v[3]) + g_fi * (i_outn - v[3]);
+    for (int k = 0; k < 4; k++) dv[k] += g[k] * (v_inf + share - v[k]) - g_x * v[k];
+    for (int k = 0; k < 4; k++) v[k] += dv[k] * h / c_t;
+
+    // AMPLIFIERS
+    // y = -a_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p), each pole exact over the step
+    pole = $exp(-w_p * h);
+    low = $exp(-w_hp * h);
+    to = -a_0 * (v[0] - v[2]);
+    u_i = to + (u_i - to) * pole;
+    l_i = u_i + (l_i - u_i) * low;
+    y_i = u_i - l_i;
+    to = -a_0 * (v[1] - v[3]);
+    u_q = to + (u_q - to) * pole;
+    l_q = u_q + (l_q - u_q) * low;
+    y_q = u_q - l_q;
+    pins();
+
+    n++;
+  endtask
+
+  // RUN
+  initial begin
+    int out_fd;
+    longint stop_n;
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "rx_model: no +params=FILE");
+    if (!$value$plusargs("tones=%s", tones_file)) $fatal(1, "rx_model: no +tones=FILE");
+    if (!$value$plusargs("out=%s", out_file)) $fatal(1, "rx_model: no +out=FILE");
+    if (!$value$plusargs("if_code=%d", if_code)) $fatal(1, "rx_model: no +if_code=N");
+    if (!$value$plusargs("stop=%f", stop_s)) $fatal(1, "rx_model: no +stop=SECONDS");
+    read_params();
+    read_tones();
+    for (int j = 0; j < 4; j++) v[j] = 0.0;
+    h = 1.0 / (STEPS_PER_LO * f_lo);
+    // one LO period past the stop, so that the last sample is not short of it
+    stop_n = longint'($ceil(stop_s / h)) + STEPS_PER_LO;
+    out_fd = open_or_die(out_file, "w");
+    $fdisplay(out_fd, "time i_out q_out");
+    while (n < stop_n) begin
+      step();
+      // one sample an LO period, at the same phase of it
+      if (n % STEPS_PER_LO == 0) $fdisplay(out_fd, "%.9e %.9e %.9e", n * h, i_outp - i_outn, q_outp - q_outn);
+      #(h * 1e12);
+    end
+    $fclose(out_fd);
+    $finish;
+  end
+
+endmodule

@@ -23,6 +23,7 @@ robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the s
 
 The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left on a clean clone of commit c172b30 (`.ci/run`, 8 vCPUs, 1184 s, with two other simulations beside it). The receiver rows (rx and blocker) simulate the drawn mixer core from its capacitance-only extraction; every other block is its schematic with estimated wire loads, and signoff's status column says "on the schematic" for all of them. The lo rows judge the core's schematic children, and `signoff/mixer_core.toml` judges the drawn core alone (DRC, LVS and its gap row: SIGNOFF PASS in the same run). The run ended in SIGNOFF OPEN. The rows that are not measured (the model, its agreement with the transistors and the logic's OpenROAD flow) are not built yet and stand in `signoff/pending`. The noise figure is a stretch row, reported as missed. `doc/datasheet.md` gives the figures by corner.
 
+<!-- begin results table -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 71.53 | dB | tt | 71.53 | 71.53 | met on the schematic |
@@ -58,17 +59,18 @@ The table is the `spec/table.md` that `signoff run signoff/robin_quad.toml` left
 | closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15, at 1.71 V (transistors, in place) | at most 3 | 2.073 | % | ff_hot vdd=1.71 | 2.073 | 2.073 | met on the schematic |
 | Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 474.76 | mV | ss_cold | 474.76 | 854.79 | met on the schematic |
 | bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 2.3149 | us | ff_hot hold=1 ramp=1m | 0 | 2.3149 | met on the schematic |
+<!-- end results table -->
 
 ## Set-up
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic and netgen, Python 3 with NumPy, pytest and the klayout module (and matplotlib for `tools/plot_rx.py`, the klayout program for the layout picture), and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic and netgen, Python 3 with NumPy, pytest, matplotlib and the klayout module (the klayout program for the layout picture), OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. `signoff run` decides whether the design is signed off, and only its last line counts: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
 make tb     # the whole receiver at transistor level, 300 ns of settling and at least 300 ns of whole IF cycles (CORNER=tt TEMP=27 VDD=1.8 IF=10)
 make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.toml
 ```
 
-`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`, klayout.db) and runs `signoff run signoff/mixer_core.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS and the core's own gap row. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model` and `make sweep` are not built yet.
+`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`, klayout.db) and runs `signoff run signoff/mixer_core.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS and the core's own gap row. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model CORNER=tt` checks the model's equations (tests/test_rx_model.py), then makes the block runs, the fit and the model's 16 codes at that corner through `signoff sim ... if_sweep`. `make sweep` runs if_sweep at the three corners and writes `doc/if_sweep.md`, `doc/if_sweep.png` and the model's data in `doc/data`, recording a failed corner too. `make logic_flow` runs the stock OpenROAD flow on cal_sar and prints its violations and slacks. `make docs RUN=build/signoff/robin_quad RUN_LABEL="..."` rewrites the results tables of README and datasheet from that signoff run and draws the plots from `doc/data`; `make docs-data` reruns the transistor runs behind them (passband at codes 0, 7 and 15, the calibration trace). `make tb`, `make test` and `make docs` install numpy, pytest and matplotlib where they are missing.
 
 ## Ports
 
@@ -86,7 +88,7 @@ make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.to
 | vdd_lo | supply | 1.71 to 1.89 V, the mixer core (LO buffers) |
 | vss | supply | ground, the exposed pad |
 
-cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] and cmp, and drives the replica, the strobe, trim[4:0] and cal_done. After reset release it waits 64 cycles, then runs five trials MSB first and raises cal_done 474 cycles after release (14.8 us). With trim_load high at reset release it holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, since res_high_po moves the time constant by about 6% between -40 and 85 C.
+cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] and cmp, and drives the replica, the strobe, trim[4:0] and cal_done. rst_n asserts asynchronously and is released through a two-flop synchroniser. After release it waits 64 cycles, then runs five trials MSB first and raises cal_done 476 cycles after release (14.9 us). With trim_load high at reset release it holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, since res_high_po moves the time constant by about 6% between -40 and 85 C.
 
 ## Repository
 
@@ -95,9 +97,11 @@ cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] an
 | cells | one block a file in hand-written SPICE, with robin_quad.spice as the top level and baseband.spice as the baseband in place |
 | layout | the drawn mixer core and its picture |
 | crossings | the configuration of the crossing corners for `make crossings` |
-| rtl, mk | the calibration logic and its d_cosim build |
-| benches | ngspice decks and the command benches (rx, blocker, cal, tb) |
-| tools | the projection routine if_project.py, the crossing table, the extraction's finger merge and small helpers |
+| rtl, mk | the calibration logic, its d_cosim build and the make fragments |
+| model | the real-number SystemVerilog model (rx_model.sv), its fit and runner, and the replica model of the logic bench |
+| flow | the stock OpenROAD flow on cal_sar (sky130hd, slow and fast corners, 5% derate) |
+| benches | ngspice decks and the command benches (rx, blocker, cal, tb, passband, if_sweep, model_gain and the model's block runs) |
+| tools | the projection routine if_project.py, the crossing and sweep tables, the results-table generator, the plots, the extraction's finger merge and small helpers |
 | tests | unit tests of the routines, logic benches |
 | signoff | the sign-off configurations (receiver and drawn core), the copy of the locked limits and the list of open items |
-| doc | design notes, the design review table |
+| doc | datasheet, design notes, the design review table, the IF sweep's table, small PNG plots and the data behind them (doc/data, each file naming its generator and run) |

@@ -1,61 +1,211 @@
 # robin-quad datasheet
 
-robin-quad is a 4-path mixer-first low-IF receiver front end for 0.8 to 1.0 GHz on SKY130 at 1.8 V. The antenna port drives an NMOS switch quad directly, and complex feedback between the I and Q baseband amplifiers places a 5 MHz wide passband at LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code. An RC calibration at start-up trims the node capacitance so that IF, bandwidth and image rejection hold over process, supply and temperature.
+robin-quad is a 4-path mixer-first low-IF receiver front end for the 0.8 to 1.0 GHz band on SKY130 at 1.8 V. The 50 ohm antenna port drives an NMOS switch quad directly, without an LNA. Four 25% LO phases sample the port onto four baseband nodes, and two fully differential amplifiers feed back to those nodes through own-path resistors (R_FR) and cross-coupled resistors (R_FI). The quadrature current through R_FI moves the N-path passband from the LO to LO + IF. The IF is set from 2.5 to 10 MHz by a 4-bit code with a bandwidth near 5 MHz, so the radio stays clear of DC offset and 1/f noise. An RC calibration at start-up trims the node capacitance against a replica, which holds the IF and the image rejection over process, supply and temperature.
 
-All figures below are from transistor-level ngspice runs. The receiver figures simulate the drawn mixer core (LO buffers and switch quad) from its capacitance-only extraction, with a package estimate on each supply; the other blocks are schematics with estimated wire loads.
+All figures are from transistor-level ngspice runs unless marked as the model's. The receiver runs simulate the drawn mixer core (LO buffers and switch quad) from its capacitance-only extraction, with a package estimate on each supply. The other blocks are schematics with estimated wire loads.
 
-## Performance
+## Block diagram
 
-Conditions: 50 ohm source with a 1 nF DC block and 0.5 pF of pad, tone of 2 mV open-circuit peak (about -50 dBm available), LO phases with 40 ps edges through 50 ohm, 1 pF and 100 kOhm on each output pin, IF code 15 (10 MHz), trim code found by the calibration at each corner and held by the logic. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). Source: `signoff run signoff/robin_quad.toml` on a clean clone of commit 3f6130c.
+```
+ lo0..lo3 --> lo_buffer x4 --> g0..g3 ------------+
+ (25% phases)  (non-overlap gating, taper)        |
+                                                  v
+ rf_in ---- pad -----------------------> switch_quad ---> n0 n1 n2 n3
+ (50 ohm, AC-coupled)                                 |   each node: cl_bank (C_L, 5-bit trim)
+                                                      |            + C_in of its amplifier
+                               +----------------------+
+                               v                      v
+                          bb_amp I                bb_amp Q ---> i_outp/n, q_outp/n
+                               |   rfr_bank (own)     |
+                               +--rfi_bank (cross)----+     if0..if3 set both banks
+ clk, rst_n --> cal_sar (logic) <-- cal_cmp <-- strongarm <-- cal_replica (R_FI and C_L units)
+                   |
+                   +--> t0..t4 to the four cl_banks and the replica, cal_done
+```
 
-| Parameter | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| Conversion gain, RF to differential I | at least 18 | 27.2 | 28.5 | 25.8 | dB |
-| Image rejection, 10 MHz IF | at least 15 | 18.0 | 19.3 | 17.4 | dB |
-| Image rejection, worst of 3 mismatch samples | at least 15 | 17.8 | 18.8 | 17.3 | dB |
-| S11 at LO + IF | at most -8 | -13.2 | -9.1 | -16.2 | dB |
-| Mirror suppression of the wanted tone (I + jQ at -IF) | at least 20 | 71.5 | 62.9 | 65.7 | dB |
-| Rejection of a tone 40 MHz off the passband | at least 18, tt | 24.5 | not run | not run | dB |
-| Supply power, 1 GHz LO | at most 14, tt | 13.76 | 10.09 | 18.66 | mW |
-| Replica time constant error after calibration | at most 5 | 0.37 | 0.75 | 0.15 | % |
-| Replica time constant error at the reset code | printed | +0.37 | +23.8 | -21.3 | % |
-| Calibration settled after reset release | at most 25 | 14.8 | 14.8 | 14.8 | us |
-| Amplifier loop phase margin in place | at least 50 | 60.8 | 63.5 | 58.6 | deg |
-| Common-mode loop phase margin | at least 45 | 79.0 | 83.2 | 75.5 | deg |
-| Amplifier closed-loop gain error, codes 0 and 15 | at most 3 | 1.12 | 0.85 | 1.77 | % |
-| Bias and output common mode settled after the supply | at most 5 | 0.38 | 0.23 | 2.31 | us |
-| Noise figure, estimate from .noise on the linear equivalent | 6 (stretch) | 24.5 | not run | not run | dB |
+## Ports
 
-The figures are from the clean-clone CI run of commit c172b30 (README, section Results), which judges each row at its own corners. The supply power at ss_cold and ff_hot is printed by the rx runs for information (the power row is stated at tt). The per-corner values of rows whose table gives only a worst figure (phase margins, gain error, start-up) come from `signoff sim` of amp_loop and startup on the same circuit. The blocker and the noise estimate were not run at ss_cold and ff_hot on this design, since their rows are stated at tt. At the crossings of the supply, temperature and passive ranges, image rejection stays between 17.9 and 19.1 dB and S11 between -8.6 and -15.5 dB, with a 0.8 GHz LO included (design notes, section Crossings).
+Analog top level:
 
-![Baseband outputs and the spectrum of I + jQ](rx_tt_if10.png)
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | in | RF input, 50 ohm, AC-coupled off chip, DC at VCM |
+| lo0 to lo3 | in | four 25% LO phases at 0, 90, 180 and 270 degrees, 0.8 to 1.0 GHz, CMOS levels |
+| if0 to if3 | in | IF code, IF = 0.5 MHz x (5 + code) |
+| t0 to t4 | in | trim code from cal_sar to the node banks and the replica |
+| cal_chg, cal_dis, cal_strobe | in | replica charge, discharge and comparator strobe from cal_sar |
+| cal_cmp | out | comparator decision to cal_sar, high when the replica has crossed 12/19 of vdd |
+| i_outp, i_outn | out | differential I baseband at VCM, for a load of 1 pF and 100 kOhm a pin |
+| q_outp, q_outn | out | differential Q baseband at VCM, wired so that i_out + j q_out rotates positively for a tone at LO + IF |
+| vdd | supply | 1.71 to 1.89 V, amplifiers, bias and calibration |
+| vdd_lo | supply | 1.71 to 1.89 V, the mixer core (LO buffers) |
+| vss | supply | ground, the exposed pad |
 
-The plot is from `make tb` at tt with the IF at 10 MHz on commit 3f6130c, the first cut on schematics only, drawn by `tools/plot_rx.py` from the run's waveform file. The outputs settle within 300 ns, Q lags I by a quarter period, and the tone sits at +10 MHz with its mirror about 81 dB lower.
+Calibration logic (cal_sar):
 
-## IF codes
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 32 MHz calibration clock |
+| rst_n | in | reset, active low; calibration starts at its release |
+| trim_load | in | high at reset release: hold trim_in, run no search |
+| trim_in[4:0] | in | stored trim code |
+| cmp | in | from cal_cmp |
+| chg, dis, strobe | out | to cal_chg, cal_dis and cal_strobe |
+| trim[4:0] | out | to t0 to t4 |
+| cal_done | out | high once the search has ended |
 
-IF = 0.5 MHz x (5 + code). The code switches R_FI (5 to 20 units) and the R_FR bank together.
+## Operation
+
+**Start-up.** With both supplies up, the bias reference and the amplifiers' output common mode settle within 2.4 us at every corner, from 1 us and 1 ms ramps and from a start with both outputs held at vdd. The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
+
+**Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
+
+**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (5 to 20 units) and the R_FR bank together.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | IF (MHz) | 2.5 | 3.0 | 3.5 | 4.0 | 4.5 | 5.0 | 5.5 | 6.0 | 6.5 | 7.0 | 7.5 | 8.0 | 8.5 | 9.0 | 9.5 | 10.0 |
 
-Only codes 0 and 15 have been run on the whole receiver. Passband at tt, a 21-tone run over 2 us on commit c172b30 (bench passband):
+**Stored trim code.** With trim_load high at reset release, cal_sar holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, because res_high_po moves the replica's time constant by about 6% between -40 and 85 C.
 
-| Code | IF setting (MHz) | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) |
+## Results by corner
+
+Conditions: 50 ohm source with a 1 nF DC block and 0.5 pF of pad, a tone of 2 mV open-circuit peak (about -50 dBm available), LO phases at 1 GHz with 40 ps edges through 50 ohm, 1 pF and 100 kOhm on each output pin, IF code 15 (10 MHz), and the trim code found by the calibration at each corner and held by the logic. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). The mismatch rows take the configuration's fixed-seed samples at each corner. "On the schematic" is signoff's wording for every row of this configuration, although the receiver rows simulate the extracted core.
+
+<!-- begin results by corner -->
+Generated by `tools/results_table.py` from the `spec/table.md`, `spec/values.csv` and `report.json` of the clean-clone CI run of commit c172b30 (.ci/run, SIGNOFF OPEN).
+A cell is the worst value at that corner over the row's samples and settings; a row without a limit gives its range.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|
-| 0 | 2.5 | 2.470 | -1.19% | -0.219 to 5.159 | 5.38 | 27.2 |
-| 15 | 10.0 | 10.335 | +3.35% | 7.822 to 12.849 | 5.03 | 27.2 |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 71.53 | not run | not run | dB | met on the schematic |
+| wanted tone at LO + IF lands on +IF, mirror suppression (transistors, whole receiver with logic) | at least 20 | 71.53 | 62.88 | 65.74 | dB | met on the schematic |
+| conversion gain, RF port to differential I output, IF 10 MHz, after trim (transistors) | at least 18 | 27.15 | 28.47 | 25.84 | dB | met on the schematic |
+| image rejection at a 10 MHz IF, after trim (transistors) | at least 15 | 18.02 | 19.27 | 17.43 | dB | met on the schematic |
+| image rejection at a 10 MHz IF, after trim, with mismatch (transistors) | at least 15 | 17.76 | 18.8 | 17.29 | dB | met on the schematic |
+| S11 at LO + IF, IF 10 MHz (transistors) | at most -8 | -13.2 | -9.148 | -16.18 | dB | met on the schematic |
+| rejection of a tone 40 MHz off the passband, relative to in-band (transistors) | at least 18 | 24.53 | not run | not run | dB | met on the schematic |
+| supply power with a 1 GHz LO (transistors) | at most 14 | 13.76 | not run | not run | mW | met on the schematic |
+| replica time constant error after calibration (transistors and logic) | at most 5 | 0.367 | 0.748 | 0.147 | % | met on the schematic |
+| replica time constant error after calibration, with mismatch (transistors and logic) | at most 5 | 0.437 | 0.853 | 0.215 | % | met on the schematic |
+| replica time constant error before calibration, at the reset code (transistors) | no limit | 0.367 | 23.84 | -21.32 | % | measured on the schematic (stretch) |
+| calibration settled after reset release (transistors and logic) | at most 25 | 14.79 | 14.79 | 14.79 | us | met on the schematic |
+| calibrated IF against its setting, worst of the 16 codes (model) | at most 10 | not measured | not measured | not measured | % | not measured |
+| model against transistors, conversion gain at three IF settings | at most 1 | not measured | not measured | not measured | dB | not measured |
+| baseband amplifier loop phase margin in place (transistors) | at least 50 | 60.82 | 63.54 | 58.61 | deg | met on the schematic |
+| common-mode feedback loop phase margin (transistors) | at least 45 | 78.97 | 83.16 | 75.46 | deg | met on the schematic |
+| bias reference settled after the supply ramp (transistors) | at most 5 | 0.1155 | 0.2292 | 0.07008 | us | met on the schematic |
+| noise figure, an estimate from .noise on the linear equivalent | at most 6 | 24.54 | not run | not run | dB | missed on the schematic (stretch) |
+| self-checking bench of the calibration logic, failed checks (RTL) | at most 0 | 0 | not run | not run |  | met |
+| reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 | not run | not run |  | met |
+| stock OpenROAD flow on the calibration logic, DRC and routing violations | at most 0 | not measured | not measured | not measured |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | not measured | not measured | not measured | ns | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | not measured | not measured | not measured | ns | not measured |
+| least gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at least 15 | 17.09 | 23.75 | 15.62 | ps | met on the schematic |
+| largest gap between adjacent switch gates at 50% (transistors, estimated wire loads) | at most 35 | 22.23 | 31.92 | 19.27 | ps | met on the schematic |
+| shortest switch gate pulse at 50% (transistors, estimated wire loads) | at least 200 | 224.4 | 213.8 | 228.1 | ps | met on the schematic |
+| slowest 10-90% edge at the switch gates (transistors, estimated wire loads) | at most 60 | 47.36 | 53.77 | 43.98 | ps | met on the schematic |
+| slowest 10-90% edge at the switch gates, ss at 1.71 V and 85 C (transistors, estimated wire loads) | at most 60 | not run | 57.08 (temp=85) | not run | ps | met on the schematic |
+| largest gap between adjacent switch gates at 50%, ss at 1.71 V and 85 C (transistors, estimated wire loads) | at most 35 | not run | 32.75 (temp=85) | not run | ps | met on the schematic |
+| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15 (transistors, in place) | at most 3 | 1.123 | 0.8476 | 1.766 | % | met on the schematic |
+| closed-loop gain error against 14 at 1 MHz, worst of codes 0 and 15, at 1.71 V (transistors, in place) | at most 3 | not run | not run | 2.073 (vdd=1.71) | % | met on the schematic |
+| Vds less Vdsat of the input pair's tail (transistors, in place) | at least 100 | 678.8 | 474.8 | 854.8 | mV | met on the schematic |
+| bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.3765 | 0.2292 | 2.315 | us | met on the schematic |
+<!-- end results by corner -->
 
-The IF accuracy and the bandwidth over all 16 codes and the corners are to be judged on the model, which is not built yet.
+Rows marked "not run" at a corner are stated by the specification at tt only (mirror suppression alone, blocker, power, noise), run with no analog corner (logic), or are crossings kept as rows at one corner. The rx runs at ss_cold and ff_hot draw 10.09 and 18.66 mW (sim rx, design notes, section Baseband amplifier); the power row is stated at tt. At the crossings of the supply, temperature and passive ranges, image rejection stays between 17.9 and 19.1 dB and S11 between -8.6 and -15.5 dB, with a 0.8 GHz LO included (design notes, section Crossings).
 
-## Start-up and calibration
+## Passband and S11 at three IF codes
 
-- The bias reference and the amplifiers' output common mode settle within 2.4 us of the supply at the three corners, and within 4 us at the crossings, from 1 us and 1 ms ramps and from a start with both outputs at vdd.
-- The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured on this design. Allow a few hundred microseconds after power-up before relying on the baseband outputs. This has not been run on the whole receiver.
-- cal_sar waits 64 cycles of the 32 MHz clock after reset release, then runs five trials and raises cal_done 474 cycles after release. The trim code is held until the next reset.
-- With trim_load high at reset release, trim_in is held and cal_done stays low. A stored code is valid only near the temperature at which it was found, because res_high_po moves the replica's time constant by about 6% between -40 and 85 C.
+Bench passband calibrates, then runs the whole receiver for a 2 us window with 21 tones of 0.5 mV each, 0.5 MHz apart, across IF +-5 MHz, and projects each tone onto its own frequency at the outputs and at the port. Runs: `signoff sim signoff/robin_quad.toml passband --corner tt --at if_code=N` with N = 0, 7 and 15, on commit 09ec426 with uncommitted changes to the calibration logic and the bench's S11 lines (trim code 13 in each).
 
-## Ports
+| IF code | IF setting (MHz) | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) | S11 at LO + IF (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | 2.5 | 2.462 | -1.52% | -0.232 to 5.156 | 5.387 | 27.20 | -16.1 and -10.6 at 2 and 3 MHz (no tone at 2.5) |
+| 7 | 6.0 | 6.232 | +3.87% | 3.461 to 9.003 | 5.542 | 26.46 | -14.38 |
+| 15 | 10.0 | 10.343 | +3.43% | 7.831 to 12.854 | 5.023 | 27.20 | -13.18 |
 
-The ports of the analog top level and of cal_sar are listed in the README.
+The code-15 figures agree with the rx bench at tt (gain 27.15 dB, S11 -13.20 dB). The code-7 band is 10.8% wider than 5 MHz. The model's sweep at tt also puts its widest band at code 7, 5.545 MHz (design notes, section Model).
+
+![S11 against the offset from the LO](s11_tt.png)
+
+S11 against the RF offset from the LO at tt, from the three passband runs above, drawn by `tools/plots.py s11` from `doc/data/passband_tt_code{0,7,15}.csv`. The match is best about 1.5 MHz below LO + IF at every code, so LO + IF sits on the upper flank of the notch, and S11 rises above -8 dB from 1.5 to 2 MHz above LO + IF.
+
+The model's passband with these transistor points, and the IF against the code at every corner, are in section Model.
+
+## Calibration trace
+
+![Calibration at tt](cal_trace_tt.png)
+
+Replica voltage, strobes with their decisions, and the trim code through one calibration at tt, drawn by `tools/plots.py cal` from `doc/data/cal_trace_tt.csv`. The trace is the calibration deck of the cal bench with its waveforms written (`tools/cal_trace.py`, on the corner files of `signoff sim signoff/robin_quad.toml cal --corner tt`, commit 09ec426 with the calibration logic's reset synchroniser uncommitted). The search tries 16, 8, 12, 14 and 13 and keeps 13, and cal_done rises at 14.9 us.
+
+## Noise
+
+The noise figure is an estimate from .noise on the linear equivalent of the receiver, not a measurement of the switching circuit. The switch quad is replaced by 4 (R_A + R_sw) on each node (200 ohm for the source and 40 ohm for the switch), so noise folded from the LO harmonics is left out. The figure is the whole output noise at 10 MHz over the part that the four source resistors give.
+
+Run: `signoff sim signoff/robin_quad.toml noise --corner tt` on the tree of commit 09ec426, whose uncommitted changes touch no cell (IF code 15, trim code 13), with the breakdown by block that the bench's post script prints. Shares are of the output noise power, I differential at 10 MHz.
+
+| Source | nV/rtHz at the output | share |
+|---|---|---|
+| fold sinks of the amplifiers' first stage | 174.3 | 66.17% |
+| input pairs | 99.8 | 21.71% |
+| rest of the amplifiers | 72.5 | 11.45% |
+| antenna source (the reference) | 12.7 | 0.35% |
+| R_FR, R_FI and C_L banks | 10.8 | 0.25% |
+| switches | 5.7 | 0.07% |
+| bias and output loads | under 0.1 | 0 |
+| total | 214.2 | 100% |
+
+NF estimate: 24.5 dB against the 6 dB stretch limit. The amplifiers give 99.3% of the output noise, two thirds of it from the fold sinks, whose overdrive is fixed by the first stage's output common mode (design notes, section Noise).
+
+## Layout
+
+![Mixer core layout](mixer_core_layout.png)
+
+The drawn mixer core, four LO buffer channels around the switch quad, 45.15 x 50.15 um, drawn by `make layout-png` (`layout/mixer_core_png.py`) and committed with 16b6844.
+
+## Model
+
+`model/rx_model.sv` is a real-number SystemVerilog model of the receiver from the antenna port to the baseband pins, for records too long for the transistors (all 16 IF codes at every corner). It is stepped at a fixed step of 1/64 of the LO period (15.6 ps at 1 GHz) and reads its parameters from the file that `model/fit.py` writes. Each step:
+
+    c_rf dv_rf/dt = (v_oc - v_rf)/R_S + sum_k g_k(t) (v_k - v_rf)                 rf_in, solved exactly over the step
+    C_T dv_k/dt   = g_k(t) (v_rf - v_k) + G_FR (v_own - v_k) + G_FI (v_cross - v_k) - G_x v_k    each node k
+    y             = -A_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p)            each amplifier, outp - outn
+    g_k(t)        = w_k(t) / R_sw
+
+v_own and v_cross are the output pins that R_FR and R_FI connect to node k (n0: i_outp and q_outp, n1: q_outn and i_outp, n2: i_outn and q_outn, n3: q_outp and i_outn), and the Q amplifier's outputs are crossed at the pins. The node's real part G_B = G_FR (1 + Re A) + G_FI (1 + Im A) + G_x and the cross term -j A G_FI follow from these, with A = A_0 (s / (s + w_hp)) / (1 + s / w_p) at the code.
+
+Every parameter comes from block runs that the bench makes at the same corner (`benches/model_blocks.py`): R_S and the pad from the receiver bench, R_sw from the switch bench's deck, w_k(t) from a transient of the extracted core with the receiver's LO sources, the rf_in capacitance of the extracted core, G_FR and G_FI of each bank at each code, A_0 and w_p at each code and w_hp from the baseband in place at the trim code, and C_T and G_x from the node admittance of the same in-place runs. The design notes, section Model, give the runs and the fit's checks.
+
+Run: `make sweep` (tools/sweep_table.py), SWEEP_RUN.
+
+| Corner | trim code | worst IF error, 16 codes | -3 dB bandwidth over the codes | model against transistors, gain at codes 5, 10, 15 |
+|---|---|---|---|---|
+| tt | 13 | SWEEP_TT | BW_TT | 0.043 dB |
+| ss_cold | 5 | SWEEP_SS | BW_SS | 0.011 dB |
+| ff_hot | 24 | SWEEP_FF | BW_FF | 0.026 dB |
+
+The gain agreement is from `signoff sim signoff/robin_quad.toml model_gain` at each corner (design notes, section Model). The IF row is at most 10% (met at every corner); the project's bandwidth row, 5 MHz +-10%, is missed at every corner (section Not done yet). The full table is `doc/if_sweep.md`.
+
+![IF and bandwidth against the code, model](if_sweep.png)
+
+Passband centre and -3 dB bandwidth against the IF code at each corner, on the model, drawn by `make sweep` (`tools/sweep_table.py`).
+
+![Passband at codes 0, 7 and 15](passband_tt.png)
+
+The model's passband at tt (lines, `make sweep`) with the transistor points of the passband runs above, drawn by `tools/plots.py passband`. At code 0 the model's centre is 2.49 MHz against the transistors' 2.46, at code 15 10.33 against 10.34, and its bandwidth within 2% at both.
+
+## Not done yet
+
+- Linearity has not been measured. No compression, IIP3 or desensitisation figure exists. The blocker run uses two equal small tones, so it gives only the linear rejection 40 MHz off the passband, at tt.
+- The noise figure estimate is 24.5 dB against the 6 dB stretch limit, and noise folding from the LO harmonics is not in it.
+- The blocker and the noise estimate have not been run at ss_cold and ff_hot.
+- S11 misses the design target of -9.5 dB at ss_cold (-9.148 dB) and at ss, 1.71 V, 85 C with high passives (-8.58 dB). The specification's -8 dB holds at every corner and crossing.
+- The -3 dB bandwidth on the model misses 5 MHz +-10% at every corner (4.94 to 5.55 MHz at tt, 4.17 to 5.35 MHz at ss_cold, 5.16 to 5.63 MHz at ff_hot). It is an open item, and no design change has been tried yet.
+- Power is within 14 mW at tt only, where the row is stated (13.76 mW). At ff_hot the receiver draws 18.66 mW.
+- The return of the amplifiers' inputs after a start with the outputs at vdd (about 28 us) has not been measured, and no row covers it.
+- The vth divider of the replica draws current at all times. It is not switched off after calibration.
+- The comparator's offset comes from a scratch deck with 20 samples a corner. There is no offset bench or row.
+- The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim.
+- The trim lines are driven in the benches from the logic's bridge against board ground, which bounces the chip's ground by about 0.2 V for 3 ns when the trim loads. The trim drivers are not simulated as transistors.
+- A 600 ns receiver transient takes 192 to 259 CPU seconds, over the aim of 3 CPU minutes for 700 ns.

@@ -116,6 +116,10 @@ The drawn core puts 82.3 fF on rf_in (section Mixer core layout) and loads the g
 
 Image rejection with 20 mismatch samples at ff_hot, its worst corner (`signoff sim signoff/robin_quad.toml rx --corner ff_hot --samples 20`, extracted core, this change, outside CI): 17.167 to 17.746 dB, mean 17.42 dB, sd 0.157 dB, trim code 24 or 25. The worst sample sits 2.2 dB above the 15 dB row and 1.2 dB above the 16 dB target. The locked three samples a corner in CI stay as they are.
 
+### S11 across the band
+
+The passband runs at tt print S11 at each of their tones (sim passband at codes 0, 7 and 15, with the release synchroniser uncommitted; `doc/s11_tt.png`). At every code the match is best about 1.5 MHz below LO + IF, so LO + IF sits on the upper flank of the notch (-13.18 dB at code 15, -14.38 dB at code 7), and S11 rises above -8 dB from 1.5 to 2 MHz above LO + IF. Centring the notch on LO + IF is a lever for the -9.5 dB target at ss_cold that was not tried.
+
 ## LO path and switch quad
 
 One lo_buffer channel is an input NAND2 of lo and nand_next, an inverter to the phase node, a two-high gating NAND2 of the phase and nand_prev that drives nand_out (the ring net to both neighbours), and three inverters to the switch gate. The gap is the gating NAND's fall in the next channel plus the rise path of its chain (stage-1 rise, stage-2 fall, stage-3 rise) less the fall path of this channel's chain, all counted from the ring net's rise. Each path is 130 to 190 ps long, so the 15 to 35 ps window is a small difference of two long delays. PMOS-driven transitions slow by 1.5 to 1.8 times from ff_hot to ss_cold and NMOS-driven ones by 1.15 to 1.3 times, and the rise path holds one PMOS transition more than the fall path, so the first cut's gap spread 2.2 to 1 over the corners.
@@ -302,7 +306,7 @@ The gain error rises by 0.2 to 0.35 points with the lower resistor and the narro
 
 The replica charges C_rep through R_rep from vdd for 65 cycles of the 32 MHz clock, then the StrongARM compares vrep with 12/19 of vdd. R_rep is 4.5 RU (two parallel strings of nine) and C_rep is 32 CU fixed plus bits of 1 to 16 CU, one tenth of the node bank in the same units. chg falls on the edge on which the strobe rises, so the comparator reads a held voltage. The vth divider is 19 units of two parallel RU with 32 CU on vth, which keeps the strobe's kickback common mode. The StrongARM input pair is 64 um by 2 um a side for offset, with inverter buffers into a NOR SR latch.
 
-cal_sar waits 64 cycles, then runs five trials MSB first (16 cycles of discharge, 65 of charge, one strobe). A replica that crossed keeps its bit. cal_done rises 474 cycles after reset release. The reset code is 12, the tt result, so an untrimmed part sits at nominal.
+cal_sar waits 64 cycles, then runs five trials MSB first (16 cycles of discharge, 65 of charge, one strobe). A replica that crossed keeps its bit. cal_done rises 474 cycles after reset release (476 since the release synchroniser, section Calibration logic). The reset code is 12, the tt result, so an untrimmed part sits at nominal.
 
 Bench cal, scratch configuration with the project's corners plus the two far ends of the trim range:
 
@@ -330,7 +334,15 @@ The replica sits at one eleventh of the node: 27 CU fixed plus bits of 1 to 16 C
 | ss_cold_low | 28 | 2.0049 | 0.245 | -28.737 |
 | ff_hot_high | 3 | 2.0057 | 0.286 | 30.108 |
 
-Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in cal_sar is now 13, the tt result. The logic bench carries the same value in its own localparam, which was changed with it, and `make -f mk/logic.mk logic logic_reset` gives failures = 0 and unknown_outputs = 0. The d_cosim library was rebuilt from the new RTL.
+Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in cal_sar is now 13, the tt result. The logic bench then carried the same value in its own localparam, which was changed with it, and `make -f mk/logic.mk logic logic_reset` gives failures = 0 and unknown_outputs = 0. The d_cosim library was rebuilt from the new RTL.
+
+### Calibration logic
+
+rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim, by the helper that built it): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before. With trim_load high the code now loads about 109 ns after release in the receiver decks, against 47 ns before, so the trim step of section Supply settles about 190 ns before the measurement window.
+
+The logic bench runs cal_sar around `model/replica_model.sv`, the model's replica: tau = R_rep (C_fixed + code C_lsb) with the cell's unit counts, stepped at 1 ns with the exact exponential, and a comparator that decides on the rising strobe and holds to the next. The bench scales R_rep so that the crossing sits half a code above each target from 0 to 31. `make -f mk/logic.mk logic`: failures = 0; with the planted sar_polarity patch, 33; the same bench on the RTL without the synchroniser, 66 (its edge counts). The reset test releases rst_n seven times, on a rising edge (before and after it in the same time step) and between edges (0.001, 5, 15.625, 25 and 31.249 ns after one), and counts unknown outputs after each: unknown_outputs = 0. A zero-delay RTL run cannot show a split first state, and the RTL without the synchroniser also gives 0, so this test does not tell the fix; the flow's recovery and removal checks and the logic bench's edge counts do.
+
+`flow/run.sh` runs the stock OpenROAD flow ($FLOW_HOME) on cal_sar for sky130hd: 90 by 90 um, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, a 5% derate both ways in `flow/cal_sar.sdc`, HOLD_SLACK_MARGIN 0.1, two threads. Bench logic_flow then reads the route step's DRC count and antenna nets, and OpenSTA's worst slacks on the final layout with its parasitics, one corner loaded at a time. Run by the helper that built it: violations 0, setup slack 9.984 ns (set by the 10 ns bound on rst_n's assertion; the worst register path has 17.62 ns at slow), hold slack 0.111 ns (the synchronised reset's removal check at fast), 75 to 82 s. Both corners use the flow's nominal RC; the port-budget steps of signoff's closing notes are left out, since the logic has no block configuration.
 
 ## Noise
 
@@ -367,7 +379,77 @@ Bench passband (row-less) calibrates, then runs the receiver for a 2 us window w
 | 0 | extracted, after the bb_amp change | 2.470 | -1.19% | -0.219 to 5.159 | 5.378 | 27.20 |
 | 15 | extracted, after the bb_amp change | 10.335 | +3.35% | 7.822 to 12.849 | 5.027 | 27.20 |
 
-The first code-15 run was made before the receiver configuration took the drawn core. The last two rows are sim passband at tt with `--at if_code=0` and `--at if_code=15` on commit c172b30 (the code-15 deck ran on Sparse after KLU stopped at its first step). The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model, which is not built yet. The code-15 centre sits 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+The first code-15 run was made before the receiver configuration took the drawn core. The last two rows are sim passband at tt with `--at if_code=0` and `--at if_code=15` on commit c172b30 (the code-15 deck ran on Sparse after KLU stopped at its first step). The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model (section Model). The code-15 centre sits 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+
+## Model
+
+`model/rx_model.sv` is a real-number SystemVerilog model of the four baseband nodes behind the switch quad, run in Icarus at 64 steps an LO period (15.6 ps at 1 GHz). Each step it solves the rf_in node exactly (source, rf_in capacitance and the switches that conduct in that step), gives each node the charge its switch carried, and steps the four node equations and the two amplifiers:
+
+    c_rf dv_rf/dt = (v_oc - v_rf)/R_S + sum_k g_k(t) (v_k - v_rf)
+    C_T dv_k/dt = g_k(t) (v_rf - v_k) + G_FR (own output - v_k) + G_FI (cross output - v_k) - G_x v_k
+    y = -A_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p)
+
+with g_k(t) = w_k(t)/R_sw and the wiring of section Receiver. The architecture plan stepped the model at 1 ns on the node equation with 4 (R_sw + R_S) and the 2 sqrt(2)/pi sampling factor; stepping through the LO period instead gives the sampling factor, the harmonic re-radiation and the charge that rf_in carries between paths (design review case R2) from the circuit's own values, with none of them typed in from theory.
+
+`model/fit.py` takes every value from block runs that the bench makes at its corner (`benches/model_blocks.py`):
+
+| Value | Block run |
+|---|---|
+| trim code | the calibration deck of the cal bench |
+| R_sw | the switch bench's deck (switch 0 on, 1 mA around vdd/4) |
+| w_k(t) | the extracted core with the receiver's LO sources, rf_in held 10 mV above and then below the nodes; the difference of the node currents, averaged over each 1/64 of the last LO period, over R_sw |
+| c_rf | the bench's 0.5 pF pad plus the extracted core's rf_in with every switch off (AC at 1 GHz) |
+| G_FR, G_FI | rfr_bank and rfi_bank alone at each code, 10 mV across them around vdd/4 |
+| A_0, w_p | the baseband in place at the trim code, nodes driven through 240 ohm with a positive-rotating x, gain of each amplifier at the code's IF and 2 MHz either side |
+| w_hp | the same gains at code 0 (R_f across C_f, 85 kHz) |
+| C_T | the node admittance Y+ of the same runs: w C_T = Im Y+ - Im(A) G_FR + Re(A) G_FI, averaged over the codes, plus the extracted core's node |
+| G_x | what Re Y+ holds beyond G_FR (1 + Re A) + G_FI (1 + Im A): the amplifier's input, 3.5 to 5.5% of the node's real part |
+
+The fit prints its own checks: C_T spreads 0.17 to 0.30% over the codes, the amplifier fit is within 0.033 dB and 0.024 deg at the three frequencies of every code, and each switch's peak conductance is 1.06 to 1.16 times the switch bench's (the on-phase gate exceeds vdd_lo's bench value by its overshoot; sim if_sweep at the three corners).
+
+if_sweep runs the passband bench's 21 tones on the model at every code and takes the centre as the middle of the -3 dB edges. sim if_sweep on this tree:
+
+| Corner | trim | if_error_pct (worst code) | bandwidth (MHz) over the codes | widest at | narrowest at |
+|---|---|---|---|---|---|
+| tt | 13 | 5.14 (code 2) | 4.937 to 5.545 | code 7 | code 15 |
+| ss_cold | 5 | 6.91 (code 2) | 4.169 to 5.353 | code 5 | code 15 |
+| ff_hot | 24 | 5.02 (code 2) | 5.158 to 5.625 | code 9 | code 2 |
+
+The centre errors at codes 1 to 3 (3 to 7%) partly come from the tone grid: the passband bench keeps only one of each pair of tones at +f and -f, so the low edge near DC is read between tones 1 MHz apart. The other codes sit 3 to 6% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+
+The bandwidth misses the project's row (5 MHz +-10%) at every corner. It varies with the code because R_FR's bits step the node's real part linearly while the amplifier's B sin(phi) grows with the square of the IF, and with the corner because the antenna's share of the damping, 1/(4 (R_S + R_sw)), does not follow the trim (design review case R3): at ss_cold the resistors are high, the trim lowers C_T, and the narrowest band (code 15) loses most, since the amplifier lags most there too. Both are design changes to the banks (R_FR bits re-solved over the codes, and an R_FR step that follows the trim code), which would move S11 and image rejection at code 15 and need the receiver rows run again; they are not made in this issue, and the row stands in signoff/pending.
+
+model_gain runs the receiver on transistors at IF codes 5, 10 and 15 (a tone at LO + IF each, the rx bench's deck) against the model at the same corner (sim model_gain):
+
+| Corner | code 5 transistors / model (dB) | code 10 | code 15 | gain_error_db |
+|---|---|---|---|---|
+| tt | 26.560 / 26.518 | 26.485 / 26.451 | 27.148 / 27.125 | 0.043 |
+| ss_cold | 26.896 / 26.908 | 27.158 / 27.157 | 28.474 / 28.485 | 0.011 |
+| ff_hot | 25.841 / 25.836 | 25.543 / 25.545 | 25.803 / 25.829 | 0.026 |
+
+Against the transistor passband at tt (section Passband, sim passband on c172b30, extracted core):
+
+| IF code | | centre (MHz) | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) |
+|---|---|---|---|---|---|
+| 0 | transistors | 2.470 | -0.219 to 5.159 | 5.378 | 27.20 |
+| 0 | model | 2.490 | -0.195 to 5.176 | 5.372 | 27.18 |
+| 15 | transistors | 10.335 | 7.822 to 12.849 | 5.027 | 27.20 |
+| 15 | model | 10.329 | 7.861 to 12.798 | 4.937 | 27.21 |
+
+The model's centre is within 0.8% of the transistors', its edges within 0.05 MHz, and its bandwidth within 1.8%. No passband run feeds the fit.
+
+`tests/test_rx_model.py` checks the model's equations with ideal switches: the load-less four-path filter's RF bandwidth 1/(pi N R_S C) (design review case 2), its gain of 2 sqrt(2)/pi a node, the centre A G_FI / C_T with R_FI alone, the sign of the image, and a missing parameter. `make model` runs them and if_sweep at one corner; `make sweep` runs if_sweep at the three corners and writes `doc/if_sweep.md`, `doc/if_sweep.png` and `doc/data/`.
+
+Planted fault rfi_half_bit gives bit 3 of rfi_bank four of its eight units; codes 8 to 15 then lose four units of G_FI, which the bank run reads and the model carries into if_error_pct.
+
+Design failures of the model:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| centre 5.1% low at code 0 and bandwidth 5 to 8% wide against the transistors (ideal 25% switches, R_sw, c_rf 0.81 pF) | between the real gate pulses no switch conducts for tens of ps, and rf_in (50 ohm x 0.81 pF = 40 ps) returns toward the source, so less charge passes from one node to the next than with ideal switches; with c_rf = 0 the model came within 2% instead | the switches' conductance through the LO period from a transient of the extracted core, 64 bins |
+| centre errors jumping by 1.6% between codes 5 and 6 | a one-pole fit through the gain at the IF read the R_f-C_f high-pass lead at low codes as no lag, and the fit's error reached 9.5 deg 2 MHz away | the high-pass pole fitted once at code 0, and gain and low-pass pole per code by least squares |
+| bandwidth 2% narrow at code 15 | the node's real part is 4% more than the banks and the amplifier's gain explain | G_x per code from the same in-place run |
+| the gain run could end short of its last IF cycle | the model stopped at the step before the requested time | one LO period past it |
 
 ## Crossings
 
@@ -489,7 +571,8 @@ The CI rehearsal of commit c172b30 (clean clone, `.ci/run`, with the two passban
 
 ## Open
 
-- S11 misses its -9.5 dB target at ss_cold on the extracted core by 0.35 dB in the nominal run (-9.148 dB, section S11 and image rejection). The row's -8 dB holds.
+- S11 misses its -9.5 dB target at ss_cold on the extracted core by 0.35 dB in the nominal run (-9.148 dB, section S11 and image rejection). The row's -8 dB holds. The match's notch sits about 1.5 MHz below LO + IF at tt (section S11 across the band).
+- The -3 dB bandwidth on the model misses 5 MHz +-10% at every corner (4.17 to 5.63 MHz over codes and corners, section Model); on transistors at tt the code-7 band is 5.542 MHz.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
 - The core row (core_gap) runs no mismatch sample.
 - The fold sinks still give 66.6% of the amplifier's noise (section Noise), and the noise figure estimate is 24.6 dB against the 6 dB stretch.
