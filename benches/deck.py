@@ -28,9 +28,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def stop_for(freq):
-    """End of a run that holds whole cycles of freq, at least WINDOW of them, after SETTLE."""
-    cycles = max(1, math.ceil(WINDOW * freq * (1 - 1e-9)))
+def stop_for(freq, window=WINDOW):
+    """End of a run that holds whole cycles of freq, at least window of them, after SETTLE."""
+    cycles = max(1, math.ceil(window * freq * (1 - 1e-9)))
     return SETTLE + cycles / freq
 
 

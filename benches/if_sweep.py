@@ -11,7 +11,7 @@ import fit  # noqa: E402
 import model_run  # noqa: E402
 
 BANDWIDTH_MHZ = 5.0
-MODEL_JOBS = 2
+MODEL_JOBS = 4
 
 
 def main():

@@ -5,6 +5,8 @@ module rx_model;
 
   localparam int STEPS_PER_LO = 64;
   localparam int MAX_TONES = 64;
+  // the tones' slow part, their sum relative to the LO, is held over this many steps
+  localparam int HOLD_STEPS = 8;
   localparam real PI = 3.14159265358979;
 
   // PARAMETERS
@@ -24,9 +26,12 @@ module rx_model;
 
   // STIMULUS
   // open-circuit source voltage, a sum of tones: amplitude (V peak) and frequency (Hz) a line
+  // v_oc = Im(exp(j 2 pi f_lo t) b(t)) with b(t) = sum of a exp(j 2 pi (f - f_lo) t)
   int  n_tones = 0;
   real tone_v[MAX_TONES];
   real tone_f[MAX_TONES];
+  real b_re = 0.0, b_im = 0.0;
+  real lo_cos[STEPS_PER_LO], lo_sin[STEPS_PER_LO];
 
   // STATE
   real v[4];          // node voltages
@@ -122,13 +127,21 @@ module rx_model;
     real g[4], dv[4];
     int bin;
 
-    // source at the step's midpoint
-    t = (n + 0.5) * h;
-    v_oc = 0.0;
-    for (int i = 0; i < n_tones; i++) v_oc += tone_v[i] * $sin(2.0 * PI * tone_f[i] * t);
+    // SOURCE
+    // b at the middle of each hold, the LO's phase at the step's midpoint
+    bin = n % STEPS_PER_LO;
+    if (n % HOLD_STEPS == 0) begin
+      t = (n + HOLD_STEPS / 2.0) * h;
+      b_re = 0.0;
+      b_im = 0.0;
+      for (int i = 0; i < n_tones; i++) begin
+        b_re += tone_v[i] * $cos(2.0 * PI * (tone_f[i] - f_lo) * t);
+        b_im += tone_v[i] * $sin(2.0 * PI * (tone_f[i] - f_lo) * t);
+      end
+    end
+    v_oc = lo_cos[bin] * b_im + lo_sin[bin] * b_re;
 
     // switch conductances at this step of the LO period
-    bin = n % STEPS_PER_LO;
     for (int k = 0; k < 4; k++) g[k] = w[k][bin] / r_sw;
 
     // RF NODE
@@ -185,6 +198,10 @@ module rx_model;
     read_tones();
     for (int j = 0; j < 4; j++) v[j] = 0.0;
     h = 1.0 / (STEPS_PER_LO * f_lo);
+    for (int i = 0; i < STEPS_PER_LO; i++) begin
+      lo_cos[i] = $cos(2.0 * PI * (i + 0.5) / STEPS_PER_LO);
+      lo_sin[i] = $sin(2.0 * PI * (i + 0.5) / STEPS_PER_LO);
+    end
     // one LO period past the stop, so that the last sample is not short of it
     stop_n = longint'($ceil(stop_s / h)) + STEPS_PER_LO;
     out_fd = open_or_die(out_file, "w");

@@ -42,10 +42,10 @@ def test_load_less_bandwidth(binary, tmp_path):
     """With no banks and a unity buffer the four-path filter's RF bandwidth is 1/(pi N R_S C) (review case 2)."""
     params = params_file(tmp_path / "params.txt")
     corner = 1 / (math.pi * 4 * R_S * C_T) / 2
-    low = model_run.gain_db(binary, params, 0, tmp_path, TONE_V, offset=corner / 8)
+    low = model_run.gain_db(binary, params, 0, tmp_path, TONE_V, offset=corner / 4)
     edge = model_run.gain_db(binary, params, 0, tmp_path, TONE_V, offset=corner)
-    # the first-order response is 0.08 dB down at an eighth of its corner
-    assert edge - low == pytest.approx(-3.01 + 0.08, abs=0.3)
+    # the first-order response is 0.26 dB down at a quarter of its corner
+    assert edge - low == pytest.approx(-3.01 + 0.26, abs=0.3)
 
 
 def test_load_less_gain(binary, tmp_path):

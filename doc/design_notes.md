@@ -389,7 +389,7 @@ The first code-15 run was made before the receiver configuration took the drawn 
     C_T dv_k/dt = g_k(t) (v_rf - v_k) + G_FR (own output - v_k) + G_FI (cross output - v_k) - G_x v_k
     y = -A_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p)
 
-with g_k(t) = w_k(t)/R_sw and the wiring of section Receiver. The architecture plan stepped the model at 1 ns on the node equation with 4 (R_sw + R_S) and the 2 sqrt(2)/pi sampling factor; stepping through the LO period instead gives the sampling factor, the harmonic re-radiation and the charge that rf_in carries between paths (design review case R2) from the circuit's own values, with none of them typed in from theory.
+with g_k(t) = w_k(t)/R_sw and the wiring of section Receiver. The tones enter as their sum relative to the LO, b(t), held for 8 steps (125 ps) and turned by the LO's phase at each step; against the exact sum of sines the output moved by under 1e-5 V in 0.08 V (code 7 at tt, the tt fit), and a code's passband run takes 5.3 s instead of 8.3 s. The architecture plan stepped the model at 1 ns on the node equation with 4 (R_sw + R_S) and the 2 sqrt(2)/pi sampling factor; stepping through the LO period instead gives the sampling factor, the harmonic re-radiation and the charge that rf_in carries between paths (design review case R2) from the circuit's own values, with none of them typed in from theory.
 
 `model/fit.py` takes every value from block runs that the bench makes at its corner (`benches/model_blocks.py`):
 
@@ -419,7 +419,7 @@ The centre errors at codes 1 to 3 (3 to 7%) partly come from the tone grid: the 
 
 The bandwidth misses the project's row (5 MHz +-10%) at every corner. It varies with the code because R_FR's bits step the node's real part linearly while the amplifier's B sin(phi) grows with the square of the IF, and with the corner because the antenna's share of the damping, 1/(4 (R_S + R_sw)), does not follow the trim (design review case R3): at ss_cold the resistors are high, the trim lowers C_T, and the narrowest band (code 15) loses most, since the amplifier lags most there too. Both are design changes to the banks (R_FR bits re-solved over the codes, and an R_FR step that follows the trim code), which would move S11 and image rejection at code 15 and need the receiver rows run again; they are not made in this issue, and the row stands in signoff/pending.
 
-model_gain runs the receiver on transistors at IF codes 5, 10 and 15 (a tone at LO + IF each, the rx bench's deck) against the model at the same corner (sim model_gain):
+model_gain runs the receiver on transistors at IF codes 5, 10 and 15 (a tone at LO + IF each, the rx bench's deck) against the model at the same corner. The table is sim model_gain with the rx bench's run length (700, 700 and 600 ns). The bench now stops after whole IF cycles of at least 200 ns (500, 567 and 600 ns), which cuts its CPU by about a sixth; read over that window the same transients gave gains 0.005 to 0.021 dB lower at codes 5 and 10:
 
 | Corner | code 5 transistors / model (dB) | code 10 | code 15 | gain_error_db |
 |---|---|---|---|---|
