@@ -254,4 +254,4 @@ the schematics unless the row says otherwise.
        5.372 and 4.937 MHz against 5.378 and 5.027, edges within 0.05 MHz.
      - Design notes, section Model (sim if_sweep and sim passband); row
        model_agreement at codes 5, 10 and 15 at every corner (bench
-       model_gain, worst 0.043 dB).
+       model_gain, worst 0.053 dB in the CI run of e5dc2b6).

@@ -338,11 +338,11 @@ Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in 
 
 ### Calibration logic
 
-rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim, by the helper that built it): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before. With trim_load high the code now loads about 109 ns after release in the receiver decks, against 47 ns before, so the trim step of section Supply settles about 190 ns before the measurement window.
+rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before, and 14.85 us at every corner in the CI run of e5dc2b6. With trim_load high the code now loads about 109 ns after release in the receiver decks, against 47 ns before, so the trim step of section Supply settles about 190 ns before the measurement window. In the CI run of e5dc2b6 against that of c172b30, the mirror suppression of the wanted tone fell from 71.5 to 66.1 dB at tt, 62.9 to 58.5 at ss_cold and 65.7 to 60.0 at ff_hot (51.8 dB in the worst mismatch sample), with gain, image rejection and S11 within 0.06 dB (S11 at ss_cold -9.148 to -9.087 dB). The row's 20 dB holds; the smaller suppression is read as the later trim step's residue in the window, not checked by a longer run.
 
 The logic bench runs cal_sar around `model/replica_model.sv`, the model's replica: tau = R_rep (C_fixed + code C_lsb) with the cell's unit counts, stepped at 1 ns with the exact exponential, and a comparator that decides on the rising strobe and holds to the next. The bench scales R_rep so that the crossing sits half a code above each target from 0 to 31. `make -f mk/logic.mk logic`: failures = 0; with the planted sar_polarity patch, 33; the same bench on the RTL without the synchroniser, 66 (its edge counts). The reset test releases rst_n seven times, on a rising edge (before and after it in the same time step) and between edges (0.001, 5, 15.625, 25 and 31.249 ns after one), and counts unknown outputs after each: unknown_outputs = 0. A zero-delay RTL run cannot show a split first state, and the RTL without the synchroniser also gives 0, so this test does not tell the fix; the flow's recovery and removal checks and the logic bench's edge counts do.
 
-`flow/run.sh` runs the stock OpenROAD flow ($FLOW_HOME) on cal_sar for sky130hd: 90 by 90 um, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, a 5% derate both ways in `flow/cal_sar.sdc`, HOLD_SLACK_MARGIN 0.1, two threads. Bench logic_flow then reads the route step's DRC count and antenna nets, and OpenSTA's worst slacks on the final layout with its parasitics, one corner loaded at a time. Run by the helper that built it: violations 0, setup slack 9.984 ns (set by the 10 ns bound on rst_n's assertion; the worst register path has 17.62 ns at slow), hold slack 0.111 ns (the synchronised reset's removal check at fast), 75 to 82 s. Both corners use the flow's nominal RC; the port-budget steps of signoff's closing notes are left out, since the logic has no block configuration.
+`flow/run.sh` runs the stock OpenROAD flow ($FLOW_HOME) on cal_sar for sky130hd: 90 by 90 um, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, a 5% derate both ways in `flow/cal_sar.sdc`, HOLD_SLACK_MARGIN 0.1, two threads. Bench logic_flow then reads the route step's DRC count and antenna nets, and OpenSTA's worst slacks on the final layout with its parasitics, one corner loaded at a time. Bench logic_flow in the CI run of e5dc2b6 (and three runs before it): violations 0, setup slack 9.984 ns (set by the 10 ns bound on rst_n's assertion; the worst register path has 17.62 ns at slow), hold slack 0.111 ns (the synchronised reset's removal check at fast), 75 to 82 s. Both corners use the flow's nominal RC; the port-budget steps of signoff's closing notes are left out, since the logic has no block configuration.
 
 ## Noise
 
@@ -530,6 +530,22 @@ CPU of a 600 ns receiver transient (rx at tt, ss_cold and ff_hot with the locked
 The lone run took longer than the same deck beside seven others, so this machine's speed moves with more than its own load. With about 24 runs on the eight vCPUs (`make crossings` beside the 20-sample run of section S11 and image rejection) a receiver transient took about 1000 s of CPU, so more runs than vCPUs cost throughput as well as time; the Makefile keeps signoff at four jobs, about eight ngspice runs. The aim of 3 CPU minutes for a 700 ns transient on an idle machine is not met: the 600 ns transient takes 3.2 to 3.7 minutes. The wall time of the rx sim at one corner (four points, eight transients) was 218 to 274 s. Blocker at tt took 210 s of CPU.
 
 The CI rehearsal of commit c172b30 (clean clone, `.ci/run`, with the two passband runs of section Passband beside it) took 1184 s. Its bench table gives the rx bench 6720 s of analysis over 62 ngspice runs (24 transients, 6 Sparse reruns and the calibration decks), with the transients at 198 to 360 s, and blocker 254 s.
+
+### With the model and the flow
+
+The model_gain bench adds nine receiver transients to CI, and if_sweep, logic_flow and the planted fault rfi_half_bit (if_sweep at the three corners) add a few minutes more. The clean-clone CI of 45be822 (`.ci/run` in an empty folder) took 1830 s, over the 30-minute aim: spec 1447 s, faults 253 s, model_gain 3372 s of analysis. The model's tones were then summed relative to the LO and held for 8 steps (a code's run 8.3 to 5.3 s), if_sweep runs four model codes at once, and model_gain stops after 200 ns of whole IF cycles (section Model). The clean-clone CI of e5dc2b6 took 1435 s: spec 1227 s, faults 116 s.
+
+| Bench | points | ngspice runs | analysis (s) | longest (s) |
+|---|---|---|---|---|
+| rx | 12 | 63 | 5155 | 291 |
+| model_gain | 3 | 38 | 2449 | 291 |
+| lo | 40 | 40 | 210 | 7.5 |
+| blocker | 1 | 3 | 206 | 196 |
+| cal | 18 | 48 | 159 | 8.5 |
+| if_sweep | 3 | 23 | 46 | 8.7 |
+| all | | | 8238 | |
+
+In model_gain KLU stopped at its first step in 6 of the 9 transients, which then ran again on Sparse.
 
 ## Design failures
 
