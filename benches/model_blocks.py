@@ -1,4 +1,3 @@
-"""Block runs that the model's fit reads, at the corner that signoff hands the bench."""
 import json
 import re
 

@@ -1,7 +1,3 @@
-"""Parameters of model/rx_model.sv from the block runs of benches/model_blocks.py at one corner.
-
-    python3 model/fit.py BLOCKS_JSON PARAMS_OUT
-"""
 import cmath
 import json
 import math
@@ -10,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+USAGE = "usage: python3 model/fit.py BLOCKS_JSON PARAMS_OUT"
 CODES = range(16)
 
 
@@ -124,7 +121,7 @@ def write(path, params, source):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     blocks = json.loads(Path(argv[1]).read_text())
     params, checks = fit(blocks)

@@ -1,4 +1,3 @@
-"""Build and run model/rx_model.sv in Icarus, and read its passband like the transistor bench."""
 import math
 import subprocess
 import sys

@@ -1,16 +1,11 @@
-"""Table, plot and data of `make sweep` from the if_sweep runs of signoff sim at each corner.
-
-    python3 tools/sweep_table.py RUNS_DIR LABEL
-
-RUNS_DIR holds one signoff sim output folder a corner (RUNS_DIR/CORNER). Writes doc/if_sweep.md,
-doc/if_sweep.png, doc/data/if_sweep.csv and doc/data/model_passband_tt_code{0,7,15}.csv. A corner
-whose run printed no sweep is recorded as failed, and the tool then exits 1 after writing.
-"""
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+# RUNS_DIR holds one signoff sim output folder a corner; a corner whose run printed no sweep is
+# recorded as failed, and the tool then exits 1 after writing
+USAGE = "usage: python3 tools/sweep_table.py RUNS_DIR LABEL"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 PLOTTED_CODES = (0, 7, 15)
 BANDWIDTH_MHZ = 5.0
@@ -122,7 +117,7 @@ def write_plot(results, label):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     folder, label = Path(argv[1]), argv[2]
     results, failures = {}, {}
