@@ -28,10 +28,10 @@ class BenchError(RuntimeError):
     pass
 
 
-def stop_for(freq, window=WINDOW):
-    """End of a run that holds whole cycles of freq, at least window of them, after SETTLE."""
+def stop_for(freq, window=WINDOW, settle=SETTLE):
+    """End of a run that holds whole cycles of freq, at least window of them, after settle."""
     cycles = max(1, math.ceil(window * freq * (1 - 1e-9)))
-    return SETTLE + cycles / freq
+    return settle + cycles / freq
 
 
 def environment():
@@ -73,6 +73,16 @@ def top_level(netlist):
 
     read((ROOT / "cells" / "robin_quad.spice").resolve())
     return "\n".join(lines)
+
+
+def preamble(title, env):
+    """Title, the corner's header and cells, and the top level's subcircuits."""
+    return [
+        title,
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        top_level(env["netlist"]),
+    ]
 
 
 def supplies(vdd):

@@ -1,14 +1,10 @@
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import deck
 import model_blocks
+import model_run
 import receiver
-
-sys.path.insert(0, str(deck.ROOT / "model"))
-import fit  # noqa: E402
-import model_run  # noqa: E402
 
 BANDWIDTH_MHZ = 5.0
 MODEL_JOBS = 4
@@ -19,11 +15,7 @@ def main():
     folder = env["folder"]
     lo = receiver.lo_of(os.environ.get("SIGNOFF_FLO", "1g"))
     cal, _ = receiver.calibrated(env)
-    blocks = model_blocks.run_all(folder / "blocks", env, lo, cal)
-    params, checks = fit.fit(blocks)
-    params_path = folder / "params.txt"
-    fit.write(params_path, params, f"the block runs of if_sweep in {folder.name}")
-    binary = model_run.build(folder / "model")
+    blocks, checks, params_path, binary = model_blocks.fitted_model(folder, env, lo, cal, "if_sweep")
 
     with ThreadPoolExecutor(MODEL_JOBS) as pool:
         runs = list(pool.map(lambda code: model_run.passband_of(binary, params_path, code, folder / "model"), range(16)))
@@ -32,11 +24,11 @@ def main():
     curves = ["code,offset_mhz,gain_db"]
     for code, (offsets, levels, (peak, low, high)) in enumerate(runs):
         centre = (low + high) / 2
-        error = (centre / model_run.if_of(code) - 1) * 100
+        error = (centre / receiver.if_of(code) - 1) * 100
         width = (high - low) / 1e6
         errors.append(error)
         widths.append(width)
-        print(f"code {code} if_mhz {model_run.if_of(code) / 1e6:.1f} centre_mhz {centre / 1e6:.3f} error_pct {error:+.2f}"
+        print(f"code {code} if_mhz {receiver.if_of(code) / 1e6:.1f} centre_mhz {centre / 1e6:.3f} error_pct {error:+.2f}"
               f" low_mhz {low / 1e6:.3f} high_mhz {high / 1e6:.3f} bandwidth_mhz {width:.3f} peak_db {peak:.2f}")
         curves += [f"{code},{f / 1e6:.4f},{level:.4f}" for f, level in zip(offsets, levels)]
     (folder / "passband_model.csv").write_text("\n".join(curves) + "\n")
@@ -52,12 +44,5 @@ def main():
     return 0
 
 
-def checked():
-    try:
-        return main()
-    except model_run.ModelError as error:
-        raise deck.BenchError(str(error)) from None
-
-
 if __name__ == "__main__":
-    receiver.bench_main("if_sweep", checked)
+    receiver.bench_main("if_sweep", main)

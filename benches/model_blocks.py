@@ -1,11 +1,16 @@
 import json
 import re
+import sys
 
 import numpy as np
 
 import deck
 import if_project
 import receiver
+
+sys.path.insert(0, str(deck.ROOT / "model"))
+import fit  # noqa: E402
+import model_run  # noqa: E402
 
 ROOT = deck.ROOT
 BANK_STEP_V = 10e-3
@@ -19,10 +24,7 @@ PROFILE_BINS = 64  # the model's steps an LO period
 
 def _deck(folder, name, env, body):
     lines = [
-        f"robin_quad model block run, {name}",
-        f'.include "{env["header"]}"',
-        f'.include "{env["netlist"]}"',
-        deck.top_level(env["netlist"]),
+        *deck.preamble(f"robin_quad model block run, {name}", env),
         "",
         *body,
         ".end",
@@ -269,3 +271,13 @@ def run_all(folder, env, lo_freq, cal):
     text = json.dumps(blocks, indent=1)
     (folder / "blocks.json").write_text(text)
     return json.loads(text)
+
+
+def fitted_model(folder, env, lo_freq, cal, bench):
+    """Block runs, fit and the model's build in folder. Returns the block runs, the fit's checks,
+    the parameter file and the model's binary."""
+    blocks = run_all(folder / "blocks", env, lo_freq, cal)
+    params, checks = fit.fit(blocks)
+    params_path = folder / "params.txt"
+    fit.write(params_path, params, f"the block runs of {bench} in {folder.name}")
+    return blocks, checks, params_path, model_run.build(folder / "model")

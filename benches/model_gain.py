@@ -1,14 +1,10 @@
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import deck
 import model_blocks
+import model_run
 import receiver
-
-sys.path.insert(0, str(deck.ROOT / "model"))
-import fit  # noqa: E402
-import model_run  # noqa: E402
 
 IF_CODES = (5, 10, 15)
 # whole IF cycles of at least 200 ns after the settling: 500, 567 and 600 ns. Against the rx bench's
@@ -24,21 +20,16 @@ def main():
     cal, logic = receiver.calibrated(env)
 
     # TRANSISTORS
-    # the three receiver transients side by side, the block runs beside them
+    # the three receiver transients side by side, the model's block runs and fit beside them
     with ThreadPoolExecutor(len(IF_CODES)) as pool:
         runs = {code: pool.submit(receiver.run, folder, f"code{code}", env,
                                   [(receiver.TONE_V, lo + receiver.if_of(code))], code, logic, lo,
                                   stop=deck.stop_for(receiver.if_of(code), GAIN_WINDOW))
                 for code in IF_CODES}
-        blocks = model_blocks.run_all(folder / "blocks", env, lo, cal)
+        blocks, _, params_path, binary = model_blocks.fitted_model(folder, env, lo, cal, "model_gain")
         transistors = {code: run.result() for code, run in runs.items()}
 
     # MODEL
-    params, checks = fit.fit(blocks)
-    params_path = folder / "params.txt"
-    fit.write(params_path, params, f"the block runs of model_gain in {folder.name}")
-    binary = model_run.build(folder / "model")
-
     errors = []
     for code in IF_CODES:
         offset = receiver.if_of(code)
@@ -53,12 +44,5 @@ def main():
     return 0
 
 
-def checked():
-    try:
-        return main()
-    except model_run.ModelError as error:
-        raise deck.BenchError(str(error)) from None
-
-
 if __name__ == "__main__":
-    receiver.bench_main("model_gain", checked)
+    receiver.bench_main("model_gain", main)

@@ -70,10 +70,7 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=None
     if stop is None:
         stop = deck.stop_for(min(abs(freq - lo_freq) for _, freq in tones))
     lines = [
-        f"robin_quad receiver, {name}",
-        f'.include "{env["header"]}"',
-        f'.include "{env["netlist"]}"',
-        deck.top_level(env["netlist"]),
+        *deck.preamble(f"robin_quad receiver, {name}", env),
         "",
         "* SUPPLIES",
         *deck.supplies(vdd),

@@ -230,9 +230,10 @@ the schematics unless the row says otherwise.
        2.13 V), since the deck's trim lines come from the d_cosim bridge
        against board ground with 0.1 ns edges.
      - minor
-     - None yet: the bounce settles about 190 ns before the measurement
-       window (295 ns before the release synchroniser of case 23). Trim
-       drivers as transistors on the chip's rails are open.
+     - None yet. Since the release synchroniser of case 23 the step comes
+       at 16 ns at tt (the reset code) and about 109 ns where a held code
+       loads, and settles at least 190 ns before the measurement window.
+       Trim drivers as transistors on the chip's rails are open.
      - Waveforms of the rx deck at tt (design notes, section Supply).
    * - 23
      - rst_n is released between edges of the 32 MHz clock, so the SAR's

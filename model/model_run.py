@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -9,19 +8,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import deck  # noqa: E402
 import if_project  # noqa: E402
 import passband  # noqa: E402
+import receiver  # noqa: E402
 
 SOURCE = ROOT / "model" / "rx_model.sv"
 SETTLE = 500e-9
 
 
-class ModelError(RuntimeError):
+class ModelError(deck.BenchError):
     pass
-
-
-def if_of(code):
-    return 0.5e6 * (5 + code)
 
 
 def build(folder):
@@ -64,9 +61,9 @@ def lo_of(params):
 def gain_db(binary, params, code, folder, tone_v, offset=None):
     """Gain of one tone of open-circuit peak tone_v at LO + offset (default the code's IF), as the rx bench reads it:
     differential I amplitude over half the open-circuit amplitude."""
-    offset = if_of(code) if offset is None else offset
+    offset = receiver.if_of(code) if offset is None else offset
     lo = lo_of(params)
-    stop = SETTLE + math.ceil(300e-9 * offset) / offset
+    stop = deck.stop_for(offset, settle=SETTLE)
     time, i_out, _ = simulate(binary, params, code, [(tone_v, lo + offset)], stop, folder, f"gain_code{code}")
     return if_project.db(abs(if_project.amplitude(time, i_out, offset, SETTLE)) / (tone_v / 2))
 
@@ -74,14 +71,11 @@ def gain_db(binary, params, code, folder, tone_v, offset=None):
 def passband_of(binary, params, code, folder):
     """The passband bench's tones and -3 dB edges, on the model. Returns offsets, levels and (peak, low, high)."""
     lo = lo_of(params)
-    offsets = passband.tone_offsets(if_of(code))
+    offsets = passband.tone_offsets(receiver.if_of(code))
     tones = [(passband.TONE_V, lo + f) for f in offsets]
     time, i_out, q_out = simulate(binary, params, code, tones, SETTLE + passband.WINDOW, folder, f"passband_code{code}")
     z = i_out + 1j * q_out
     levels = [if_project.db(abs(if_project.project(time, z, f, SETTLE)) / (passband.TONE_V / 2)) for f in offsets]
-    order = np.argsort(offsets)
-    offsets = [offsets[i] for i in order]
-    levels = [levels[i] for i in order]
     try:
         return offsets, levels, passband.edges(offsets, levels)
     except ValueError as error:

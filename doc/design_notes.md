@@ -338,7 +338,7 @@ Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in 
 
 ### Calibration logic
 
-rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before, and 14.85 us at every corner in the CI run of e5dc2b6. With trim_load high the code now loads about 109 ns after release in the receiver decks, against 47 ns before, so the trim step of section Supply settles about 190 ns before the measurement window. In the CI run of e5dc2b6 against that of c172b30, the mirror suppression of the wanted tone fell from 71.5 to 66.1 dB at tt, 62.9 to 58.5 at ss_cold and 65.7 to 60.0 at ff_hot (51.8 dB in the worst mismatch sample), with gain, image rejection and S11 within 0.06 dB (S11 at ss_cold -9.148 to -9.087 dB). The row's 20 dB holds; the smaller suppression is read as the later trim step's residue in the window, not checked by a longer run.
+rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before, and 14.85 us at every corner in the CI run of e5dc2b6. In the receiver decks the held code now loads after the synchronised release, about 109 ns, where it differs from the reset code (ss_cold, ff_hot), against 47 ns before. At tt the held code is the reset code, and the trim lines step from the operating point's 0 to 13 at the first clock edge, 16 ns, instead of 1.5 to 2 ns: in d_cosim the state flops, now reset from the synchroniser's flop, take their reset values only at the model's next input event, the clock edge, while the RTL in Icarus resets them 1 ns after rst_n falls (logic bench). Waveforms of the rx wanted deck at tt from the CI run of 7284753, rerun for 600 ns with the gates, nodes, rf_in, rails and two trim lines saved (outside signoff): the ground bounce of section Supply now sits at 15 to 25 ns (vss -0.39 to 0.33 V, vdd 1.40 to 2.13 V) and has settled within 3 mV by 25 ns; from 300 ns on the gates are clean 25% pulses in order (233 ps wide, gaps of about 20 ps), the nodes sit at 0.449 V with 6.4 mV peak to peak, the outputs' common mode at 0.448 V with I and Q at 46 mV peak to peak, vdd and vdd_lo ripple 4.5 and 5.7 mV, and the board currents are 4.79 and 2.88 mA, as before the change. In the CI run of e5dc2b6 against that of c172b30, the mirror suppression of the wanted tone fell from 71.5 to 66.1 dB at tt, 62.9 to 58.5 at ss_cold and 65.7 to 60.0 at ff_hot (51.8 dB in the worst mismatch sample), with gain, image rejection and S11 within 0.06 dB (S11 at ss_cold -9.148 to -9.087 dB). The row's 20 dB holds. The cause is not found: at tt the trim step still ends 275 ns before the window, and the I and Q means stay within 0.5 mV from 120 ns on, so the later step alone does not explain it; no run has separated it from the changed event times of the logic.
 
 The logic bench runs cal_sar around `model/replica_model.sv`, the model's replica: tau = R_rep (C_fixed + code C_lsb) with the cell's unit counts, stepped at 1 ns with the exact exponential, and a comparator that decides on the rising strobe and holds to the next. The bench scales R_rep so that the crossing sits half a code above each target from 0 to 31. `make -f mk/logic.mk logic`: failures = 0; with the planted sar_polarity patch, 33; the same bench on the RTL without the synchroniser, 66 (its edge counts). The reset test releases rst_n seven times, on a rising edge (before and after it in the same time step) and between edges (0.001, 5, 15.625, 25 and 31.249 ns after one), and counts unknown outputs after each: unknown_outputs = 0. A zero-delay RTL run cannot show a split first state, and the RTL without the synchroniser also gives 0, so this test does not tell the fix; the flow's recovery and removal checks and the logic bench's edge counts do.
 
@@ -584,6 +584,8 @@ In model_gain KLU stopped at its first step in 6 of the 9 transients, which then
 | bb_amp | start from held outputs 9.69 us at ss, 1.71 V, -40 C, low passives | 3 MOhm across C_f returned the OTA inputs so late that the differential loop burst as the input pairs turned on | 2 MOhm, 0.211 us |
 | rx bench | CI rehearsal of 16b6844 took 93 minutes | twelve rx points, each with two 700 ns transients one after the other, on Sparse | KLU with a Sparse rerun, 600 ns at the 10 MHz IF, the two transients side by side |
 | rx bench | KLU stopped 6 of 24 transients with "Timestep too small" within 0.02 ps of the start | not found; the same deck stops every time, and a 1 ps first step or another tolerance lets it pass | the bench reruns such a deck with Sparse and says so |
+| model | centre 5.1% low at code 0 and bandwidth 5 to 8% wide against the transistors, and centre errors jumping between codes 5 and 6 | ideal 25% switches carried rf_in's charge between paths; a one-pole amplifier fit read the R_f-C_f lead as no lag | measured switch conduction through the LO period, and a band-pass amplifier fit (section Model) |
+| CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
 
 ## Open
 
@@ -597,4 +599,6 @@ In model_gain KLU stopped at its first step in 6 of the 9 transients, which then
 - After a start with the outputs at vdd the OTA inputs return through R_dc (C_in + C_f), a time constant of about 28 us with 2 MOhm (42 us before), and the return itself was not measured again. No row covers it.
 - The vth divider draws its current at all times. It is not switched off after calibration.
 - The comparator's offset comes from a scratch deck with 20 samples a corner. The project has no offset bench or row.
+- In d_cosim cal_sar's outputs take their reset values at the first clock edge after rst_n falls (16 ns), not at once as in Icarus (section Calibration logic). The benches' trim step moved with it.
+- The mirror suppression of the wanted tone fell by 4.6 to 5.7 dB between the CI runs of c172b30 and e5dc2b6 (row 20 dB, worst 51.8 dB); the cause is not found (section Calibration logic).
 - The receiver decks drive the trim lines from the d_cosim bridge against board ground with 0.1 ns edges, which bounces the chip's ground by about 0.2 V for 3 ns when the trim loads (section Supply). The trim drivers are not transistors in the deck, and the ripple on vdd_lo (5.7 mV) is above the 2 mV estimate.
