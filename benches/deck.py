@@ -12,14 +12,17 @@ sys.path.insert(0, str(ROOT / "tools"))
 LO_EDGE = 40e-12
 LO_SOURCE_OHM = 50
 RF_SOURCE_OHM = 50
-PAD_F = 0.5e-12
+# rf_in pad and ESD at the pin's 0.45 V: a 75 um pad with the full metal stack (0.16 pF) and a
+# pair of 150 um2 diodes for 2 kV HBM, n+/pwell to vss (0.18 pF) and p+/nwell to vdd (0.10 pF)
+PAD_F = 0.45e-12
 DC_BLOCK_F = 1e-9
 SETTLE = 300e-9
 # three cycles of the 10 MHz IF; a tone at a lower IF gets its next whole cycle
 WINDOW = 300e-9
-# package estimate a supply pin, and the exposed pad for ground
+# package estimate a supply pin and rf_in, and the exposed pad for ground
 BOND_OHM = 0.2
 BOND_H = 1e-9
+RF_BOND_H = 1e-9
 PADDLE_OHM = 0.05
 PADDLE_H = 0.1e-9
 
@@ -49,7 +52,8 @@ def environment():
 
 
 def top_level(netlist):
-    """cells/robin_quad.spice and the levels it includes, less the subcircuits that the netlist already defines."""
+    """cells/robin_quad.spice and the levels it includes, and the trim drivers, less the subcircuits that the netlist
+    already defines."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     lines, seen = [], set()
 
@@ -71,7 +75,8 @@ def top_level(netlist):
             if re.match(r"(?i)^\.ends", line):
                 skip = False
 
-    read((ROOT / "cells" / "robin_quad.spice").resolve())
+    for cell in ("robin_quad", "trim_driver"):
+        read((ROOT / "cells" / f"{cell}.spice").resolve())
     return "\n".join(lines)
 
 
@@ -130,16 +135,24 @@ def code_sources(code, vdd):
 
 
 def rf_port(tones):
-    """50 ohm source with an off-chip DC block and a pad estimate. tones: [(amplitude, frequency)], stacked in series."""
+    """50 ohm source with an off-chip DC block, a bond wire and the pad with its ESD on chip.
+    tones: [(amplitude, frequency)], stacked in series."""
     lines = []
     for number, (amplitude, freq) in enumerate(tones):
         below = f"rfs{number - 1}" if number else "0"
         lines.append(f"vrf{number} rfs{number} {below} dc 0 sin(0 {amplitude:.6e} {freq:.9e})")
     lines.append(f"vport rfs{len(tones) - 1} rfm 0")
     lines.append(f"rsrc rfm port {RF_SOURCE_OHM}")
-    lines.append(f"cblock port rf_in {DC_BLOCK_F:.3e}")
-    lines.append(f"cpad rf_in 0 {PAD_F:.3e}")
+    lines.append(f"cblock port rf_board {DC_BLOCK_F:.3e}")
+    lines.append(f"rbond_rf rf_board rf_bond {BOND_OHM}")
+    lines.append(f"lbond_rf rf_bond rf_in {RF_BOND_H:.3e}")
+    lines.append(f"cpad rf_in vss {PAD_F:.3e}")
     return lines
+
+
+def trim_drivers(source, supply="vdd", ground="vss"):
+    """Buffers from the logic's trim outputs source0 to source4 onto the trim pins t0 to t4, on the chip's rails."""
+    return [f"xtrim{bit} {source}{bit} t{bit} {supply} {ground} trim_driver" for bit in range(5)]
 
 
 def output_loads():

@@ -13,7 +13,6 @@ import fit  # noqa: E402
 import model_run  # noqa: E402
 
 ROOT = deck.ROOT
-BANK_STEP_V = 10e-3
 NODE_DRIVE_OHM = 240  # 4 (R_sw + R_S) of the node equation, as in the amp_loop bench
 CHECK_OFFSET = 2e6  # the amplifier is also read this far either side of the code's IF
 CORE_FREQ = 1e9
@@ -50,34 +49,50 @@ def switch_resistance(folder, env):
     return _echoed(text, "rsw_ohm"), cpu
 
 
-def bank_conductances(folder, env):
-    """Both banks alone, node at vdd/4 and far end 10 mV below it, at each IF code."""
+def bank_admittances(folder, env):
+    """Both banks alone at each IF code, both ends at vdd/4, by .ac at the code's IF.
+
+    The node end carries 1 V AC and the far end is held; the current that arrives at the far end is
+    the bank's series admittance, G + j w C. What the bank holds to ground at its node end is part of
+    the node's capacitance, which the fit closes from the in-place run.
+    """
     vdd = env["vdd"]
     mid = vdd / 4
     body = [
         "* BANKS",
-        f"vnode_fi node_fi 0 {mid + BANK_STEP_V / 2}",
-        f"vout_fi out_fi 0 {mid - BANK_STEP_V / 2}",
-        f"vnode_fr node_fr 0 {mid + BANK_STEP_V / 2}",
-        f"vout_fr out_fr 0 {mid - BANK_STEP_V / 2}",
+        f"vnode_fi node_fi 0 dc {mid} ac 1",
+        f"vout_fi out_fi 0 {mid}",
+        f"vnode_fr node_fr 0 dc {mid} ac 1",
+        f"vout_fr out_fr 0 {mid}",
         *[f"vc{bit} c{bit} 0 0" for bit in range(4)],
+        f"vbank vbank 0 {vdd}",
         "xfi node_fi out_fi c0 c1 c2 c3 0 rfi_bank",
-        "xfr node_fr out_fr c0 c1 c2 c3 0 rfr_bank",
+        "xfr node_fr out_fr c0 c1 c2 c3 vbank 0 rfr_bank",
         ".control",
     ]
     for code in range(16):
+        freq = receiver.if_of(code)
         body += [f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
         body += [
             "op",
-            f"let gfi = -i(vnode_fi)/{BANK_STEP_V}",
-            f"let gfr = -i(vnode_fr)/{BANK_STEP_V}",
+            f"ac lin 1 {freq:.6e} {freq:.6e}",
+            # i(vout) flows into the held source's + terminal, which is the current through the bank
+            "let yfi = i(vout_fi)",
+            "let yfr = i(vout_fr)",
+            f"let cfi = imag(yfi)/(2*pi*{freq:.6e})",
+            f"let cfr = imag(yfr)/(2*pi*{freq:.6e})",
+            "let gfi = real(yfi)",
+            "let gfr = real(yfr)",
             f"echo g_fi_{code} = $&gfi",
             f"echo g_fr_{code} = $&gfr",
+            f"echo c_fi_{code} = $&cfi",
+            f"echo c_fr_{code} = $&cfr",
         ]
     body += ["rusage time", ".endc"]
     text, cpu = _deck(folder, "banks", env, body)
-    return ({code: _echoed(text, f"g_fi_{code}") for code in range(16)},
-            {code: _echoed(text, f"g_fr_{code}") for code in range(16)}, cpu)
+    banks = {name: {code: _echoed(text, f"{name}_{code}") for code in range(16)}
+             for name in ("g_fi", "g_fr", "c_fi", "c_fr")}
+    return banks, cpu
 
 
 def core_capacitance(folder, env):
@@ -246,22 +261,36 @@ def read_ac(path, names):
     return columns
 
 
+def rf_port():
+    """The port as deck.rf_port draws it: source, DC block, the bond wire between it and rf_in, the pad.
+
+    The model carries the source, the bond's resistance and inductance in series and the pad at rf_in, and
+    leaves out the DC block (0.16 ohm at 1 GHz). Any other element of the port is a bench error.
+    """
+    port = {line.split()[0].lower(): line.split() for line in deck.rf_port([(0.0, 1e9)])}
+    known = {"vrf0", "vport", "rsrc", "cblock", "rbond_rf", "lbond_rf", "cpad"}
+    if set(port) != known:
+        raise deck.BenchError(f"model block runs: deck.rf_port holds {sorted(set(port) ^ known)}, which the model"
+                              f" does not carry, or lacks it")
+    values = {name: float(port[name][3]) for name in ("rsrc", "rbond_rf", "lbond_rf", "cpad")}
+    return {"source_ohm": values["rsrc"], "rf_bond_ohm": values["rbond_rf"], "rf_bond_h": values["lbond_rf"],
+            "pad_f": values["cpad"]}
+
+
 def run_all(folder, env, lo_freq, cal):
     """Every block run the fit needs, at this corner and the calibration's trim code; returns what they measured."""
     folder.mkdir(parents=True, exist_ok=True)
     rsw, cpu_switch = switch_resistance(folder, env)
-    g_fi, g_fr, cpu_banks = bank_conductances(folder, env)
+    banks, cpu_banks = bank_admittances(folder, env)
     c_rf, c_node, cpu_core = core_capacitance(folder, env)
     profile, cpu_profile = switch_profile(folder, env, lo_freq)
     amp, cpu_amp = amplifier_in_place(folder, env, cal["code"])
     blocks = {
         "trim_code": cal["code"],
         "lo_freq": lo_freq,
-        "source_ohm": deck.RF_SOURCE_OHM,
-        "pad_f": deck.PAD_F,
+        **rf_port(),
         "r_sw": rsw,
-        "g_fi": g_fi,
-        "g_fr": g_fr,
+        **banks,
         "c_rf_core": c_rf,
         "c_node_core": c_node,
         "switch_profile": profile,
@@ -277,7 +306,10 @@ def fitted_model(folder, env, lo_freq, cal, bench):
     """Block runs, fit and the model's build in folder. Returns the block runs, the fit's checks,
     the parameter file and the model's binary."""
     blocks = run_all(folder / "blocks", env, lo_freq, cal)
-    params, checks = fit.fit(blocks)
+    try:
+        params, checks = fit.fit(blocks)
+    except fit.FitError as error:
+        raise deck.BenchError(f"model fit: {error}") from None
     params_path = folder / "params.txt"
     fit.write(params_path, params, f"the block runs of {bench} in {folder.name}")
     return blocks, checks, params_path, model_run.build(folder / "model")

@@ -49,7 +49,18 @@ def calibrated(env):
     folder = env["folder"] / "cal"
     folder.mkdir(exist_ok=True)
     result = cal_run.calibrate(folder, env["header"], env["netlist"])
-    return result, cal_run.logic_lines(cal_run.library(), result["code"])
+    return result, held_logic(result["code"])
+
+
+def held_logic(code):
+    """The logic holding code, its trim outputs buffered onto the pins from the chip's own vdd and vss.
+
+    Driven straight from the bridge, against board ground with 0.1 ns edges, the banks' switch gates returned
+    their charge through the exposed pad, so the chip's rails jumped by 0.35 V when the trim loaded, and their
+    capacitance tied vss to board ground at the LO's harmonics.
+    """
+    return [*cal_run.logic_lines(cal_run.library(), code, trim="trim_logic"), "", "* TRIM DRIVERS",
+            *deck.trim_drivers("trim_logic")]
 
 
 def bench_main(name, body):

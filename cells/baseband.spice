@@ -20,10 +20,10 @@ xampi n0 n2 i_outp i_outn i_fbp i_fbn vcm ib_i vdd_i vss bb_amp
 xampq n1 n3 q_outn q_outp q_fbn q_fbp vcm ib_q vdd_q vss bb_amp
 
 * OWN-PATH FEEDBACK
-xfr0 n0 i_fbp if0 if1 if2 if3 vss rfr_bank
-xfr2 n2 i_fbn if0 if1 if2 if3 vss rfr_bank
-xfr1 n1 q_fbn if0 if1 if2 if3 vss rfr_bank
-xfr3 n3 q_fbp if0 if1 if2 if3 vss rfr_bank
+xfr0 n0 i_fbp if0 if1 if2 if3 vdd_i vss rfr_bank
+xfr2 n2 i_fbn if0 if1 if2 if3 vdd_i vss rfr_bank
+xfr1 n1 q_fbn if0 if1 if2 if3 vdd_q vss rfr_bank
+xfr3 n3 q_fbp if0 if1 if2 if3 vdd_q vss rfr_bank
 
 * CROSS FEEDBACK
 xfi0 n0 q_fbp if0 if1 if2 if3 vss rfi_bank

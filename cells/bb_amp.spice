@@ -115,11 +115,11 @@ xcabp2 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcabp3 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * MILLER COMPENSATION
-* 4 kOhm in series, zero near 250 MHz
+* 4 kOhm in series, zero near 200 MHz
 xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=16
 xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=16
-xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 0.17 pF
-xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.20 pF
+xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * COMMON-MODE FEEDBACK
 * sense at the feedback pins, so the probe bench sees the whole loop

@@ -24,9 +24,15 @@ xrep cal_chg cal_dis t0 t1 t2 t3 t4 vrep vth vdd vss cal_replica
 xcmp vrep vth cal_strobe cal_cmp cal_cmpb vdd vss strongarm
 
 * SUPPLY DECOUPLING
-* 120 units of 21.4 um a supply, about 110 pF, put the resonance with a 1 nH bond near 0.5 GHz, below the LO
-xdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=120 m=120
-xdeclo vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=120 m=120
+* 120 units of 21.4 um a supply, about 110 pF, put the resonance with a 1 nH bond near 0.5 GHz, below the LO.
+* Half of each sits behind 3 ohm, about sqrt(L/C) of the bond and the decoupling, which takes the resonance's
+* Q from about 15 to 4 and raises the rail's impedance at four times the LO from 0.37 to 0.69 ohm.
+xdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
+xdec_damped vdd_damp vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
+xrdec vdd vdd_damp sky130_fd_pr__res_generic_po w=16 l=1
+xdeclo vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
+xdeclo_damped vdd_lo_damp vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
+xrdeclo vdd_lo vdd_lo_damp sky130_fd_pr__res_generic_po w=16 l=1
 
 * WIRE LOAD ESTIMATES
 cw_lo0 lo0 vss 20f

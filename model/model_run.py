@@ -68,15 +68,21 @@ def gain_db(binary, params, code, folder, tone_v, offset=None):
     return if_project.db(abs(if_project.amplitude(time, i_out, offset, SETTLE)) / (tone_v / 2))
 
 
-def passband_of(binary, params, code, folder):
-    """The passband bench's tones and -3 dB edges, on the model. Returns offsets, levels and (peak, low, high)."""
+def passband_of(binary, params, code, folder, fits=None):
+    """The passband bench's reading on the model, its two passes (benches/passband.py). Returns offsets,
+    levels and (peak, low, high); fits, a dict, takes the slow mode's fit of each run."""
     lo = lo_of(params)
-    offsets = passband.tone_offsets(receiver.if_of(code))
-    tones = [(passband.TONE_V, lo + f) for f in offsets]
-    time, i_out, q_out = simulate(binary, params, code, tones, SETTLE + passband.WINDOW, folder, f"passband_code{code}")
-    z = i_out + 1j * q_out
-    levels = [if_project.db(abs(if_project.project(time, z, f, SETTLE)) / (passband.TONE_V / 2)) for f in offsets]
+
+    def run_side(name, offsets, window):
+        tones = [(passband.TONE_V, lo + f) for f in offsets]
+        time, i_out, q_out = simulate(binary, params, code, tones, passband.SETTLE + window, folder,
+                                      f"passband_code{code}_{name}")
+        return time, i_out + 1j * q_out, 1 / lo
+
     try:
-        return offsets, levels, passband.edges(offsets, levels)
+        offsets, levels, reading, found = passband.two_pass(run_side, receiver.if_of(code))
     except ValueError as error:
         raise ModelError(f"model passband at IF code {code}: {error}") from None
+    if fits is not None:
+        fits.update(found)
+    return offsets, levels, reading

@@ -12,12 +12,16 @@ module rx_model;
   // PARAMETERS
   // read from the file that model/fit.py writes; code -1 holds for every IF code
   real r_s;   // source
+  real r_bond;  // the port's bond wire, in series with the source
+  real l_bond;
   real c_rf;  // rf_in to ground: the bench's pad and the drawn core
   real r_sw;  // switch on-resistance
   real w[4][STEPS_PER_LO];  // each switch's conductance over 1/r_sw, a step of the LO period each
   real c_t;   // node capacitance at the trimmed code
   real g_fr;  // own-path bank at the IF code
   real g_fi;  // cross bank at the IF code
+  real c_fr;  // own-path bank's capacitance at the IF code, in parallel with g_fr
+  real c_fi;  // cross bank's capacitance at the IF code
   real g_x;   // rest of the node's real part at the IF code, the amplifier's input
   real a_0;   // amplifier's closed-loop gain, one-pole fit through its gain and phase at the code's IF
   real w_p;   // its low-pass pole
@@ -36,12 +40,21 @@ module rx_model;
   // STATE
   real v[4];          // node voltages
   real v_rf = 0.0;    // rf_in
+  real i_rf = 0.0;    // bond current, from the source into rf_in
   real y_i = 0.0;     // I amplifier, outp - outn
   real y_q = 0.0;     // Q amplifier, outp - outn
   real u_i = 0.0, u_q = 0.0;  // amplifiers' low-pass part
+  real dy_i = 0.0, dy_q = 0.0;  // amplifiers' change over the last step, for the banks' capacitance
   real l_i = 0.0, l_q = 0.0;  // and what their high-pass takes away
   real h;
   longint n = 0;
+
+  // BOND STEP
+  // x = (i_rf, v_rf), dx/dt = M x + inputs with M = [-r/l, -1/l; 1/c_rf, -g/c_rf], g the switches of a bin.
+  // Each bin's exp(M h) and M^-1 (exp(M h) - 1), whose second row gives v_rf's mean over the step
+  real g_bin[STEPS_PER_LO];
+  real phi[STEPS_PER_LO][4];  // exp(M h): 11, 12, 21, 22
+  real psi[STEPS_PER_LO][2];  // M^-1 (exp(M h) - 1): 21, 22
 
   // OUTPUT PINS
   // the Q amplifier's outputs are crossed at the pins, so that i + jq rotates positively above the LO
@@ -69,7 +82,7 @@ module rx_model;
     int fd, code, found;
     string line, name;
     real value;
-    bit [10:0] seen = '0;
+    bit [14:0] seen = '0;
     int switch_index;
     int profile_seen = 0;
     fd = open_or_die(params_file, "r");
@@ -96,6 +109,10 @@ module rx_model;
       else if (name == "f_lo") begin f_lo = value; seen[8] = 1; end
       else if (name == "w_hp") begin w_hp = value; seen[9] = 1; end
       else if (name == "g_x") begin g_x = value; seen[10] = 1; end
+      else if (name == "c_fr") begin c_fr = value; seen[11] = 1; end
+      else if (name == "c_fi") begin c_fi = value; seen[12] = 1; end
+      else if (name == "r_bond") begin r_bond = value; seen[13] = 1; end
+      else if (name == "l_bond") begin l_bond = value; seen[14] = 1; end
       else $fatal(1, "rx_model: unknown parameter %s in %s", name, params_file);
     end
     $fclose(fd);
@@ -121,10 +138,54 @@ module rx_model;
     $fclose(fd);
   endtask
 
+  // exp(M h) of the 2 x 2 bond matrix at each bin: exp(mu h) (c 1 + s (M - mu 1)), mu = tr M / 2,
+  // nu^2 = mu^2 - det M; c and s from the eigenvalues mu +- nu where they are real and apart, from
+  // cos and sin where they are complex, and from the series where they nearly meet
+  task automatic bond_steps;
+    real r, m11, m12, m21, m22, mu, det, nu2, nu, c, sn, e1, e2, x;
+    r = r_s + r_bond;
+    for (int b = 0; b < STEPS_PER_LO; b++) begin
+      g_bin[b] = 0.0;
+      for (int k = 0; k < 4; k++) g_bin[b] += w[k][b] / r_sw;
+      m11 = -r / l_bond;
+      m12 = -1.0 / l_bond;
+      m21 = 1.0 / c_rf;
+      m22 = -g_bin[b] / c_rf;
+      mu = (m11 + m22) / 2;
+      det = m11 * m22 - m12 * m21;
+      nu2 = mu * mu - det;
+      x = nu2 * h * h;
+      if (x > 1e-6) begin
+        nu = $sqrt(nu2);
+        e1 = $exp((mu + nu) * h);
+        e2 = $exp((mu - nu) * h);
+        c = (e1 + e2) / 2;
+        sn = (e1 - e2) / (2 * nu);
+      end else if (x < -1e-6) begin
+        nu = $sqrt(-nu2);
+        c = $exp(mu * h) * $cos(nu * h);
+        sn = $exp(mu * h) * $sin(nu * h) / nu;
+      end else begin
+        c = $exp(mu * h) * (1 + x / 2 + x * x / 24);
+        sn = $exp(mu * h) * h * (1 + x / 6 + x * x / 120);
+      end
+      phi[b][0] = c + sn * (m11 - mu);
+      phi[b][1] = sn * m12;
+      phi[b][2] = sn * m21;
+      phi[b][3] = c + sn * (m22 - mu);
+      // second row of M^-1 (exp(M h) - 1), M^-1 = [m22, -m12; -m21, m11] / det
+      psi[b][0] = (-m21 * (phi[b][0] - 1) + m11 * phi[b][2]) / det;
+      psi[b][1] = (-m21 * phi[b][1] + m11 * (phi[b][3] - 1)) / det;
+      // |eigenvalues of exp(M h)| = exp(Re(mu +- nu) h) < 1 while det M > 0 and tr M < 0
+      if (!(det > 0.0 && mu < 0.0))
+        $fatal(1, "rx_model: bond step at bin %0d is not damped (det %g, trace %g)", b, det, 2 * mu);
+    end
+  endtask
+
   // ONE STEP
   task automatic step;
-    real t, v_oc, g_all, g_sum, v_inf, tau, decay, share, to, pole, low;
-    real g[4], dv[4];
+    real t, v_oc, g_all, g_sum, v_inf, i_inf, di, tau, decay, share, to, pole, low;
+    real g[4], dv[4], dq[4];
     int bin;
 
     // SOURCE
@@ -145,33 +206,50 @@ module rx_model;
     for (int k = 0; k < 4; k++) g[k] = w[k][bin] / r_sw;
 
     // RF NODE
-    // c_rf dv_rf/dt = (v_oc - v_rf)/r_s + sum g_k (v_k - v_rf), solved exactly over the step
-    g_all = 1.0 / r_s;
-    g_sum = v_oc / r_s;
+    // c_rf dv_rf/dt = i_rf + sum g_k (v_k - v_rf), l_bond di_rf/dt = v_oc - (r_s + r_bond) i_rf - v_rf,
+    // solved exactly over the step; without a bond, i_rf = (v_oc - v_rf)/(r_s + r_bond)
+    g_all = 1.0 / (r_s + r_bond);
+    g_sum = v_oc / (r_s + r_bond);
     for (int k = 0; k < 4; k++) begin
       g_all += g[k];
       g_sum += g[k] * v[k];
     end
     v_inf = g_sum / g_all;
-    tau = c_rf / g_all;
-    decay = $exp(-h / tau);
-    // time integral of v_rf - v_inf over the step, per unit time
-    share = (v_rf - v_inf) * tau * (1.0 - decay) / h;
-    v_rf = v_inf + (v_rf - v_inf) * decay;
+    if (l_bond > 0.0) begin
+      i_inf = (v_oc - v_inf) / (r_s + r_bond);
+      // time integral of v_rf - v_inf over the step, per unit time
+      share = (psi[bin][0] * (i_rf - i_inf) + psi[bin][1] * (v_rf - v_inf)) / h;
+      di = i_rf - i_inf;
+      i_rf = i_inf + phi[bin][0] * di + phi[bin][1] * (v_rf - v_inf);
+      v_rf = v_inf + phi[bin][2] * di + phi[bin][3] * (v_rf - v_inf);
+    end else begin
+      tau = c_rf / g_all;
+      decay = $exp(-h / tau);
+      share = (v_rf - v_inf) * tau * (1.0 - decay) / h;
+      v_rf = v_inf + (v_rf - v_inf) * decay;
+    end
 
     // NODES
     // c_t dv_j/dt = g_j (v_rf - v_j) + g_fr (own output - v_j) + g_fi (cross output - v_j) - g_x v_j
+    //             + c_fr d(own output - v_j)/dt + c_fi d(cross output - v_j)/dt
+    // the banks' capacitance joins c_t, and its far ends move by the outputs' change over the last step
     dv[0] = g_fr * (i_outp - v[0]) + g_fi * (q_outp - v[0]);
     dv[1] = g_fr * (q_outn - v[1]) + g_fi * (i_outp - v[1]);
     dv[2] = g_fr * (i_outn - v[2]) + g_fi * (q_outn - v[2]);
     dv[3] = g_fr * (q_outp - v[3]) + g_fi * (i_outn - v[3]);
+    dq[0] = c_fr * dy_i / 2 - c_fi * dy_q / 2;
+    dq[1] = c_fr * dy_q / 2 + c_fi * dy_i / 2;
+    dq[2] = -c_fr * dy_i / 2 + c_fi * dy_q / 2;
+    dq[3] = -c_fr * dy_q / 2 - c_fi * dy_i / 2;
     for (int k = 0; k < 4; k++) dv[k] += g[k] * (v_inf + share - v[k]) - g_x * v[k];
-    for (int k = 0; k < 4; k++) v[k] += dv[k] * h / c_t;
+    for (int k = 0; k < 4; k++) v[k] += (dv[k] * h + dq[k]) / (c_t + c_fr + c_fi);
 
     // AMPLIFIERS
     // y = -a_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p), each pole exact over the step
     pole = $exp(-w_p * h);
     low = $exp(-w_hp * h);
+    dy_i = y_i;
+    dy_q = y_q;
     to = -a_0 * (v[0] - v[2]);
     u_i = to + (u_i - to) * pole;
     l_i = u_i + (l_i - u_i) * low;
@@ -180,6 +258,8 @@ module rx_model;
     u_q = to + (u_q - to) * pole;
     l_q = u_q + (l_q - u_q) * low;
     y_q = u_q - l_q;
+    dy_i = y_i - dy_i;
+    dy_q = y_q - dy_q;
     pins();
 
     n++;
@@ -198,6 +278,8 @@ module rx_model;
     read_tones();
     for (int j = 0; j < 4; j++) v[j] = 0.0;
     h = 1.0 / (STEPS_PER_LO * f_lo);
+    if (l_bond < 0.0) $fatal(1, "rx_model: negative bond inductance %g", l_bond);
+    if (l_bond > 0.0) bond_steps();
     for (int i = 0; i < STEPS_PER_LO; i++) begin
       lo_cos[i] = $cos(2.0 * PI * (i + 0.5) / STEPS_PER_LO);
       lo_sin[i] = $sin(2.0 * PI * (i + 0.5) / STEPS_PER_LO);

@@ -31,7 +31,56 @@ A 150 ns run of the receiver deck at tt took the same CPU time with and without 
 
 Waveforms of the receiver on the extracted core, outside signoff: the rx wanted deck at tt from the CI run of c60cf37, rerun for 600 ns with the gates, nodes, rf_in and both on-chip supplies saved, and a 6 ns part of it with the trim and calibration lines. From 300 ns on, the four gates are clean 25% pulses in order, the nodes sit at 0.449 V with 6.4 mV peak to peak at the LO rate, rf_in at 0.446 V with 48 mV peak to peak, both outputs' common mode at 0.448 V, and I and Q swing 46 mV peak to peak differential with Q a quarter period behind I. vdd ripples by 4.5 mV and vdd_lo by 5.7 mV peak to peak, against the hand estimate of about 2 mV; the board currents are 4.8 mA on vdd and 2.9 mA on vdd_lo.
 
-At 1.5 to 2 ns, when the logic's reset loads the trim code (13, from 0 in the operating point), the on-chip rails, the nodes and the outputs all jump by about 0.2 V together and ring for about 3 ns: vdd 1.39 to 2.13 V, vdd_lo 1.40 to 2.14 V, n0 0.06 to 0.78 V, board currents -10 to 18 mA. They move together, so it is vss that moves. The likely path, not isolated by a run: the deck drives the trim lines from the d_cosim bridge, referenced to board ground with 0.1 ns edges, into the bank switch gates, and their charge returns through the 0.1 nH ground estimate. Everything settles within 0.01 V by 5 ns, 295 ns before the measurement window, so no row figure carries it. It is a fault of the bench's trim drivers rather than of the receiver, but the same load steps occur at each trial of a calibration; the trim lines' drivers in silicon sit on the chip's own rails with finite strength, and they are not simulated as transistors (section Open).
+At 1.5 to 2 ns, when the logic's reset loads the trim code (13, from 0 in the operating point), the on-chip rails, the nodes and the outputs all jump by about 0.2 V together and ring for about 3 ns: vdd 1.39 to 2.13 V, vdd_lo 1.40 to 2.14 V, n0 0.06 to 0.78 V, board currents -10 to 18 mA. They move together, so it is vss that moves. The likely path, not isolated by a run: the deck drives the trim lines from the d_cosim bridge, referenced to board ground with 0.1 ns edges, into the bank switch gates, and their charge returns through the 0.1 nH ground estimate. Everything settled within 0.01 V by 5 ns, 295 ns before the measurement window, so no row figure carried it. The receiver decks now drive the trim lines through buffers on the chip's rails, which removes the step (section Port).
+
+## Port
+
+The receiver benches drive rf_in from a 50 ohm source through the board's 1 nF DC block and a bond wire of 1 nH and 0.2 ohm, the same estimate as each supply pin's. Behind the bond, the pad and its ESD put 0.45 pF from rf_in to vss. The earlier benches had 0.5 pF from rf_in to board ground and no bond wire. The pad capacitance is estimated by hand at the pin's bias of 0.45 V:
+
+| Part | Assumed | Capacitance |
+|---|---|---|
+| pad | 75 um square, full metal stack, met1 at 25.8 aF/um2 to substrate plus fringe | 0.16 pF |
+| ESD diode to vss | n+ in pwell, 150 um2 and 320 um of edge (2 kV HBM), 0.45 V reverse | 0.18 pF |
+| ESD diode to vdd | p+ in nwell, same size, 1.35 V reverse | 0.10 pF |
+| total | | 0.44 pF, taken as 0.45 pF |
+
+All of it sits on the chip's vss in the benches. vdd is decoupled to vss on chip, so at RF the diode to vdd acts the same way.
+
+Seen from rf_in, the N-path is a parallel resonance centred near LO + IF. Below the centre it is inductive and above it capacitive. The shunt capacitance on rf_in (0.81 pF before this change, pad plus drawn core) is cancelled where the N-path's inductive susceptance equals w C. The passband runs at tt put that point, the notch of S11, about 1.5 MHz below LO + IF at every code (section S11 and image rejection). For a hand model we take the N-path admittance as Y = G_p + j (f - f_LO - IF)/k, with G_p and k fitted to the tt passband run at code 15 (S11 of -13.2 dB at LO + IF, -8 dB at 1.75 MHz above it): G_p = 14.4 mS (69 ohm) and k = 0.21 MHz/mS. With the same k, the -9.09 dB of the ss_cold CI run gives G_p = 10.4 mS (96 ohm). The model then places the notch 1.06 MHz below LO + IF, against about 1.5 MHz in the runs, whose tones are 0.5 MHz apart. So its offsets are rough, but the direction and size of each change are usable.
+
+The bond wire in series with the chip cancels about half of the shunt susceptance near 1 GHz, so the notch moves toward LO + IF:
+
+| Port (hand model, LO 1 GHz) | S11 at LO + IF tt | notch tt | below -8 dB tt | S11 at LO + IF ss_cold | below -8 dB ss_cold |
+|---|---|---|---|---|---|
+| no bond, 0.81 pF (before) | -13.2 dB | -1.06 MHz | -3.9 to +1.75 MHz | -9.09 dB | -2.75 to +0.62 MHz |
+| 1 nH bond, 0.81 pF | -15.2 dB | -0.54 MHz | -3.4 to +2.3 MHz | -9.95 dB | -2.3 to +1.2 MHz |
+| 1 nH bond, 0.76 pF (the benches now) | -15.4 dB | -0.48 MHz | -3.3 to +2.35 MHz | -10.0 dB | -2.2 to +1.3 MHz |
+| the same with a 68 nH board shunt | -16.9 dB | -0.02 MHz | -2.85 to +2.8 MHz | -10.6 dB | -1.8 to +1.8 MHz |
+
+The bond alone is worth about 0.9 dB at ss_cold and 2 dB at tt by hand. The 0.05 pF less of pad is worth under 0.1 dB. The rx runs with the port changes land 0.4 dB short of the estimate at tt and 0.3 dB short at ss_cold (table below). A board shunt inductor cancels the susceptance that remains behind the bond, so it centres the notch on LO + IF. About 68 nH does this at a 1 GHz LO. At 0.8 GHz the same part leaves the notch 0.2 MHz above LO + IF, since w C falls and 1/(w L) rises. It must sit on the 50 ohm side of the DC block, because rf_in carries VCM and a shunt to ground on the chip side would pull it to 0 V. It gains 1.5 dB at tt and 0.6 dB at ss_cold by hand, and it makes the -8 dB range symmetric about LO + IF. At ss_cold that range stays narrower than the 5 MHz channel (+-1.8 MHz against +-2.5 MHz), because the limit there is the N-path's real part (96 ohm), not the reactance. No bench simulates the shunt, and the passband runs of the third cut (section Passband) read S11 at each tone.
+
+The trim lines t0 to t4 are driven by two-inverter buffers on the chip's vdd and vss (cells/trim_driver.spice, last stage 1/2 um), between the logic's bridge and the pins. They stand in for the logic's output drivers. Driven straight from the bridge against board ground with 0.1 ns edges, the banks' switch gates returned their charge through the exposed pad when the trim loaded. Half of each supply's decoupling now sits behind 3 ohm (res_generic_po, w = 16, l = 1), about sqrt(L/C) of the bond and the decoupling, which takes the 0.48 GHz resonance from a Q of about 15 to about 4 by hand. It also raises the rail's impedance at four times the LO from 0.37 to 0.69 ohm. Scratch copies of the rx wanted deck at tt (trim 13) on dcdfc81 with the port changes, run with ngspice outside signoff, with the rails saved:
+
+| Deck | vss when the trim loads (16.3 ns) | exposed pad current | vss beyond 10 mV | vdd_lo ripple after 300 ns | vdd_lo - vss ripple |
+|---|---|---|---|---|---|
+| before (bridge on the pins, undamped, no rf bond) | -0.386 to +0.332 V | -110 to +148 mA | 16.3 to 18.9 ns | 5.7 mV pp | 1.7 mV pp |
+| damping only (60 ns) | -0.384 to +0.332 V | -109 to +148 mA | 16.3 to 18.9 ns | | |
+| trim buffers only (60 ns) | no step, 15.7 mV pp of steady ripple | 6 to 11 mA | never | | |
+| trim buffers and damping (60 ns) | no step, 15.7 mV pp of steady ripple | 6 to 10 mA | never | | |
+| port changes (60 ns and 400 ns) | no step, 7.4 mV pp of steady ripple | 7 to 10 mA | never | 8.8 mV pp | 3.2 mV pp |
+
+The bounce is gone, and the buffers alone remove it. The damping leaves it as it was, since the bounce rings at the exposed pad's inductance and not at the 0.48 GHz resonance. The buffers take 3 to 18 ns (10 to 90%) to load the large bits, well inside the 300 ns of settling. The steady ground ripple is larger without the bridge, because the bridge held the banks' gate capacitance to board ground (about 10 pF by hand, mostly overlap), and that had bypassed the exposed pad. Without it, vss rings at about 8 GHz. That matches the pad's 0.1 nH against the 4 pF of output loads to board ground (8.0 GHz). The rf bond and the pad on vss halve that ring again. The damping does not (60 ns runs). After 300 ns (400 ns runs), the ripple between vdd_lo and vss at four times the LO grows from 0.78 to 1.44 mV in amplitude, close to the 1.9 times of the damped rail's impedance. vss and vdd now carry 1.7 to 2 mV at 8 and 12 GHz, against 0.3 to 0.8 mV before. The gates of the extracted core in place are unchanged: gaps of 18.0 to 19.6 ps before and 18.2 to 19.6 ps after, and the shortest pulse is 230 ps in both (the 400 ns runs, 330 to 400 ns). The lo rows cannot see any of this. Their bench drives the schematic LO path from an ideal vdd, with no package and no decoupling.
+
+sim rx with the port changes alone, on dcdfc81 before the third cut's banks, against the same tree without them (tt, nominal) and the CI run of e5dc2b6 (ss_cold):
+
+| Corner | run | trim | gain (dB) | sideband (dB) | image rejection (dB) | S11 (dB) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | before, sim | 13 | 27.148 | 66.086 | 18.027 | -13.175 | 13.761 |
+| tt | port changes | 13 | 27.160 | 65.647 | 18.413 / 17.829 to 18.587 | -14.978 / -16.822 to -14.687 | 13.762 |
+| ss_cold | before, CI of e5dc2b6 | 5 | 28.474 | 58.537 | 19.27 | -9.087 | |
+| ss_cold | port changes | 5 | 28.521 | 58.772 | 19.680 / 18.559 to 20.059 | -9.736 / -11.820 to -9.143 | 10.088 |
+
+Each cell gives the nominal figure, then the range of the three locked mismatch samples. The sample ranges do not compare one for one with earlier runs. The trim buffers, the split decoupling and its resistors add devices, so each sample draws differently. S11 gains 1.8 dB at tt and 0.65 dB at ss_cold, where it now meets the -9.5 dB target in the nominal run. One ss_cold sample misses that target (-9.143 dB), while all meet the -8 dB row. Image rejection gains 0.4 dB at both corners. Gain and power move by less than 0.05 dB and 0.01 mW. Sideband suppression falls by 0.44 dB at tt and rises by 0.24 dB at ss_cold. ff_hot was not run. All eight transients ran on KLU, whereas the tt wanted deck before this change needed Sparse. The calibration decks are unchanged, since the cal bench's replica sits on an ideal supply with the bridge on its trim lines, so the cal rows keep their figures (same trim code and done time at tt).
 
 ## Banks
 
@@ -44,10 +93,10 @@ All banks share two units, so that the replica tracks the nodes by count. The se
 | C_in, C_f | cap_mim_m3_1, w = l = 21.4, 14 and 1 units | 0.929 pF | same |
 
 - cl_bank: 289 CU fixed, bits of 11, 22, 44, 88 and 176 CU with bottom-plate NMOS switches of 6 um a unit (0.72 ohm on the MSB). With the amplifier's C_in and the wire load the node spans 332 to 707 pF, 0.68 to 1.45 of the 487 pF nominal, in steps of 12.1 pF (2.49%). In the first cut it was 304 CU with bits of 10 to 160 CU, 0.72 to 1.41 of 413 pF.
-- rfi_bank: 5 RU fixed plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%).
-- rfr_bank: 4.2 kOhm fixed (l = 17) plus bits of long units (120 kOhm, l = 518, the first cut's conductance times k), re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k. The first cut had 3.97 kOhm and 143 kOhm units.
+- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.23 pF MIM capacitor across it as a phase lead (section Model, third cut). Until the third cut the fixed part was 5 RU and there was no lead.
+- rfr_bank: 7.7 kOhm fixed (l = 31.9) plus bits of long units (129 kOhm, l = 553) switched by the inverted IF code through four inverters in the bank, so that G_FR falls as the code rises (third cut, section Model). In the second cut the bank was 4.2 kOhm fixed plus 120 kOhm units switched by the code itself, re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k, and the first cut had 3.97 kOhm and 143 kOhm units.
 
-R_rep is 5 RU where the exact ratio would be 4.94 RU, so the IF sits about 1.2% high at every code.
+R_rep is 5 RU where the exact ratio would be 4.94 RU, so the IF sat about 1.2% high at every code. In the third cut the half unit of rfi_bank's fixed part moves every code down by 0.25 MHz, which takes this and the port's offset out together (section Model).
 
 ## S11 and image rejection
 
@@ -226,7 +275,7 @@ bb_amp is a fully differential two-stage OTA with its capacitive gain network in
 
 - First stage: pfet_01v8_lvt pair (W = 800, L = 0.5) folded into NMOS cascodes. A telescopic cascode does not fit between the 1.05 V tail and a first-stage output near 0.6 V. The fold sinks set the first-stage common mode through a 500 kOhm res_high_po sense with 0.1 pF across each resistor.
 - Second stage: NMOS common source (nfet_01v8_lvt, L = 0.3) with PMOS sources. Both devices are AC-coupled from the first stage and biased from mirrors of ibias, and the PMOS side adds its gm (class AB), which raised the second-stage gain into the 480 ohm load of code 15 from 3.3 to about 6. The NMOS gates also take about a fifth of the first-stage output at DC, through 8 MOhm against the 2 MOhm mirror bias, which closes the differential DC loop.
-- Miller compensation: 0.17 pF with about 4 kOhm in series. The amplifier is compensated for its noise gain of about 15, not for unity.
+- Miller compensation: 0.20 pF (0.17 pF until the third cut, where the R_FI lead capacitors load the outputs) with about 4 kOhm in series. The amplifier is compensated for its noise gain of about 15, not for unity.
 - CMFB: a five-transistor amplifier against vcm drives an NMOS sink on each output, carrying about a quarter of the output current. The sinks pull the outputs down from vdd whatever the input pair does.
 
 bias_gen is an NMOS beta multiplier on a 3.7 kOhm res_high_po with a start-up that releases once the core gate reaches its working level. It sinks 40 uA for each amplifier at tt and makes vcm as one third of vdd.
