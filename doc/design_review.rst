@@ -5,7 +5,7 @@ The architecture plan was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. A second reading of the corrected plan added
 four cases (R1 to R4). A reading of the first transistor cut, with runs at
 the crossings, added cases 12 to 19, the runs on the extracted core cases
-20 to 22, and the model and the logic's flow cases 23 and 24. The table keeps each finding with the
+20 to 22, the model and the logic's flow cases 23 and 24, and a review of the drawn core, the model and the flow, with runs of the fitted model on a fine tone grid, cases 25 to 34. The table keeps each finding with the
 case that shows it, how we fixed it, and the test or run that now covers it. Figures quoted
 here come from ``signoff sim signoff/robin_quad.toml BENCH --corner tt`` on
 the schematics unless the row says otherwise.
@@ -256,3 +256,94 @@ the schematics unless the row says otherwise.
      - Design notes, section Model (sim if_sweep and sim passband); row
        model_agreement at codes 5, 10 and 15 at every corner (bench
        model_gain, worst 0.053 dB in the CI run of e5dc2b6).
+   * - 25
+     - The IF was read across DC at the lowest codes. if_sweep and passband
+       interpolated the low edge between tones 1 MHz apart over the
+       amplifier's DC null and dropped each tone whose mirror carried one.
+       On a 0.1 MHz grid code 0's band was 0.31 to 5.17 MHz at tt, a centre
+       10% high, where if_sweep read -0.4%.
+     - serious
+     - Tones on each side of DC in separate runs, a fine pass at 0.1 MHz
+       near DC and around each edge, the band as the contiguous run within
+       3 dB of the peak with DC as an edge, and a fit of the slow mode near
+       DC (benches/passband.py, shared by model and transistors). With this
+       reading the design of case 27 holds code 0 within 4.1%.
+     - tests/test_passband.py (a DC null with a lobe at negative offsets,
+       on which the old reading fails); rows if_accuracy and if_bandwidth
+       (bench if_sweep).
+   * - 26
+     - The IF sat 3 to 6% high at codes 2 to 15 at every corner.
+     - serious
+     - The lead of case 27 removes the lag's share, and a half unit less in
+       R_FI's fixed part moves every code down by 0.25 MHz, which also
+       takes out the offset that the port's reactance gives. The replica and
+       the trim range are unchanged (trim codes 13, 5 and 24).
+     - Row if_accuracy at three corners and if_accuracy_lo_low (bench
+       if_sweep); worst 4.1% on the model.
+   * - 27
+     - The bandwidth bowed with the code and spread with the corner, 4.17 to
+       5.63 MHz, because the amplifier's lag takes B sin(phi) from the
+       node's real part and nothing trims the lag.
+     - serious
+     - 0.23 pF across each R_FI unit (R C near 2 ns) as a phase lead that
+       follows the lag over the corners, R_FR re-solved without the lag and
+       switched by the inverted code, and the Miller capacitor raised from
+       0.17 to 0.20 pF for the phase margin that the lead capacitors cost.
+     - Rows if_bandwidth and if_bandwidth_lo_low (bench if_sweep); amp_loop
+       at every corner and crossing; passband on transistors at codes 0
+       and 15 at ss_cold and ff_hot and code 7 at tt (design notes, section
+       Passband).
+   * - 28
+     - The fit's checks could not fail.
+     - serious
+     - Bounds that raise a bench error: C_T spread 1%, G_x 10% of the
+       node's real part, amplifier fit 0.1 dB and 0.1 deg, switch peak 0.9
+       to 1.3 times the switch bench.
+     - tests/test_fit.py, with planted block data past each bound.
+   * - 29
+     - model_gain compared the gain only where the fit closes the node
+       equation, so an error in the band's shape went unseen.
+     - serious
+     - Model and transistors read over the same settle and window; the
+       code-15 transient carries a second tone at LO - IF, and the image is
+       compared as well.
+     - Rows model_agreement and model_image_agreement (bench model_gain).
+   * - 30
+     - The model was fitted and swept at a 1 GHz LO only.
+     - minor
+     - The block runs follow the bench's LO, and the sweep runs at 0.8 GHz.
+     - Rows if_accuracy_lo_low and if_bandwidth_lo_low at ss_cold;
+       ``make sweep`` at both LOs and three corners.
+   * - 31
+     - The model's tests left its signs untested: G_FR, G_x and w_hp were
+       zero and every code had the same values.
+     - serious
+     - Tests with G_FR, G_x and w_hp non-zero, a distinct value at each
+       code, and a fit round trip from synthetic block data.
+     - tests/test_rx_model.py and tests/test_fit.py.
+   * - 32
+     - The port and the trim lines flattered the bench: no bond wire on
+       rf_in, trim lines from the bridge against board ground (0.2 V of
+       ground bounce), and decoupling that rings with a Q near 15.
+     - serious
+     - 1 nH bond and 0.45 pF of pad and ESD on rf_in, the model with the
+       same bond; trim buffers on the chip's rails; half of each supply's
+       decoupling behind 3 ohm.
+     - Rows s11, image_rejection and the rest of bench rx at every corner;
+       the bounce and ripple runs in the design notes, section Port.
+   * - 33
+     - S11 was judged at one frequency while its notch sat about 1.5 MHz
+       below LO + IF.
+     - minor
+     - The bond moves the notch toward LO + IF; S11 over the channel is in
+       the datasheet, and a board shunt inductor of about 68 nH is stated
+       as the way to centre it.
+     - Passband runs at tt and ss_cold (datasheet, section Passband and
+       S11).
+   * - 34
+     - The LO gap is read at half the supply while the switches conduct
+       from about vcm + Vt.
+     - minor
+     - The fit prints the switches' dead time a period and the gap between
+       their 50% conductance crossings from the switch profile.
+     - Bench if_sweep (fit_switch_dead_ps, 94 to 206 ps over the corners).

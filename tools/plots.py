@@ -16,6 +16,7 @@ PASSBAND_COLUMNS = ["offset_mhz", "gain_db", "s11_db"]
 MODEL_COLUMNS = ["offset_mhz", "gain_db"]
 TRACE_COLUMNS = ["time_us", "vrep_v", "vth_v", "strobe", "cmp", "trim_code", "cal_done"]
 S11_LIMIT_DB = -8.0
+SLOW_CODE = 15
 
 
 class DataError(RuntimeError):
@@ -89,10 +90,15 @@ def s11_plot(data, png):
         axes.plot(table["offset_mhz"], table["s11_db"], "o-", color=COLOURS[code], markersize=3, linewidth=0.8,
                   label=f"code {code} (IF {if_mhz(code):g} MHz)")
         axes.axvline(if_mhz(code), color=COLOURS[code], linestyle=":", linewidth=0.8)
+    # the slow corner, where S11 is worst, at the highest code
+    source, table = read_data(Path(data) / f"passband_ss_cold_code{SLOW_CODE}.csv", PASSBAND_COLUMNS)
+    sources.append(source)
+    axes.plot(table["offset_mhz"], table["s11_db"], "s--", color=COLOURS[SLOW_CODE], markersize=3, linewidth=0.8,
+              label=f"code {SLOW_CODE} at ss_cold")
     axes.axhline(S11_LIMIT_DB, color="black", linestyle="--", linewidth=0.8, label="-8 dB at LO + IF")
     axes.set_xlabel("RF offset from the LO (MHz)")
     axes.set_ylabel("S11 (dB)")
-    axes.set_title("S11 at tt, 1 GHz LO, transistors", fontsize=9)
+    axes.set_title("S11 at tt and ss_cold, 1 GHz LO, transistors", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.06, 1, 1))

@@ -60,7 +60,7 @@ Calibration logic (cal_sar):
 
 **Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
 
-**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (5 to 20 units) and the R_FR bank together.
+**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.23 pF capacitor across each R_FI unit cancels the amplifier's phase lag in the cross current and follows it over process and temperature.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -133,6 +133,8 @@ The code-15 figures agree with the rx bench at tt (gain 27.15 dB, S11 -13.20 dB)
 S11 against the RF offset from the LO at tt, from the three passband runs above, drawn by `tools/plots.py s11` from `doc/data/passband_tt_code{0,7,15}.csv`. The match is best about 1.5 MHz below LO + IF at every code, so LO + IF sits on the upper flank of the notch, and S11 rises above -8 dB from 1.5 to 2 MHz above LO + IF.
 
 The model's passband with these transistor points, and the IF against the code at every corner, are in section Model.
+
+**How the IF and the bandwidth are read.** Tones above the LO land on +f in z = I + jQ and their images on -f, so the tones on each side of DC run in separate transients and none lands on another's image. Each tone's level is taken by a joint least-squares fit of all the tones of a run, a constant and the slow mode near DC that the amplifiers' high-pass leaves in the node loop (6 to 40 us on the model), so no settling is waited out. The band is the contiguous run of tones within 3 dB of the peak, DC ends it, and each edge is interpolated in dB between the tones on either side of it. The IF is the middle of the two edges, and the bandwidth their distance. The model reads in two passes, 0.5 MHz steps over a 2 us window, then 0.1 MHz steps near DC and 0.5 MHz around each edge over a 10 us window. The transistor runs read 0.4 MHz steps over a 2.5 us window, which on the model moves the edges by up to 0.044 MHz (`benches/passband.py`).
 
 ## Calibration trace
 
