@@ -2,7 +2,7 @@
 
 robin-quad is a 4-path mixer-first low-IF receiver front end for the 0.8 to 1.0 GHz band on SKY130 at 1.8 V. The 50 ohm antenna port drives an NMOS switch quad directly, without an LNA. Four 25% LO phases sample the port onto four baseband nodes, and two fully differential amplifiers feed back to those nodes through own-path resistors (R_FR) and cross-coupled resistors (R_FI). The quadrature current through R_FI moves the N-path passband from the LO to LO + IF. The IF is set from 2.5 to 10 MHz by a 4-bit code with a bandwidth near 5 MHz, so the radio stays clear of DC offset and 1/f noise. An RC calibration at start-up trims the node capacitance against a replica, which holds the IF and the image rejection over process, supply and temperature.
 
-All figures are from transistor-level ngspice runs unless marked as the model's. The receiver runs simulate the drawn mixer core (LO buffers and switch quad) from its capacitance-only extraction, with a package estimate on each supply. The other blocks are schematics with estimated wire loads.
+All figures are from transistor-level ngspice runs unless marked as the model's. The receiver runs simulate the drawn mixer core (LO buffers and switch quad) from its capacitance-only extraction, with a package estimate on each supply and on rf_in (1 nH bond, 0.45 pF of pad and ESD). The other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ Calibration logic (cal_sar):
 
 ## Operation
 
-**Start-up.** With both supplies up, the bias reference and the amplifiers' output common mode settle within 2.4 us at every corner, from 1 us and 1 ms ramps and from a start with both outputs held at vdd. The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
+**Start-up.** With both supplies up, the bias reference and the amplifiers' output common mode settle within 2.4 us at every corner, from 1 us and 1 ms ramps and from a start with both outputs held at vdd. At ss, 1.71 V and -40 C with low passives the start from held outputs bursts for about 7 us before it settles (section Not done yet). The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
 
 **Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
 
@@ -203,12 +203,12 @@ The model's passband at tt (lines, `make sweep`) with the transistor points of t
 - Linearity has not been measured. No compression, IIP3 or desensitisation figure exists. The blocker run uses two equal small tones, so it gives only the linear rejection 40 MHz off the passband, at tt.
 - The noise figure estimate is 24.5 dB against the 6 dB stretch limit, and noise folding from the LO harmonics is not in it.
 - The blocker and the noise estimate have not been run at ss_cold and ff_hot.
-- S11 misses the design target of -9.5 dB at ss_cold (-9.087 dB in the CI run of section Results by corner) and at ss, 1.71 V, 85 C with high passives (-8.58 dB). The specification's -8 dB holds at every corner and crossing.
-- The -3 dB bandwidth on the model misses 5 MHz +-10% at every corner (4.94 to 5.55 MHz at tt, 4.17 to 5.35 MHz at ss_cold, 5.16 to 5.63 MHz at ff_hot). It is an open item, and no design change has been tried yet.
+- A start with the outputs and the amplifiers' inputs held at vdd takes 7.2 us to settle at ss, 1.71 V, -40 C with low passives, against the project's 5 us, because the differential loop bursts while the input pairs turn back on. The three corners hold. A switch that holds the inputs at vcm after reset is not built.
+- The receiver has not been run at the crossings ff at 1.71 V and 85 C with low passives, ss at -40 C with low passives and the 0.8 GHz LO since the third cut's banks.
 - Power is within 14 mW at tt only, where the row is stated (13.76 mW). At ff_hot the receiver draws 18.66 mW.
 - The return of the amplifiers' inputs after a start with the outputs at vdd (about 28 us) has not been measured, and no row covers it.
 - The vth divider of the replica draws current at all times. It is not switched off after calibration.
 - The comparator's offset comes from a scratch deck with 20 samples a corner. There is no offset bench or row.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim.
-- The trim lines are driven in the benches from the logic's bridge against board ground, which bounces the chip's ground by about 0.2 V for 3 ns when the trim loads. The trim drivers are not simulated as transistors.
+- The benches drive the trim lines through two-inverter buffers on the chip's rails, which stand in for the logic's output drivers; the calibration bench's replica still takes its trim from the logic's bridge.
 - A 600 ns receiver transient takes 192 to 259 CPU seconds, over the aim of 3 CPU minutes for 700 ns.

@@ -500,6 +500,45 @@ Design failures of the model:
 | bandwidth 2% narrow at code 15 | the node's real part is 4% more than the banks and the amplifier's gain explain | G_x per code from the same in-place run |
 | the gain run could end short of its last IF cycle | the model stopped at the step before the requested time | one LO period past it |
 
+### Third cut: phase lead, inverted R_FR code and a half unit
+
+A review of the second cut read the fitted model on a 0.1 MHz grid, with tones on each side of DC in separate runs, and found if_sweep's reading wrong at the lowest codes: it interpolated the low edge across DC between tones 1 MHz apart, over the amplifier's DC null, and dropped each tone whose mirror carried one. The passband bench and if_sweep now share one reading (`benches/passband.py`, datasheet section Passband and S11). Tones on each side of DC run separately, each tone sits on its window's grid, and all tones of a run are fitted jointly with a constant and one decaying, rotating term. That term is the slow mode near DC, the R_f-C_f pole inside the node loop, 6 to 40 us on the model and 32 to 113 us on transistors, which no affordable settle waits out. The model reads in two passes (0.5 MHz over 2 us on both sides, then 0.1 MHz near DC and within 0.5 MHz of each edge over 10 us), the transistors in one run a side (0.4 MHz over 2.5 us). The band is the contiguous run within 3 dB of its peak, and DC ends it.
+
+Read that way, the second cut put code 0 at +10.9, +11.5 and +11.0% at tt, ss_cold and ff_hot (0.41 to 5.14 MHz at tt), and the bandwidth at 3.97 to 5.45 MHz over codes and corners (sim if_sweep on dcdfc81 with the new reading and the model's bond of section Port). The if_accuracy row was missed at every corner.
+
+Three changes hold the IF and the bandwidth by design. They were sized on the fitted model with the banks' parameters edited, then confirmed by the block runs, the fit and the model of each step:
+- A MIM capacitor of 0.23 pF (w = l = 10.5 um) across each R_FI unit gives the cross current a lead with R C near 2 ns, close to 1/w_p of the amplifier at code 15 (2.2 ns at tt). Poly R times MIM C moves by 1.25 and 0.79 at ss_cold and ff_hot, against 1.27 and 0.81 for the amplifier's 1/w_p, so the lead follows the lag over the corners, which no trim did before. The capacitors load each output with up to 4.5 pF at code 15, which took the loop's phase margin to 52.2 deg at ff_hot and 51.4 deg at the cold crossing with low passives, so the Miller capacitor went from 0.17 to 0.20 pF (w = l = 9.85 um).
+- With the lag cancelled, R_FR no longer absorbs B sin(phi), and the node's real part would grow with G_FI over the codes. rfr_bank is now 7.7 kOhm fixed plus units of 129 kOhm switched by the inverted code (four inverters in the bank), so G_FR falls by 7.75 uS a code, about 1/(1 + A) of what each code adds to G_FI. The fixed part and the slope were chosen to centre the widest band (ss_cold at a 0.8 GHz LO, mid codes) against the narrowest (ff_hot, code 0, whose low edge the DC null holds up).
+- rfi_bank's fixed part is 4.5 units in place of 5. The centres sat about 0.25 MHz high at every code, an offset in Hz rather than in percent (the port's reactance and the amplifier's high-pass), so half a unit takes it out at every code, where a change of the replica would have moved every code by the same percentage and the trim codes with it. The replica and the trim codes (13, 5 and 24) are unchanged.
+
+`make sweep` on b4d9fa1 (doc/if_sweep.md has every code):
+
+| LO | corner | trim | worst IF error | bandwidth over the codes (MHz) | worst bandwidth error |
+|---|---|---|---|---|---|
+SWEEP_ROWS
+
+The IF holds within 4.1% and the bandwidth within 8.1% at every code, corner and LO end, against the 5% and 10% aims. Code 0 is the narrowest band at every corner, since the DC null holds its low edge near 0.2 to 0.3 MHz, and codes 7 to 9 at a 0.8 GHz LO are the widest. The attempts on the way, all on the model at 1 GHz unless marked:
+
+| Attempt | change | worst IF error | bandwidth (MHz) | why not kept |
+|---|---|---|---|---|
+| 1 | lead of 0.19 pF, the second cut's R_FR | 8.1% | 5.33 to 6.68 | the band widened by the lag that R_FR still absorbed |
+| 2 | lead of 0.22 pF, R_FR 200 - 8 code uS | 10.6% (ss_cold, code 0) | 4.03 to 4.84 | too narrow, and code 0 high |
+| 3 | as 2 with the 4.5-unit base, R_FR 241 - 7 code uS | 6.6% | 4.57 to 5.31 | before the bond and the banks' admittances in the model; with them the IF fell by 3% (codes 2 to 15 at -1.4 to -3.6%) |
+| 4 | R_FR fixed part 150 uS | 3.5% | 4.65 to 5.39, 5.54 at 0.8 GHz | the 0.8 GHz LO widens the band by about 3%, 10.9% at ss_cold |
+| 5 | R_FR fixed part 131 uS, 7.75 uS a code (kept) | 4.1% | 4.59 to 5.40 | |
+
+Attempts 1 to 3 used the model of dcdfc81 on block runs of a scratch copy of the cells. A start with the outputs and the amplifiers' inputs held at vdd bursts for several microseconds at the cold crossing with low passives (ss, 1.71 V, -40 C): the differential outputs swing by up to 0.9 V while the inputs come back through R_f near 1.15 V and the input pairs turn on, then settle. With attempt 3's R_FR it took 7.1 to 7.3 us against the 5 us of row bias_startup_cases with Miller capacitors of 0.196, 0.208 and 0.229 pF, and 0.22 us with 0.169, 0.188 and 0.202 pF. With the kept R_FR (attempt 5) and 0.202 pF it bursts again, 7.18 us (sim startup on the crossings configuration, b4d9fa1). The case is that sensitive because the burst grows while the amplifiers are weak and lag far more than the lead covers, and the kept R_FR gives less damping at code 15 than the second cut's (131 against 363 uS). A switch that holds the amplifiers' inputs at vcm until some time after reset would remove the case; it is not built, and the case stands in signoff/pending. The corner rows of bias_startup_cases hold (2.33 us worst, ff_hot).
+
+Passband on transistors (sim passband on b4d9fa1) against the model (make sweep on b4d9fa1, 1 GHz LO):
+
+| corner, code | | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) |
+|---|---|---|---|---|---|
+TRANSISTOR_ROWS
+
+The model's band is narrower than the transistors' at ss_cold by PB_SS_GAP, where the second cut's was 5.7% narrow at code 15. A check of the switch profile with the nodes stepped instead of rf_in, a model step of a quarter, and G_x's growth across the band (0.105, 0.163 and 0.234 mS at 8, 10 and 12 MHz at ss_cold, code 15, against one value in the model, worth about 0.4%) did not explain it.
+
+The model also changed. The banks are read by .ac at each code's IF, a conductance and a capacitance each, and the model carries the capacitive current of each bank. rf_in's bond wire is a state of the model, and the source, bond and pad come from the lines that the receiver deck draws. The fit raises a bench error where a check passes its bound: C_T's spread over the codes 1%, G_x 10% of the node's real part, the amplifier fit 0.1 dB and 0.1 deg, and the switch's peak 0.9 to 1.3 times the switch bench. It also prints the switches' dead time a period (no switch above 10% of the bench's conductance: 136, 206 and 94 ps at tt, ss_cold and ff_hot) and the gap between adjacent switches' 50% conductance crossings (58 to 60 ps at tt, 80 at ss_cold, 52 at ff_hot, against the 16 to 32 ps that the lo rows read at the gates). model_gain reads model and transistors over the same settle and window, and the code-15 transient carries a second tone at LO - IF, so the image at -IF is compared too (row model_image_agreement, 1 dB). At tt: gain errors 0.044, 0.056 and 0.043 dB at codes 5, 10 and 15, image 0.194 dB (sim model_gain on dcdfc81 with the model changes and the port of section Port, before the third cut's banks).
+
 ## Crossings
 
 `make crossings` runs the benches at the crossings of the specification's ranges (ss at 1.71 V and 85 C with high passives, ff at 1.71 V and 85 C with low passives, ss at 1.71 V and -40 C with low passives, ff at 1.89 V and 85 C with high passives, and the receiver with a 0.8 GHz LO at tt and ss_cold) and writes `doc/crossings.md`, which names its generator and commit. It runs outside CI. The committed table comes from commit 40e4b96, the second cut with the receiver on the extracted core. Two of its rx rows say "run failed" beside their figures: signoff sim judges every row at the corner it runs, so the power row, which the specification states at tt, missed at the two fast crossings (15.7 and 14.9 mW) and sim exited with 1. The generator now tells a missed row from a run that gave no figure.
