@@ -511,11 +511,16 @@ Three changes hold the IF and the bandwidth by design. They were sized on the fi
 - With the lag cancelled, R_FR no longer absorbs B sin(phi), and the node's real part would grow with G_FI over the codes. rfr_bank is now 7.7 kOhm fixed plus units of 129 kOhm switched by the inverted code (four inverters in the bank), so G_FR falls by 7.75 uS a code, about 1/(1 + A) of what each code adds to G_FI. The fixed part and the slope were chosen to centre the widest band (ss_cold at a 0.8 GHz LO, mid codes) against the narrowest (ff_hot, code 0, whose low edge the DC null holds up).
 - rfi_bank's fixed part is 4.5 units in place of 5. The centres sat about 0.25 MHz high at every code, an offset in Hz rather than in percent (the port's reactance and the amplifier's high-pass), so half a unit takes it out at every code, where a change of the replica would have moved every code by the same percentage and the trim codes with it. The replica and the trim codes (13, 5 and 24) are unchanged.
 
-`make sweep` on b4d9fa1 (doc/if_sweep.md has every code):
+`make sweep` on b4d9fa1 (its label says "with local changes", which were in the plots tool and the documents; doc/if_sweep.md has every code):
 
 | LO | corner | trim | worst IF error | bandwidth over the codes (MHz) | worst bandwidth error |
 |---|---|---|---|---|---|
-SWEEP_ROWS
+| 1 GHz | tt | 13 | 3.53% (code 3) | 4.689 to 5.229 | 6.2% |
+| 1 GHz | ss_cold | 5 | 2.76% (code 2) | 4.738 to 5.244 | 5.2% |
+| 1 GHz | ff_hot | 24 | 3.16% (code 3) | 4.594 to 5.065 | 8.1% |
+| 0.8 GHz | tt | 13 | 3.57% (code 3) | 4.740 to 5.318 | 6.4% |
+| 0.8 GHz | ss_cold | 5 | 4.09% (code 0) | 4.823 to 5.401 | 8.0% |
+| 0.8 GHz | ff_hot | 24 | 3.37% (code 0) | 4.634 to 5.136 | 7.3% |
 
 The IF holds within 4.1% and the bandwidth within 8.1% at every code, corner and LO end, against the 5% and 10% aims. Code 0 is the narrowest band at every corner, since the DC null holds its low edge near 0.2 to 0.3 MHz, and codes 7 to 9 at a 0.8 GHz LO are the widest. The attempts on the way, all on the model at 1 GHz unless marked:
 
