@@ -428,7 +428,9 @@ Bench passband (row-less) calibrates, then runs the receiver for a 2 us window w
 | 0 | extracted, after the bb_amp change | 2.470 | -1.19% | -0.219 to 5.159 | 5.378 | 27.20 |
 | 15 | extracted, after the bb_amp change | 10.335 | +3.35% | 7.822 to 12.849 | 5.027 | 27.20 |
 
-The first code-15 run was made before the receiver configuration took the drawn core. The last two rows are sim passband at tt with `--at if_code=0` and `--at if_code=15` on commit c172b30 (the code-15 deck ran on Sparse after KLU stopped at its first step). The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model (section Model). The code-15 centre sits 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+The first code-15 run was made before the receiver configuration took the drawn core. The last two rows are sim passband at tt with `--at if_code=0` and `--at if_code=15` on commit c172b30 (the code-15 deck ran on Sparse after KLU stopped at its first step). The first cut's bandwidth was 6.05 to 6.26 MHz at these codes. We hold the bandwidth to 5 MHz +-10% (4.5 to 5.5 MHz): image rejection follows 20 log abs(1 + j 4 IF/BW), so 10% of bandwidth moves it by about 0.8 dB at the 10 MHz IF, which the margin to the 15 dB row covers, and the band edge at the lowest IF stays near DC. The bandwidth at every code and corner is measured by if_sweep with the model (section Model). The code-15 centre sat 3.2% high, of which about 1.2% is the replica's 5 RU against the exact 4.94 RU.
+
+The table above comes from the second cut's reading, 21 tones in one run with the low edge interpolated across DC. Since the third cut the bench runs each side of DC as its own 3 us transient with tones 0.4 MHz apart, and its runs are in section Model, third cut.
 
 ## Model
 
@@ -678,12 +680,14 @@ In model_gain KLU stopped at its first step in 6 of the 9 transients, which then
 | rx bench | CI rehearsal of 16b6844 took 93 minutes | twelve rx points, each with two 700 ns transients one after the other, on Sparse | KLU with a Sparse rerun, 600 ns at the 10 MHz IF, the two transients side by side |
 | rx bench | KLU stopped 6 of 24 transients with "Timestep too small" within 0.02 ps of the start | not found; the same deck stops every time, and a 1 ps first step or another tolerance lets it pass | the bench reruns such a deck with Sparse and says so |
 | model | centre 5.1% low at code 0 and bandwidth 5 to 8% wide against the transistors, and centre errors jumping between codes 5 and 6 | ideal 25% switches carried rf_in's charge between paths; a one-pole amplifier fit read the R_f-C_f lead as no lag | measured switch conduction through the LO period, and a band-pass amplifier fit (section Model) |
+| if_sweep | code 0's centre read -0.4% where a 0.1 MHz grid gives +10.9% | the low edge was interpolated across DC between tones 1 MHz apart, over the amplifier's null | tones on each side of DC in separate runs, a fine pass near DC and the edges, a fit of the slow mode (section Model, third cut) |
+| bb_amp | loop phase margin 51.4 deg at ss, 1.71 V, -40 C, low passives with the R_FI lead | the lead capacitors load each output with up to 4.5 pF at code 15 | Miller capacitor 0.17 to 0.20 pF |
 | CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
 
 ## Open
 
-- S11 misses its -9.5 dB target at ss_cold on the extracted core by 0.35 dB in the nominal run (-9.148 dB, section S11 and image rejection). The row's -8 dB holds. The match's notch sits about 1.5 MHz below LO + IF at tt (section S11 across the band).
-- The -3 dB bandwidth on the model misses 5 MHz +-10% at every corner (4.17 to 5.63 MHz over codes and corners, section Model); on transistors at tt the code-7 band is 5.542 MHz.
+- A start with the outputs and the amplifiers' inputs held at vdd bursts for about 7 us at ss, 1.71 V, -40 C with low passives (section Model, third cut); an input hold switch timed from reset is not built.
+- Since the third cut's banks the receiver has been run at the crossings ss at 85 C with high passives and ff at 1.89 V, 85 C with high passives only, without mismatch samples, and the blocker bench only in CI at tt.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
 - The core row (core_gap) runs no mismatch sample.
 - The fold sinks still give 66.6% of the amplifier's noise (section Noise), and the noise figure estimate is 24.6 dB against the 6 dB stretch.
@@ -694,4 +698,4 @@ In model_gain KLU stopped at its first step in 6 of the 9 transients, which then
 - The comparator's offset comes from a scratch deck with 20 samples a corner. The project has no offset bench or row.
 - In d_cosim cal_sar's outputs take their reset values at the first clock edge after rst_n falls (16 ns), not at once as in Icarus (section Calibration logic). The benches' trim step moved with it.
 - The mirror suppression of the wanted tone fell by 4.6 to 5.7 dB between the CI runs of c172b30 and e5dc2b6 (row 20 dB, worst 51.8 dB); the cause is not found (section Calibration logic).
-- The receiver decks drive the trim lines from the d_cosim bridge against board ground with 0.1 ns edges, which bounces the chip's ground by about 0.2 V for 3 ns when the trim loads (section Supply). The trim drivers are not transistors in the deck, and the ripple on vdd_lo (5.7 mV) is above the 2 mV estimate.
+- The ripple on vdd_lo is 8.8 mV peak to peak with the damped decoupling (section Port), above the 2 mV estimate; the lo rows read the gates from an ideal supply, and the gates in place did not move.
