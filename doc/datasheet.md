@@ -118,19 +118,20 @@ Rows marked "not run" at a corner are stated by the specification at tt only (mi
 
 ## Passband and S11 at three IF codes
 
-Bench passband calibrates, then runs the whole receiver for a 2 us window with 21 tones of 0.5 mV each, 0.5 MHz apart, across IF +-5 MHz, and projects each tone onto its own frequency at the outputs and at the port. Runs: `signoff sim signoff/robin_quad.toml passband --corner tt --at if_code=N` with N = 0, 7 and 15, on commit 09ec426 with uncommitted changes to the calibration logic and the bench's S11 lines (trim code 13 in each).
+Bench passband calibrates, then runs the whole receiver twice side by side, with the tones above the LO in one transient and those below in the other, 0.5 mV each and 0.4 MHz apart over a 2.5 us window, and reads each tone at the outputs and at the port. Runs: `make docs-passband-N` (`signoff sim signoff/robin_quad.toml passband --corner tt --at if_code=N`) for N = 0, 7 and 15 on c83cfe2, e788ed5 and 8b3b883, and the same at ss_cold for code 15 on b4d9fa1, which all hold the same cells and benches (trim code 13 at tt, 5 at ss_cold).
 
-| IF code | IF setting (MHz) | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) | S11 at LO + IF (dB) |
-|---|---|---|---|---|---|---|---|
-| 0 | 2.5 | 2.462 | -1.52% | -0.232 to 5.156 | 5.387 | 27.20 | -16.1 and -10.6 at 2 and 3 MHz (no tone at 2.5) |
-| 7 | 6.0 | 6.232 | +3.87% | 3.461 to 9.003 | 5.542 | 26.46 | -14.38 |
-| 15 | 10.0 | 10.343 | +3.43% | 7.831 to 12.854 | 5.023 | 27.20 | -13.18 |
+| Corner, IF code | IF setting (MHz) | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) | S11 at LO + IF (dB) | worst S11 in LO + IF +-2.5 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 | 2.5 | 2.617 | +4.69% | 0.374 to 4.861 | 4.487 | 26.94 | -14.9 at 2.4 MHz | -9.06 at 4.8 MHz |
+| tt, 7 | 6.0 | 5.829 | -2.85% | 3.233 to 8.426 | 5.193 | 26.79 | -14.92 | -9.16 at 8.4 MHz |
+| tt, 15 | 10.0 | 9.850 | -1.50% | 7.297 to 12.403 | 5.106 | 27.01 | -14.80 | -8.98 at 12.4 MHz |
+| ss_cold, 15 | 10.0 | 10.031 | +0.31% | 7.458 to 12.604 | 5.146 | 27.18 | -11.71 | -9.73 at 12.4 MHz |
 
-The code-15 figures agree with the rx bench at tt (gain 27.15 dB, S11 -13.20 dB). The code-7 band is 10.8% wider than 5 MHz. The model's sweep at tt also puts its widest band at code 7, 5.545 MHz (design notes, section Model).
+At code 0 the first tone above the LO, at 0.4 MHz, lies inside the band, so the bench's low edge is extrapolated toward zero at DC and sits higher than the model's fine reading (0.226 MHz at tt). Tone by tone, transistors and model agree within 0.12 dB inside each band (design notes, section Model), and the rows take the IF and the bandwidth from the model.
 
 ![S11 against the offset from the LO](s11_tt.png)
 
-S11 against the RF offset from the LO at tt, from the three passband runs above, drawn by `tools/plots.py s11` from `doc/data/passband_tt_code{0,7,15}.csv`. The match is best about 1.5 MHz below LO + IF at every code, so LO + IF sits on the upper flank of the notch, and S11 rises above -8 dB from 1.5 to 2 MHz above LO + IF.
+S11 against the RF offset from the LO at tt from the three runs above, and at ss_cold at code 15, drawn by `tools/plots.py s11` from `doc/data/passband_tt_code{0,7,15}.csv` and `doc/data/passband_ss_cold_code15.csv`. The match is best 1.2 to 2.4 MHz below LO + IF, so S11 is worst at the upper end of the channel, -8.98 dB at tt and -9.73 dB at ss_cold, within the specification's -8 dB over the whole channel. A shunt inductor of about 68 nH on the board, on the 50 ohm side of the DC block, would centre the notch on LO + IF at a 1 GHz LO (an estimate by hand, design notes section Port; no bench simulates it).
 
 The model's passband with these transistor points, and the IF against the code at every corner, are in section Model.
 
@@ -171,24 +172,28 @@ The drawn mixer core, four LO buffer channels around the switch quad, 45.15 x 50
 
 `model/rx_model.sv` is a real-number SystemVerilog model of the receiver from the antenna port to the baseband pins, for records too long for the transistors (all 16 IF codes at every corner). It is stepped at a fixed step of 1/64 of the LO period (15.6 ps at 1 GHz) and reads its parameters from the file that `model/fit.py` writes. Each step:
 
-    c_rf dv_rf/dt = (v_oc - v_rf)/R_S + sum_k g_k(t) (v_k - v_rf)                 rf_in, solved exactly over the step
-    C_T dv_k/dt   = g_k(t) (v_rf - v_k) + G_FR (v_own - v_k) + G_FI (v_cross - v_k) - G_x v_k    each node k
+    c_rf dv_rf/dt = i_bond + sum_k g_k(t) (v_k - v_rf)                             rf_in and the bond current,
+    L_bond di_bond/dt = v_oc - v_rf - (R_S + R_bond) i_bond                       solved exactly over the step
+    C_T dv_k/dt   = g_k(t) (v_rf - v_k) + Y_FR (v_own - v_k) + Y_FI (v_cross - v_k) - G_x v_k    each node k, Y = G + s C
     y             = -A_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p)            each amplifier, outp - outn
     g_k(t)        = w_k(t) / R_sw
 
 v_own and v_cross are the output pins that R_FR and R_FI connect to node k (n0: i_outp and q_outp, n1: q_outn and i_outp, n2: i_outn and q_outn, n3: q_outp and i_outn), and the Q amplifier's outputs are crossed at the pins. The node's real part G_B = G_FR (1 + Re A) + G_FI (1 + Im A) + G_x and the cross term -j A G_FI follow from these, with A = A_0 (s / (s + w_hp)) / (1 + s / w_p) at the code.
 
-Every parameter comes from block runs that the bench makes at the same corner (`benches/model_blocks.py`): R_S and the pad from the receiver bench, R_sw from the switch bench's deck, w_k(t) from a transient of the extracted core with the receiver's LO sources, the rf_in capacitance of the extracted core, G_FR and G_FI of each bank at each code, A_0 and w_p at each code and w_hp from the baseband in place at the trim code, and C_T and G_x from the node admittance of the same in-place runs. The design notes, section Model, give the runs and the fit's checks.
+Every parameter comes from block runs that the bench makes at the same corner and LO (`benches/model_blocks.py`): R_S, the bond and the pad from the receiver bench's port, R_sw from the switch bench's deck, w_k(t) from a transient of the extracted core with the receiver's LO sources, the rf_in capacitance of the extracted core, the admittance G + j w C of each bank at each code's IF, A_0 and w_p at each code and w_hp from the baseband in place at the trim code, and C_T and G_x from the node admittance of the same in-place runs. The design notes, section Model, give the runs and the fit's checks.
 
-Run: `make sweep` (tools/sweep_table.py), on commit e5dc2b6.
+Run: `make sweep` (tools/sweep_table.py) on commit b4d9fa1, read as in section Passband and S11.
 
-| Corner | trim code | worst IF error, 16 codes | -3 dB bandwidth over the codes | model against transistors, gain at codes 5, 10, 15 |
+| LO | corner | trim code | worst IF error, 16 codes | -3 dB bandwidth over the codes |
 |---|---|---|---|---|
-| tt | 13 | 5.14% (code 2) | 4.937 to 5.545 MHz | 0.043 dB |
-| ss_cold | 5 | 6.92% (code 2) | 4.169 to 5.353 MHz | 0.011 dB |
-| ff_hot | 24 | 5.02% (code 2) | 5.158 to 5.625 MHz | 0.026 dB |
+| 1 GHz | tt | 13 | 3.53% (code 3) | 4.689 to 5.229 MHz |
+| 1 GHz | ss_cold | 5 | 2.76% (code 2) | 4.738 to 5.244 MHz |
+| 1 GHz | ff_hot | 24 | 3.16% (code 3) | 4.594 to 5.065 MHz |
+| 0.8 GHz | tt | 13 | 3.57% (code 3) | 4.740 to 5.318 MHz |
+| 0.8 GHz | ss_cold | 5 | 4.09% (code 0) | 4.823 to 5.401 MHz |
+| 0.8 GHz | ff_hot | 24 | 3.37% (code 0) | 4.634 to 5.136 MHz |
 
-The gain agreement is from `signoff sim signoff/robin_quad.toml model_gain` at each corner with the model and benches of commit 45be822 (700, 700 and 600 ns transients; design notes, section Model); the CI run named in section Results by corner repeats it with the bench's shorter windows. The IF row is at most 10% (met at every corner); the project's bandwidth row, 5 MHz +-10%, is missed at every corner (section Not done yet). The full table is `doc/if_sweep.md`.
+The IF row (10%) and the project's bandwidth row (5 MHz +-10%) hold at every corner and both LO ends. The agreement with the transistors' gain, and with their image at -IF at code 15, is in section Results by corner (rows model_agreement and model_image_agreement). The full table is `doc/if_sweep.md`.
 
 ![IF and bandwidth against the code, model](if_sweep.png)
 
@@ -196,7 +201,7 @@ Passband centre and -3 dB bandwidth against the IF code at each corner, on the m
 
 ![Passband at codes 0, 7 and 15](passband_tt.png)
 
-The model's passband at tt (lines, `make sweep`) with the transistor points of the passband runs above, drawn by `tools/plots.py passband`. At code 0 the model's centre is 2.49 MHz against the transistors' 2.46, at code 15 10.33 against 10.34, and its bandwidth within 2% at both.
+The model's passband at tt (lines, `make sweep`) with the transistor points of the passband runs above, drawn by `tools/plots.py passband`. At code 7 the model's centre is 5.838 MHz against the transistors' 5.829, at code 15 9.861 against 9.850, and its bandwidth within 0.6% at both.
 
 ## Not done yet
 

@@ -536,13 +536,22 @@ The IF holds within 4.1% and the bandwidth within 8.1% at every code, corner and
 
 Attempts 1 to 3 used the model of dcdfc81 on block runs of a scratch copy of the cells. A start with the outputs and the amplifiers' inputs held at vdd bursts for several microseconds at the cold crossing with low passives (ss, 1.71 V, -40 C): the differential outputs swing by up to 0.9 V while the inputs come back through R_f near 1.15 V and the input pairs turn on, then settle. With attempt 3's R_FR it took 7.1 to 7.3 us against the 5 us of row bias_startup_cases with Miller capacitors of 0.196, 0.208 and 0.229 pF, and 0.22 us with 0.169, 0.188 and 0.202 pF. With the kept R_FR (attempt 5) and 0.202 pF it bursts again, 7.18 us (sim startup on the crossings configuration, b4d9fa1). The case is that sensitive because the burst grows while the amplifiers are weak and lag far more than the lead covers, and the kept R_FR gives less damping at code 15 than the second cut's (131 against 363 uS). A switch that holds the amplifiers' inputs at vcm until some time after reset would remove the case; it is not built, and the case stands in signoff/pending. The corner rows of bias_startup_cases hold (2.33 us worst, ff_hot).
 
-Passband on transistors (sim passband on b4d9fa1) against the model (make sweep on b4d9fa1, 1 GHz LO):
+Passband on transistors against the model (make sweep on b4d9fa1, 1 GHz LO). The transistor runs are sim passband on b4d9fa1 (ss_cold and ff_hot) and `make docs-passband-7` on e788ed5, which holds the same cells and benches:
 
 | corner, code | | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) |
 |---|---|---|---|---|---|
-TRANSISTOR_ROWS
+| tt, 7 | transistors | 5.829 | -2.85% | 3.233 to 8.426 | 5.193 |
+| tt, 7 | model | 5.838 | -2.71% | 3.225 to 8.450 | 5.224 |
+| ss_cold, 0 | transistors | 2.638 | +5.52% | 0.371 to 4.905 | 4.535 |
+| ss_cold, 0 | model | 2.568 | +2.72% | 0.199 to 4.937 | 4.738 |
+| ss_cold, 15 | transistors | 10.031 | +0.31% | 7.458 to 12.604 | 5.146 |
+| ss_cold, 15 | model | 10.013 | +0.13% | 7.516 to 12.510 | 4.994 |
+| ff_hot, 0 | transistors | 2.615 | +4.60% | 0.379 to 4.851 | 4.472 |
+| ff_hot, 0 | model | 2.571 | +2.86% | 0.274 to 4.869 | 4.594 |
+| ff_hot, 15 | transistors | 9.825 | -1.75% | 7.362 to 12.288 | 4.925 |
+| ff_hot, 15 | model | 9.840 | -1.60% | 7.392 to 12.289 | 4.897 |
 
-The model's band is narrower than the transistors' at ss_cold by PB_SS_GAP, where the second cut's was 5.7% narrow at code 15. A check of the switch profile with the nodes stepped instead of rf_in, a model step of a quarter, and G_x's growth across the band (0.105, 0.163 and 0.234 mS at 8, 10 and 12 MHz at ss_cold, code 15, against one value in the model, worth about 0.4%) did not explain it.
+Tone by tone the two agree within 0.12 dB inside each band and within 0.30 dB over every tone of the five runs (the model's curve interpolated at the transistors' tones). The code-0 edges differ more than the levels do, because the transistor runs' first tone, at 0.4 MHz, lies inside the band: their low edge is extrapolated toward zero at DC, while the model's fine pass finds it near 0.2 to 0.3 MHz, where the levels are still within 0.1 dB of each other at 0.4 MHz. The transistor reading therefore overstates code 0's centre by about 2 to 3% and understates its width, and the model's reading is the one the rows use. At code 15 the model's band is 3.0% narrower than the transistors' at ss_cold and 0.6% narrower at ff_hot, where the second cut's was 5.7% narrower at ss_cold. A check of the switch profile with the nodes stepped instead of rf_in, a model step of a quarter, and G_x's growth across the band (0.105, 0.163 and 0.234 mS at 8, 10 and 12 MHz at ss_cold, code 15, against one value in the model, worth about 0.4%) did not explain it.
 
 The model also changed. The banks are read by .ac at each code's IF, a conductance and a capacitance each, and the model carries the capacitive current of each bank. rf_in's bond wire is a state of the model, and the source, bond and pad come from the lines that the receiver deck draws. The fit raises a bench error where a check passes its bound: C_T's spread over the codes 1%, G_x 10% of the node's real part, the amplifier fit 0.1 dB and 0.1 deg, and the switch's peak 0.9 to 1.3 times the switch bench. It also prints the switches' dead time a period (no switch above 10% of the bench's conductance: 136, 206 and 94 ps at tt, ss_cold and ff_hot) and the gap between adjacent switches' 50% conductance crossings (58 to 60 ps at tt, 80 at ss_cold, 52 at ff_hot, against the 16 to 32 ps that the lo rows read at the gates). model_gain reads model and transistors over the same settle and window, and the code-15 transient carries a second tone at LO - IF, so the image at -IF is compared too (row model_image_agreement, 1 dB). At tt: gain errors 0.044, 0.056 and 0.043 dB at codes 5, 10 and 15, image 0.194 dB (sim model_gain on dcdfc81 with the model changes and the port of section Port, before the third cut's banks).
 
