@@ -651,6 +651,10 @@ The model_gain bench adds nine receiver transients to CI, and if_sweep, logic_fl
 
 In model_gain KLU stopped at its first step in 6 of the 9 transients, which then ran again on Sparse.
 
+### With the third cut
+
+The clean-clone CI run of 7dbf7a2 took 3441 s, and its first half shared the machine with four other ngspice runs (the passband runs of section Model, third cut). ngspice's analysis time summed to 19514 s over all benches, against 8238 s in the CI run of e5dc2b6: rx 12579 s (longest single run 619 s), model_gain 5763 s (683 s), blocker 564 s, if_sweep's ngspice block runs 88 s. The transients have as many time points as before (95435 against 94742 in the rx wanted deck at tt), but each point costs more: the rx wanted deck at ss_cold took 336 s against 215 s with the port changes alone, both on a shared machine, so most of the increase comes with the third cut's banks (160 lead capacitors and 16 inverters in the baseband) and the rest from the shared machine. The model runs of if_sweep cost about 15 CPU minutes a sweep (two passes over 16 codes, 15.5 us of model time a code), and CI runs four sweeps and one more for the planted fault. CI therefore misses the 30-minute aim on 8 cores; the split of the increase between the devices and the shared machine was not measured on an idle machine (signoff/pending).
+
 ## Design failures
 
 | Block | Failure | Cause | Fix |
