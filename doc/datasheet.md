@@ -117,7 +117,7 @@ A cell is the worst value at that corner over the row's samples and settings; a 
 | bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.3632 | 0.2267 | 2.33 | us | met on the schematic |
 <!-- end results by corner -->
 
-Rows marked "not run" at a corner are stated by the specification at tt only (mirror suppression alone, blocker, power, noise), run with no analog corner (logic), or are crossings kept as rows at one corner. The rx runs at ss_cold and ff_hot draw 10.09 and 18.66 mW (sim rx, design notes, section Baseband amplifier); the power row is stated at tt. Since the third cut's banks the receiver has been run at two crossings only, without mismatch samples: ss at 1.71 V, 85 C with high passives (S11 -11.10 dB, image rejection 17.58 dB) and ff at 1.89 V, 85 C with high passives (-15.72 dB, 16.62 dB), sim rx on the crossings configuration at b4d9fa1. The second cut's crossings are in the design notes, section Crossings.
+Rows marked "not run" at a corner are stated by the specification at tt only (mirror suppression alone, blocker, power, noise), run with no analog corner (logic), or are crossings kept as rows at one corner. The rx runs at ss_cold and ff_hot draw 10.09 and 18.66 mW (sim rx, design notes, section Baseband amplifier); the power row is stated at tt. Since the third cut's banks the receiver has been run at the crossings without mismatch samples (sim rx on the crossings configuration and at a 0.8 GHz LO, b4d9fa1): S11 -11.10, -14.52, -13.33 and -15.72 dB and image rejection 17.58, 18.72, 19.25 and 16.62 dB at ss 1.71 V 85 C high passives, ff 1.71 V 85 C low passives, ss 1.71 V -40 C low passives (trim code 28) and ff 1.89 V 85 C high passives (trim code 3), and S11 -16.25 and -13.11 dB with image rejection 17.84 and 17.91 dB at tt and ss_cold with a 0.8 GHz LO. The second cut's crossings are in the design notes, section Crossings.
 
 ## Passband and S11 at three IF codes
 
@@ -212,7 +212,7 @@ The model's passband at tt (lines, `make sweep`) with the transistor points of t
 - The noise figure estimate is 24.5 dB against the 6 dB stretch limit, and noise folding from the LO harmonics is not in it.
 - The blocker and the noise estimate have not been run at ss_cold and ff_hot.
 - A start with the outputs and the amplifiers' inputs held at vdd takes 7.2 us to settle at ss, 1.71 V, -40 C with low passives, against the project's 5 us, because the differential loop bursts while the input pairs turn back on. The three corners hold. A switch that holds the inputs at vcm after reset is not built.
-- The receiver has not been run at the crossings ff at 1.71 V and 85 C with low passives, ss at -40 C with low passives and the 0.8 GHz LO since the third cut's banks.
+- The receiver's crossings since the third cut ran without mismatch samples.
 - Power is within 14 mW at tt only, where the row is stated (13.76 mW). At ff_hot the receiver draws 18.66 mW.
 - The return of the amplifiers' inputs after a start with the outputs at vdd (about 28 us) has not been measured, and no row covers it.
 - The vth divider of the replica draws current at all times. It is not switched off after calibration.

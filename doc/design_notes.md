@@ -700,7 +700,7 @@ The clean-clone CI run of 7dbf7a2 took 3441 s, and its first half shared the mac
 ## Open
 
 - A start with the outputs and the amplifiers' inputs held at vdd bursts for about 7 us at ss, 1.71 V, -40 C with low passives (section Model, third cut); an input hold switch timed from reset is not built.
-- Since the third cut's banks the receiver has been run at the crossings ss at 85 C with high passives and ff at 1.89 V, 85 C with high passives only, without mismatch samples, and the blocker bench only in CI at tt.
+- Since the third cut's banks the receiver has run at the four crossings and with a 0.8 GHz LO at tt and ss_cold without mismatch samples: S11 -11.10 dB at worst (ss, 85 C, high passives) and image rejection 16.62 dB at worst (ff, 1.89 V, 85 C, high passives), sim rx on b4d9fa1. The blocker bench runs only in CI at tt.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
 - The core row (core_gap) runs no mismatch sample.
 - The fold sinks still give 66.6% of the amplifier's noise (section Noise), and the noise figure estimate is 24.6 dB against the 6 dB stretch.
