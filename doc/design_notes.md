@@ -555,6 +555,8 @@ Tone by tone the two agree within 0.12 dB inside each band and within 0.30 dB ov
 
 The model also changed. The banks are read by .ac at each code's IF, a conductance and a capacitance each, and the model carries the capacitive current of each bank. rf_in's bond wire is a state of the model, and the source, bond and pad come from the lines that the receiver deck draws. The fit raises a bench error where a check passes its bound: C_T's spread over the codes 1%, G_x 10% of the node's real part, the amplifier fit 0.1 dB and 0.1 deg, and the switch's peak 0.9 to 1.3 times the switch bench. It also prints the switches' dead time a period (no switch above 10% of the bench's conductance: 136, 206 and 94 ps at tt, ss_cold and ff_hot) and the gap between adjacent switches' 50% conductance crossings (58 to 60 ps at tt, 80 at ss_cold, 52 at ff_hot, against the 16 to 32 ps that the lo rows read at the gates). model_gain reads model and transistors over the same settle and window, and the code-15 transient carries a second tone at LO - IF, so the image at -IF is compared too (row model_image_agreement, 1 dB). At tt: gain errors 0.044, 0.056 and 0.043 dB at codes 5, 10 and 15, image 0.194 dB (sim model_gain on dcdfc81 with the model changes and the port of section Port, before the third cut's banks).
 
+Waveforms of the rx wanted deck at tt from the clean-clone CI run of 7dbf7a2 (the signals the bench saves: pins, port, board supply currents; 600 ns): from 300 ns I and Q swing 44.7 mV peak to peak differential with Q 89.9 deg behind I, the outputs' common mode sits at 0.448 V from 20 ns on (0.4497, 0.4489 and 0.4488 V at 20, 100 and 300 ns), the mean differential offsets are -0.32 and +0.15 mV, and the board currents are 4.78 mA on vdd (4.72 to 4.85) and 2.88 mA on vdd_lo (2.75 to 2.98). The gates and the nodes are not saved by the bench and were not read again in this cut.
+
 ## Crossings
 
 `make crossings` runs the benches at the crossings of the specification's ranges (ss at 1.71 V and 85 C with high passives, ff at 1.71 V and 85 C with low passives, ss at 1.71 V and -40 C with low passives, ff at 1.89 V and 85 C with high passives, and the receiver with a 0.8 GHz LO at tt and ss_cold) and writes `doc/crossings.md`, which names its generator and commit. It runs outside CI. The committed table comes from commit 40e4b96, the second cut with the receiver on the extracted core. Two of its rx rows say "run failed" beside their figures: signoff sim judges every row at the corner it runs, so the power row, which the specification states at tt, missed at the two fast crossings (15.7 and 14.9 mW) and sim exited with 1. The generator now tells a missed row from a run that gave no figure.
@@ -695,6 +697,7 @@ The clean-clone CI run of 7dbf7a2 took 3441 s, and its first half shared the mac
 | model | centre 5.1% low at code 0 and bandwidth 5 to 8% wide against the transistors, and centre errors jumping between codes 5 and 6 | ideal 25% switches carried rf_in's charge between paths; a one-pole amplifier fit read the R_f-C_f lead as no lag | measured switch conduction through the LO period, and a band-pass amplifier fit (section Model) |
 | if_sweep | code 0's centre read -0.4% where a 0.1 MHz grid gives +10.9% | the low edge was interpolated across DC between tones 1 MHz apart, over the amplifier's null | tones on each side of DC in separate runs, a fine pass near DC and the edges, a fit of the slow mode (section Model, third cut) |
 | bb_amp | loop phase margin 51.4 deg at ss, 1.71 V, -40 C, low passives with the R_FI lead | the lead capacitors load each output with up to 4.5 pF at code 15 | Miller capacitor 0.17 to 0.20 pF |
+| bb_amp | start from held outputs 7.18 us at ss, 1.71 V, -40 C, low passives with the third cut's banks | the differential loop bursts while the input pairs turn back on, with less R_FR damping at code 15 than before; the case passes or fails with small changes of the Miller capacitor | not mended: an input hold switch timed from reset (signoff/pending) |
 | CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
 
 ## Open
