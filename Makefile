@@ -3,9 +3,14 @@ TEMP ?= 27
 VDD ?= 1.8
 IF ?= 10
 JOBS ?= 3
-# Four jobs, each rx point with its two transients side by side, keep about eight ngspice runs on
-# the machine's eight vCPUs; with three times that many a transient took five times the CPU.
-SIGNOFF_JOBS ?= 4
+# signoff's jobs times each bench's own runs at once (BENCH_JOBS) stays within the cores. Four jobs of
+# two runs fill eight; with three times that many a receiver transient took five times the CPU.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell n=$(CORES); [ $$n -lt 4 ] && echo $$n || echo 4)
+SIGNOFF_JOBS := $(SIGNOFF_JOBS)
+BENCH_JOBS ?= $(shell n=$$(( $(CORES) / $(SIGNOFF_JOBS) )); [ $$n -lt 1 ] && echo 1 || echo $$n)
+BENCH_JOBS := $(BENCH_JOBS)
+export BENCH_JOBS
 
 CONFIG := signoff/robin_quad.toml
 PYTHON ?= python3

@@ -21,7 +21,8 @@ vif2 if2 0 {vdd}
 vif3 if3 0 {vdd}
 
 * RECEIVER BASEBAND IN PLACE
-* two copies carry the voltage and the current injection of the loop probe in one analysis
+* the loop probe's voltage and current injections are two analyses of one copy: with mismatch,
+* two copies are two different circuits
 .include $ROOT/cells/baseband.spice
 .subckt loop_copy a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_p oi_n op_i on_i oq_p oq_n op_q on_q vdd vss
 vampi vdd vdd_i 0
@@ -36,7 +37,8 @@ ra3 a3 n3 240
 * BASEBAND
 * op_q is the Q amplifier's outn, and the probes sit between each output and its feedback net
 xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_p oi_n oq_p oq_n op_i on_i op_q on_q
-+ vcm ib_i ib_q vdd_i vdd_q vss baseband
++ vcm ib_i ib_q amp_hold vdd_i vdd_q vss baseband
+vhold amp_hold vss 0
 
 * OUTPUT LOADS
 clip op_i vss 1p
@@ -50,21 +52,16 @@ rlqn on_q vss 100k
 
 .ends loop_copy
 
-* COPIES AND LOOP PROBES
+* COPY AND LOOP PROBES
 xa a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_pa oi_na opa_i ona_i oq_pa oq_na opa_q ona_q vdd 0 loop_copy
-xb a0 a1 a2 a3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_pb oi_nb opb_i onb_i oq_pb oq_nb opb_q onb_q vdd 0 loop_copy
 vpp_i opa_i oi_pa dc 0 ac 0
 vpn_i ona_i oi_na dc 0 ac 0
 vpp_q opa_q oq_pa dc 0 ac 0
 vpn_q ona_q oq_na dc 0 ac 0
-vbp_i opb_i oi_pb dc 0
-vbn_i onb_i oi_nb dc 0
-vbp_q opb_q oq_pb dc 0
-vbn_q onb_q oq_nb dc 0
-ipp_i 0 opb_i dc 0 ac 0
-ipn_i 0 onb_i dc 0 ac 0
-ipp_q 0 opb_q dc 0 ac 0
-ipn_q 0 onb_q dc 0 ac 0
+ipp_i 0 opa_i dc 0 ac 0
+ipn_i 0 ona_i dc 0 ac 0
+ipp_q 0 opa_q dc 0 ac 0
+ipn_q 0 ona_q dc 0 ac 0
 
 .control
 set pm_worst = 1000
@@ -117,18 +114,20 @@ foreach code 15 0
     foreach sg -1 1
       alter vpp_$amp acmag=1
       alter vpn_$amp acmag=$sg
-      alter ipp_$amp acmag=1
-      alter ipn_$amp acmag=$sg
       ac dec 40 1e5 3e9
       let v1 = (v(opa_$amp) + $sg*v(ona_$amp))/2
       let i1 = (i(vpp_$amp) + $sg*i(vpn_$amp))/2
-      let v2 = (v(opb_$amp) + $sg*v(onb_$amp))/2
-      let i2 = (i(vbp_$amp) + $sg*i(vbn_$amp))/2
+      set vplot = $curplot
       alter vpp_$amp acmag=0
       alter vpn_$amp acmag=0
+      alter ipp_$amp acmag=1
+      alter ipn_$amp acmag=$sg
+      ac dec 40 1e5 3e9
+      let v2 = (v(opa_$amp) + $sg*v(ona_$amp))/2
+      let i2 = (i(vpp_$amp) + $sg*i(vpn_$amp))/2
       alter ipp_$amp acmag=0
       alter ipn_$amp acmag=0
-      let tloop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+      let tloop = -1/(1 - 1/(2*({$vplot}.i1*v2 - {$vplot}.v1*i2) + {$vplot}.v1 + i2))
       let tdb = db(tloop)
       let tph = 180/pi*cph(tloop)
       meas ac fc when tdb=0 fall=last

@@ -45,9 +45,9 @@ def library():
     return LIBRARY
 
 
-def logic_lines(so_path, code=None, trim="t"):
+def logic_lines(so_path, code=None, trim="t", hold="cal_hold"):
     """cal_sar in d_cosim with its bridges, bench clock and reset. code=None searches, an integer is held.
-    The bridge drives the trim code onto nets trim + bit, t0 to t4 by default."""
+    The bridge drives the trim code onto nets trim + bit, t0 to t4 by default, and amp_hold onto net hold."""
     if code is not None and not 0 <= int(code) <= 31:
         raise BenchError(f"trim code {code} is outside 0 to 31")
     period = 1 / CLOCK_HZ
@@ -74,7 +74,7 @@ def logic_lines(so_path, code=None, trim="t"):
     for bit in range(5):
         lines.append(f"vcal_tin{bit} cal_tin{bit} 0 {'{vdd}' if held >> bit & 1 else '0'}")
     inputs = ["cal_clk", "cal_rst_n", "cal_load"] + [f"cal_tin{bit}" for bit in range(4, -1, -1)] + ["cal_cmp"]
-    outputs = ["cal_chg", "cal_dis", "cal_strobe"] + [f"{trim}{bit}" for bit in range(4, -1, -1)] + ["cal_done"]
+    outputs = ["cal_chg", "cal_dis", "cal_strobe"] + [f"{trim}{bit}" for bit in range(4, -1, -1)] + ["cal_done", hold]
     digital_in = [f"cal_d_{net}" for net in inputs]
     digital_out = [f"cal_d_{net}" for net in outputs]
     lines += [

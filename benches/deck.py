@@ -37,6 +37,19 @@ def stop_for(freq, window=WINDOW, settle=SETTLE):
     return settle + cycles / freq
 
 
+def bench_jobs():
+    """Simulations a bench may run at once. The Makefile sets BENCH_JOBS so that signoff's jobs times
+    this stay within the machine's cores; beside a loaded machine every run costs more CPU as well as time."""
+    text = os.environ.get("BENCH_JOBS", "2")
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise BenchError(f"BENCH_JOBS={text!r} is not a whole number") from None
+    if jobs < 1:
+        raise BenchError(f"BENCH_JOBS={jobs} leaves no run")
+    return jobs
+
+
 def environment():
     """The corner as signoff hands it to a command bench."""
     need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]

@@ -10,8 +10,6 @@ import model_run  # noqa: E402
 import receiver  # noqa: E402
 
 BANDWIDTH_MHZ = 5.0
-# model runs at once; IF_SWEEP_JOBS lowers it on a shared machine
-MODEL_JOBS = int(os.environ.get("IF_SWEEP_JOBS", "4"))
 
 
 def worst(readings):
@@ -34,7 +32,7 @@ def main():
         fits = {}
         return model_run.passband_of(binary, params_path, code, folder / "model", fits), fits
 
-    with ThreadPoolExecutor(MODEL_JOBS) as pool:
+    with ThreadPoolExecutor(deck.bench_jobs()) as pool:
         runs = list(pool.map(one, range(16)))
 
     readings, widths, residuals, modes = [], [], [], []

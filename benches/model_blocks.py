@@ -49,8 +49,8 @@ def switch_resistance(folder, env):
     return _echoed(text, "rsw_ohm"), cpu
 
 
-def bank_admittances(folder, env):
-    """Both banks alone at each IF code, both ends at vdd/4, by .ac at the code's IF.
+def bank_admittances(folder, env, trim_code):
+    """Both banks alone at each IF code and the trim code, both ends at vdd/4, by .ac at the code's IF.
 
     The node end carries 1 V AC and the far end is held; the current that arrives at the far end is
     the bank's series admittance, G + j w C. What the bank holds to ground at its node end is part of
@@ -65,14 +65,16 @@ def bank_admittances(folder, env):
         f"vnode_fr node_fr 0 dc {mid} ac 1",
         f"vout_fr out_fr 0 {mid}",
         *[f"vc{bit} c{bit} 0 0" for bit in range(4)],
-        f"vbank vbank 0 {vdd}",
+        *[f"vcb{bit} cb{bit} 0 {vdd}" for bit in range(4)],
         "xfi node_fi out_fi c0 c1 c2 c3 0 rfi_bank",
-        "xfr node_fr out_fr c0 c1 c2 c3 vbank 0 rfr_bank",
+        *[f"vt{bit} t{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(5)],
+        "xfr node_fr out_fr cb0 cb1 cb2 cb3 t0 t1 t2 t3 t4 0 rfr_bank",
         ".control",
     ]
     for code in range(16):
         freq = receiver.if_of(code)
         body += [f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        body += [f"alter vcb{bit} dc={0 if code >> bit & 1 else vdd}" for bit in range(4)]
         body += [
             "op",
             f"ac lin 1 {freq:.6e} {freq:.6e}",
@@ -201,10 +203,13 @@ def amplifier_in_place(folder, env, trim_code):
         *[f"vt{bit} t{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(5)],
         *[f"vif{bit} if{bit} 0 0" for bit in range(4)],
         "",
+        "* AMPLIFIER HOLD",
+        "vhold amp_hold 0 0",
+        "",
         "* BASEBAND IN PLACE",
         "xbias vdd 0 ib_i ib_q vcm bias_gen",
         "xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 oi_p oi_n oq_p oq_n oi_p oi_n oq_p oq_n",
-        "+ vcm ib_i ib_q vdd vdd 0 baseband",
+        "+ vcm ib_i ib_q amp_hold vdd vdd 0 baseband",
         *[f"cl_{pin} {pin} 0 1p\nrl_{pin} {pin} 0 100k" for pin in ("oi_p", "oi_n", "oq_p", "oq_n")],
         "",
         ".control",
@@ -281,7 +286,7 @@ def run_all(folder, env, lo_freq, cal):
     """Every block run the fit needs, at this corner and the calibration's trim code; returns what they measured."""
     folder.mkdir(parents=True, exist_ok=True)
     rsw, cpu_switch = switch_resistance(folder, env)
-    banks, cpu_banks = bank_admittances(folder, env)
+    banks, cpu_banks = bank_admittances(folder, env, cal["code"])
     c_rf, c_node, cpu_core = core_capacitance(folder, env)
     profile, cpu_profile = switch_profile(folder, env, lo_freq)
     amp, cpu_amp = amplifier_in_place(folder, env, cal["code"])

@@ -50,13 +50,14 @@ def main():
     stops = {code: deck.stop_for(receiver.if_of(code), GAIN_WINDOW) for code in IF_CODES}
 
     # TRANSISTORS
-    # the three receiver transients side by side, the model's block runs and fit beside them
-    with ThreadPoolExecutor(len(IF_CODES)) as pool:
+    # the three receiver transients and the model's block runs and fit share BENCH_JOBS runs at once
+    with ThreadPoolExecutor(deck.bench_jobs()) as pool:
         runs = {code: pool.submit(receiver.run, folder, f"code{code}", env, tones_of(code, lo), code, logic, lo,
                                   stop=stops[code])
                 for code in IF_CODES}
-        blocks, _, params_path, binary = model_blocks.fitted_model(folder, env, lo, cal, "model_gain")
+        fit = pool.submit(model_blocks.fitted_model, folder, env, lo, cal, "model_gain")
         transistors = {code: run.result() for code, run in runs.items()}
+        blocks, _, params_path, binary = fit.result()
 
     # MODEL
     # the same tones, stop, settling and window as the transistors; z = I + jQ read at +IF and -IF

@@ -33,10 +33,13 @@ vif1 if1 0 {vdd}
 vif2 if2 0 {vdd}
 vif3 if3 0 {vdd}
 
+* AMPLIFIER HOLD
+vhold amp_hold 0 0
+
 * BASEBAND
 .include $ROOT/cells/baseband.spice
 xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 i_outp i_outn q_outp q_outn i_outp i_outn q_outp q_outn
-+ vcm ib_i ib_q vdd vdd 0 baseband
++ vcm ib_i ib_q amp_hold vdd vdd 0 baseband
 
 * OUTPUT LOADS
 clip i_outp 0 1p

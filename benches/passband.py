@@ -261,13 +261,13 @@ def two_pass(run_side, centre):
 # TRANSISTORS
 
 def transistor_runs(folder, env, plan, if_code, logic, lo):
-    """Both sides' receiver transients at once, one ngspice each."""
+    """Both sides' receiver transients, at once where BENCH_JOBS allows, one ngspice each."""
     def one(entry):
         name, offsets, window = entry
         tones = [(TONE_V, lo + f) for f in offsets]
         return name, receiver.run(folder, f"passband_{name}", env, tones, if_code, logic, lo, stop=SETTLE + window)
 
-    with ThreadPoolExecutor(len(plan)) as pool:
+    with ThreadPoolExecutor(min(len(plan), deck.bench_jobs())) as pool:
         return dict(pool.map(one, plan))
 
 

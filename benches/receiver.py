@@ -53,14 +53,14 @@ def calibrated(env):
 
 
 def held_logic(code):
-    """The logic holding code, its trim outputs buffered onto the pins from the chip's own vdd and vss.
+    """The logic holding code, its trim and hold outputs buffered onto the pins from the chip's own vdd and vss.
 
     Driven straight from the bridge, against board ground with 0.1 ns edges, the banks' switch gates returned
     their charge through the exposed pad, so the chip's rails jumped by 0.35 V when the trim loaded, and their
     capacitance tied vss to board ground at the LO's harmonics.
     """
-    return [*cal_run.logic_lines(cal_run.library(), code, trim="trim_logic"), "", "* TRIM DRIVERS",
-            *deck.trim_drivers("trim_logic")]
+    return [*cal_run.logic_lines(cal_run.library(), code, trim="trim_logic", hold="hold_logic"), "", "* TRIM DRIVERS",
+            *deck.trim_drivers("trim_logic"), "", "* HOLD DRIVER", "xhold hold_logic amp_hold vdd vss trim_driver"]
 
 
 def bench_main(name, body):
@@ -99,7 +99,7 @@ def write(folder, name, env, tones, if_code, logic_lines, lo_freq=1e9, stop=None
         *logic_lines,
         "",
         "* RECEIVER",
-        "xdut rf_in lo0 lo1 lo2 lo3 if0 if1 if2 if3 t0 t1 t2 t3 t4 cal_chg cal_dis cal_strobe cal_cmp",
+        "xdut rf_in lo0 lo1 lo2 lo3 if0 if1 if2 if3 t0 t1 t2 t3 t4 cal_chg cal_dis cal_strobe cal_cmp amp_hold",
         "+ i_outp i_outn q_outp q_outn vdd vdd_lo vss robin_quad",
         "",
         "* LOADS",

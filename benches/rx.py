@@ -15,8 +15,8 @@ def main():
     cal, logic = receiver.calibrated(env)
     offset = receiver.if_of(IF_CODE)
 
-    # the two transients side by side, one ngspice thread each
-    with ThreadPoolExecutor(2) as pool:
+    # the two transients side by side where BENCH_JOBS allows, one ngspice thread each
+    with ThreadPoolExecutor(min(2, deck.bench_jobs())) as pool:
         runs = [pool.submit(receiver.run, folder, name, env, [(receiver.TONE_V, freq)], IF_CODE, logic, lo)
                 for name, freq in (("wanted", lo + offset), ("image", lo - offset))]
         wanted, image = [job.result() for job in runs]

@@ -30,10 +30,17 @@ vt3 t3 0 pwl(0 {vdd*hold} {ramp} {vdd})
 vt4 t4 0 0
 vif if 0 pwl(0 {vdd*hold} {ramp} {vdd})
 
+* AMPLIFIER HOLD
+* cal_sar's amp_hold: rst_n rises when the supply is up, and amp_hold falls on the third clock edge after it,
+* two of the release synchroniser and HOLD_CYCLES = 1, so at most 93.75 ns later
+.include $ROOT/cells/trim_driver.spice
+vhold hold_logic 0 pwl(0 {vdd*hold} {ramp*(1-hold)+1n} {vdd} {ramp*(1-hold)+93.75n} {vdd} {ramp*(1-hold)+94.75n} 0)
+xhold hold_logic amp_hold vdd 0 trim_driver
+
 * BASEBAND AT IF CODE 15
 .include $ROOT/cells/baseband.spice
 xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if if if if i_outp i_outn q_outp q_outn i_outp i_outn q_outp q_outn
-+ vcm ib_ia ib_qa vdd_i vdd_q 0 baseband
++ vcm ib_ia ib_qa amp_hold vdd_i vdd_q 0 baseband
 
 * OUTPUT LOADS
 clip i_outp 0 1p

@@ -1,35 +1,10 @@
-.subckt bb_amp inp inn outp outn fbp fbn vcm ibias vdd vss
+.subckt bb_amp inp inn outp outn fbp fbn vcm ibias hold vdd vss
 
 * GAIN NETWORK
-* C_in is 14 separate units because mult on the kit MIM only scales its mismatch, not its value
-xcina1 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina2 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina3 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina4 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina5 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina6 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina7 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina8 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina9 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina10 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina11 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina12 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina13 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcina14 inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb1 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb2 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb3 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb4 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb5 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb6 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb7 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb8 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb9 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb10 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb11 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb12 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb13 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcinb14 inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+* Unit groups are one instance with m and mult both at the count: m scales the value, and mult,
+* which the MIM of the models we simulate declares, scales the mismatch term, so the group keeps its own sigma.
+xcina inp ga sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=14 mult=14
+xcinb inn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=14 mult=14
 * A small fifteenth part, 0.22 unit, sets C_in/C_f to 14.22, so that the closed-loop gain
 * at code 15 sits near 14 after the 1.5 to 3% that the finite loop gain takes there.
 xcina15 inp ga sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -40,6 +15,13 @@ xcfb fbn gb sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 * brought the inputs back from vdd so late that the R_FI loop burst as the input pairs turned on.
 xrfa fbp ga vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xrfb fbn gb vss sky130_fd_pr__res_high_po w=0.35 l=2000
+
+* INPUT HOLD
+* While hold is high each input is tied to its feedback pin, so the loop stays closed and the inputs move toward the
+* outputs' common mode, which the CMFB holds at vcm. bias_gen's vcm, about 75 kOhm, could not take 4 x 13 pF from vdd.
+* W 0.42 L 1, about 17 kOhm at tt: wider switches lengthened the start from held outputs at the hot corners.
+xholda ga hold fbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdb gb hold fbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS
 xpbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -80,10 +62,8 @@ xnbdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 nf=1 ad=1.45 
 * 2 MOhm and 2 pF, corner near 40 kHz; 2 pF passes about 0.8 of the first stage past the driver's gate
 xrdrvn nbias gdn vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xrdrvp nbias gdp vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xcdrvn1 d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcdrvn2 d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcdrvp1 d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcdrvp2 d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcdrvn d1 gdn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 mult=2
+xcdrvp d2 gdp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 mult=2
 * DIFFERENTIAL DC PATH
 * 8 MOhm from the first stage in a divider with the 2 MOhm mirror bias. Without it the driver
 * and source mismatch sets an open-loop output offset that drives the first stage to its limit.
@@ -107,19 +87,16 @@ xrdcp8 dcp7 gdp vss sky130_fd_pr__res_high_po w=0.35 l=1000
 * class AB on the PMOS side, 1 MOhm and 3 pF
 xrabn ibias pgn vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrabp ibias pgp vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xcabn1 d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcabn2 d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcabn3 d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcabp1 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcabp2 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcabp3 d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcabn d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=3 mult=3
+xcabp d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=3 mult=3
 
 * MILLER COMPENSATION
+* 0.22 pF keeps 50 deg with mismatch at ss, 1.71 V, -40 C, low passives (0.20 pF: 49.8 deg)
 * 4 kOhm in series, zero near 200 MHz
 xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=16
 xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=16
-xcca za outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.20 pF
-xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcca za outn sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 ; 0.22 pF
+xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 
 * COMMON-MODE FEEDBACK
 * sense at the feedback pins, so the probe bench sees the whole loop
@@ -135,8 +112,7 @@ xcmdiode cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 p
 xcmmirror cmfb cmd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * 3.3 kOhm and 2.4 pF, zero near 20 MHz for the common-mode loop at code 0
 xrcmc cmfb cmz vss sky130_fd_pr__res_high_po w=1.41 l=13.1
-xccmc1 cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-xccmc2 cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xccmc cmz vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 m=2 mult=2
 * The sinks carry about a fifth of the output current. They pull the outputs down from vdd
 * without the input pair, and leave enough range for the common-mode drift of the first stage.
 xsinkn outn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

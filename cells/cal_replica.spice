@@ -36,76 +36,24 @@ xmd vrep dis vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=
 
 * C_REP FIXED 27 CU
 * one eleventh of the node's fixed part, with the amplifier's C_in counted in it
-xcf1 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf2 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf3 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf4 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf5 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf6 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf7 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf8 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf9 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf10 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf11 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf12 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf13 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf14 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf15 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf16 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf17 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf18 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf19 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf20 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf21 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf22 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf23 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf24 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf25 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf26 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcf27 vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcf vrep vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 m=27 mult=27
 
 * C_REP TRIM BITS
 * switch width 1 um a unit keeps R_on C equal over the bits
 * bit 0, 1 CU
-xcb0_1 vrep bot0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcb0 vrep bot0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 xms0 bot0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 1, 2 CU
-xcb1_1 vrep bot1 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb1_2 vrep bot1 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcb1 vrep bot1 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 m=2 mult=2
 xms1 bot1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 2, 4 CU
-xcb2_1 vrep bot2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb2_2 vrep bot2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb2_3 vrep bot2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb2_4 vrep bot2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcb2 vrep bot2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 m=4 mult=4
 xms2 bot2 t2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * bit 3, 8 CU
-xcb3_1 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_2 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_3 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_4 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_5 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_6 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_7 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb3_8 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcb3 vrep bot3 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 m=8 mult=8
 xms3 bot3 t3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * bit 4, 16 CU
-xcb4_1 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_2 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_3 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_4 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_5 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_6 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_7 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_8 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_9 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_10 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_11 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_12 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_13 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_14 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_15 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xcb4_16 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcb4 vrep bot4 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 m=16 mult=16
 xms4 bot4 t4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * THRESHOLD 12/19 VDD
@@ -150,36 +98,5 @@ xrt19a e11 vss vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrt19b e11 vss vss sky130_fd_pr__res_high_po w=1.41 l=45.6
 * 32 units of 0.93 pF, near the C_rep load, so that comparator kickback is common mode
 * 0.7 us time constant, settled before the first strobe
-xcth1 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth2 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth3 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth4 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth5 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth6 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth7 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth8 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth9 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth10 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth11 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth12 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth13 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth14 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth15 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth16 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth17 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth18 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth19 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth20 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth21 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth22 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth23 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth24 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth25 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth26 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth27 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth28 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth29 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth30 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth31 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcth32 vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=32 mult=32
 .ends

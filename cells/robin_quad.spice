@@ -5,7 +5,7 @@
 .include strongarm.spice
 
 .subckt robin_quad rf_in lo0 lo1 lo2 lo3 if0 if1 if2 if3 t0 t1 t2 t3 t4
-+ cal_chg cal_dis cal_strobe cal_cmp i_outp i_outn q_outp q_outn vdd vdd_lo vss
++ cal_chg cal_dis cal_strobe cal_cmp amp_hold i_outp i_outn q_outp q_outn vdd vdd_lo vss
 
 * MIXER CORE
 * own supply pin, so that the buffers' current at four times the LO rate stays off vdd
@@ -14,7 +14,7 @@ xmix rf_in lo0 lo1 lo2 lo3 n0 n1 n2 n3 vdd_lo vss mixer_core
 * BASEBAND
 * outputs tied to the feedback nets, which the loop bench keeps apart for its probes
 xbb n0 n1 n2 n3 t0 t1 t2 t3 t4 if0 if1 if2 if3 i_outp i_outn q_outp q_outn
-+ i_outp i_outn q_outp q_outn vcm ib_i ib_q vdd vdd vss baseband
++ i_outp i_outn q_outp q_outn vcm ib_i ib_q amp_hold vdd vdd vss baseband
 
 * BIAS
 xbias vdd vss ib_i ib_q vcm bias_gen
@@ -25,14 +25,18 @@ xcmp vrep vth cal_strobe cal_cmp cal_cmpb vdd vss strongarm
 
 * SUPPLY DECOUPLING
 * 120 units of 21.4 um a supply, about 110 pF, put the resonance with a 1 nH bond near 0.5 GHz, below the LO.
-* Half of each sits behind 3 ohm, about sqrt(L/C) of the bond and the decoupling, which takes the resonance's
-* Q from about 15 to 4 and raises the rail's impedance at four times the LO from 0.37 to 0.69 ohm.
-xdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
-xdec_damped vdd_damp vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
-xrdec vdd vdd_damp sky130_fd_pr__res_generic_po w=16 l=1
-xdeclo vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
-xdeclo_damped vdd_lo_damp vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 mult=60 m=60
-xrdeclo vdd_lo vdd_lo_damp sky130_fd_pr__res_generic_po w=16 l=1
+* A third of each sits behind about 9 ohm, which holds the resonance's peak near 11 ohm (27 undamped) and keeps
+* the rail at 0.54 ohm at four times a 1 GHz LO (0.36 undamped, 0.73 with half behind the same resistance).
+* The l=2.2 piece stands for the drawn contacts, which the kit's model leaves out: a row of 94 licons and
+* 89 mcons at each end, 3.3 ohm at tt from the kit's 145 ohm a licon on poly and 9.3 ohm a mcon.
+xdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=80 mult=80
+xdec_damped vdd_damp vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=40 mult=40
+xrdec vdd vdd_dcon sky130_fd_pr__res_generic_po w=32 l=4
+xrdec_con vdd_dcon vdd_damp sky130_fd_pr__res_generic_po w=32 l=2.2
+xdeclo vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=80 mult=80
+xdeclo_damped vdd_lo_damp vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 m=40 mult=40
+xrdeclo vdd_lo vdd_lo_dcon sky130_fd_pr__res_generic_po w=32 l=4
+xrdeclo_con vdd_lo_dcon vdd_lo_damp sky130_fd_pr__res_generic_po w=32 l=2.2
 
 * WIRE LOAD ESTIMATES
 cw_lo0 lo0 vss 20f
@@ -53,4 +57,5 @@ cw_if0 if0 vss 100f
 cw_if1 if1 vss 100f
 cw_if2 if2 vss 100f
 cw_if3 if3 vss 100f
+cw_hold amp_hold vss 100f
 .ends robin_quad

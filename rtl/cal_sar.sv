@@ -3,7 +3,8 @@ module cal_sar #(
   parameter int unsigned RESET_CODE = 13,
   parameter int unsigned BIAS_CYCLES = 64,
   parameter int unsigned DIS_CYCLES = 16,
-  parameter int unsigned CHG_CYCLES = 65
+  parameter int unsigned CHG_CYCLES = 65,
+  parameter int unsigned HOLD_CYCLES = 1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -14,7 +15,8 @@ module cal_sar #(
   output logic       dis,
   output logic       strobe,
   output logic [4:0] trim,
-  output logic       cal_done
+  output logic       cal_done,
+  output logic       amp_hold
 );
 
   typedef enum logic [2:0] {
@@ -31,6 +33,7 @@ module cal_sar #(
   logic [4:0] bit_mask;
   logic [1:0] rst_sync;
   logic       rst_sync_n;
+  logic [3:0] hold_count;
 
   // RESET SYNCHRONISER
   // asserts with rst_n, releases on the second clock edge after it
@@ -40,6 +43,18 @@ module cal_sar #(
   end
 
   assign rst_sync_n = rst_sync[1];
+
+  // AMPLIFIER HOLD
+  // high in reset, falls on the HOLD_CYCLES-th edge after the synchronised release, whatever the search does
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      hold_count <= '0;
+      amp_hold   <= 1'b1;
+    end else if (amp_hold) begin
+      hold_count <= hold_count + 4'd1;
+      if (hold_count == 4'(HOLD_CYCLES - 1)) amp_hold <= 1'b0;
+    end
+  end
 
   // STATE MACHINE
   always_ff @(posedge clk or negedge rst_sync_n) begin

@@ -11,6 +11,8 @@ module tb_cal_sar;
   localparam int TRIAL = DISCHARGE + CHARGE + 1;
   localparam int SYNC = 2;
   localparam int DONE_EDGE = SYNC + BIAS + 5 * TRIAL;
+  localparam int HOLD = 1;
+  localparam int HOLD_EDGE = SYNC + HOLD;
   localparam int RESET_CODE = 13;
 
   logic       clk = 1'b0;
@@ -23,6 +25,7 @@ module tb_cal_sar;
   logic       strobe;
   logic [4:0] trim;
   logic       cal_done;
+  logic       amp_hold;
 
   int failures = 0;
   int edges = 0;
@@ -37,7 +40,8 @@ module tb_cal_sar;
     .dis      (dis),
     .strobe   (strobe),
     .trim     (trim),
-    .cal_done (cal_done)
+    .cal_done (cal_done),
+    .amp_hold (amp_hold)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -90,6 +94,7 @@ module tb_cal_sar;
   int  dis_run = 0;
   int  strobes = 0;
   int  edge_done = -1;
+  int  edge_hold = -1;
   int  first_chg = -1;
   logic [4:0] trim_before = '0;
 
@@ -117,6 +122,8 @@ module tb_cal_sar;
       if (chg) check(trim == trim_before, "trim moved during a charge");
       trim_before = trim;
       if (cal_done && edge_done < 0) edge_done = edges;
+      if (edge_hold >= 0) check(!amp_hold, "amp_hold high again after its release");
+      else if (!amp_hold) edge_hold = edges;
     end
   end
 
@@ -131,14 +138,17 @@ module tb_cal_sar;
     trim_load = load;
     trim_in = value;
     #1;
-    check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done, "outputs not reset before a clock edge");
+    check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done && amp_hold,
+          "outputs not reset before a clock edge");
     repeat (3) @(negedge clk);
-    check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done, "outputs not at their reset values");
+    check(trim == 5'(RESET_CODE) && !chg && dis && !strobe && !cal_done && amp_hold,
+          "outputs not at their reset values");
     edges = 0;
     chg_run = 0;
     dis_run = 0;
     strobes = 0;
     edge_done = -1;
+    edge_hold = -1;
     first_chg = -1;
     @(negedge clk);
     rst_n = 1'b1;
@@ -153,6 +163,7 @@ module tb_cal_sar;
     check(strobes == 5, $sformatf("target %0d: %0d strobes", code, strobes));
     check(edge_done == DONE_EDGE, $sformatf("target %0d: cal_done at edge %0d, not %0d", code, edge_done, DONE_EDGE));
     check(first_chg == SYNC + BIAS + DISCHARGE, $sformatf("target %0d: first charge at edge %0d", code, first_chg));
+    check(edge_hold == HOLD_EDGE, $sformatf("target %0d: amp_hold fell at edge %0d, not %0d", code, edge_hold, HOLD_EDGE));
     check(!chg && dis, $sformatf("target %0d: replica not parked discharged", code));
   endtask
 
@@ -165,6 +176,7 @@ module tb_cal_sar;
     check(trim == 5'(code), $sformatf("warm start %0d: trim %0d", code, trim));
     check(!cal_done, $sformatf("warm start %0d: cal_done high", code));
     check(strobes == 0 && first_chg < 0, $sformatf("warm start %0d: a search ran", code));
+    check(edge_hold == HOLD_EDGE, $sformatf("warm start %0d: amp_hold fell at edge %0d, not %0d", code, edge_hold, HOLD_EDGE));
     trim_load = 1'b0;
   endtask
 

@@ -20,6 +20,7 @@ module tb_reset;
   logic       strobe;
   logic [4:0] trim;
   logic       cal_done;
+  logic       amp_hold;
 
   int unknown = 0;
 
@@ -33,15 +34,16 @@ module tb_reset;
     .dis      (dis),
     .strobe   (strobe),
     .trim     (trim),
-    .cal_done (cal_done)
+    .cal_done (cal_done),
+    .amp_hold (amp_hold)
   );
 
   always #(PERIOD / 2) if (running) clk = ~clk;
 
   // counts each output bit that is X or Z
   task automatic count(input string when);
-    logic [8:0] outputs = {chg, dis, strobe, trim, cal_done};
-    for (int bit_index = 0; bit_index < 9; bit_index++) begin
+    logic [9:0] outputs = {chg, dis, strobe, trim, cal_done, amp_hold};
+    for (int bit_index = 0; bit_index < 10; bit_index++) begin
       if ($isunknown(outputs[bit_index])) begin
         unknown++;
         $display("unknown output bit %0d %s", bit_index, when);

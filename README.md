@@ -1,6 +1,6 @@
 # robin-quad
 
-robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the sub-GHz radio of a wireless microcontroller. An NMOS switch quad, driven by four 25% LO phases from 0.8 to 1.0 GHz, samples the 50 ohm antenna port onto four baseband nodes. Two fully differential amplifiers feed back to those nodes through own-path resistors R_FR and cross-coupled resistors R_FI. The quadrature current through R_FI moves the N-path passband from the LO to LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code and a fixed 5 MHz bandwidth. A capacitor across each R_FI unit cancels the amplifiers' phase lag in that current, and R_FR steps with the inverted code, so the band keeps its width at every code and corner, so the radio stays clear of the DC offset and 1/f noise of a zero-IF receiver. Image rejection is the main figure. It is held at every corner by an RC calibration at start-up, in which a SystemVerilog successive-approximation search trims the node capacitance against a replica.
+robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the sub-GHz radio of a wireless microcontroller. An NMOS switch quad, driven by four 25% LO phases from 0.8 to 1.0 GHz, samples the 50 ohm antenna port onto four baseband nodes. Two fully differential amplifiers feed back to those nodes through own-path resistors R_FR and cross-coupled resistors R_FI. The quadrature current through R_FI moves the N-path passband from the LO to LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code and a fixed 5 MHz bandwidth. A capacitor across each R_FI unit cancels most of the amplifiers' phase lag in that current, R_FR steps with the inverted code, and a share of R_FR steps with the trim code. On the model the band then holds 5 MHz within 10% at every code at the three corners, and within -10.3% and +10.0% at the crossings of the specification's ranges (doc/crossings.md). The low IF keeps the radio clear of the DC offset and 1/f noise of a zero-IF receiver. Image rejection is the main figure. It is held at every corner by an RC calibration at start-up, in which a SystemVerilog successive-approximation search trims the node capacitance against a replica.
 
 ```
  lo[3:0] --> lo_buffer x4 --> g[3:0] -----------+
@@ -87,6 +87,7 @@ make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.to
 | if0 to if3 | in | IF code, IF = 0.5 MHz x (5 + code) |
 | t0 to t4 | in | trim code from cal_sar to the node banks and the replica |
 | cal_chg, cal_dis, cal_strobe | in | replica charge, discharge and comparator strobe from cal_sar |
+| amp_hold | in | amplifier input hold from cal_sar, high in reset and for one clock cycle after the synchronised release |
 | cal_cmp | out | comparator decision to cal_sar, high when the replica has crossed 12/19 of vdd |
 | i_outp, i_outn | out | differential I baseband at VCM, for a load of 1 pF and 100 kOhm a pin |
 | q_outp, q_outn | out | differential Q baseband at VCM, wired so that i_out + j q_out rotates positively for a tone at LO + IF |
@@ -94,7 +95,7 @@ make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.to
 | vdd_lo | supply | 1.71 to 1.89 V, the mixer core (LO buffers) |
 | vss | supply | ground, the exposed pad |
 
-cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] and cmp, and drives the replica, the strobe, trim[4:0] and cal_done. rst_n asserts asynchronously and is released through a two-flop synchroniser. After release it waits 64 cycles, then runs five trials MSB first and raises cal_done 476 cycles after release (14.9 us). With trim_load high at reset release it holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, since res_high_po moves the time constant by about 6% between -40 and 85 C.
+cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] and cmp, and drives the replica, the strobe, trim[4:0], cal_done and amp_hold. rst_n asserts asynchronously and is released through a two-flop synchroniser. amp_hold is high in reset and falls on the first clock edge after the synchronised release, whether or not trim_load is high. After release the logic waits 64 cycles, then runs five trials MSB first and raises cal_done 476 cycles after release (14.9 us). With trim_load high at reset release it holds trim_in, runs no search and leaves cal_done low. A stored code is valid only near the temperature at which it was found, since res_high_po moves the time constant by about 6% between -40 and 85 C.
 
 ## Repository
 

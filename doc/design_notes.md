@@ -93,8 +93,8 @@ All banks share two units, so that the replica tracks the nodes by count. The se
 | C_in, C_f | cap_mim_m3_1, w = l = 21.4, 14 and 1 units | 0.929 pF | same |
 
 - cl_bank: 289 CU fixed, bits of 11, 22, 44, 88 and 176 CU with bottom-plate NMOS switches of 6 um a unit (0.72 ohm on the MSB). With the amplifier's C_in and the wire load the node spans 332 to 707 pF, 0.68 to 1.45 of the 487 pF nominal, in steps of 12.1 pF (2.49%). In the first cut it was 304 CU with bits of 10 to 160 CU, 0.72 to 1.41 of 413 pF.
-- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.23 pF MIM capacitor across it as a phase lead (section Model, third cut). Until the third cut the fixed part was 5 RU and there was no lead.
-- rfr_bank: 7.7 kOhm fixed (l = 31.9) plus bits of long units (129 kOhm, l = 553) switched by the inverted IF code through four inverters in the bank, so that G_FR falls as the code rises (third cut, section Model). In the second cut the bank was 4.2 kOhm fixed plus 120 kOhm units switched by the code itself, re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k, and the first cut had 3.97 kOhm and 143 kOhm units.
+- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.215 pF MIM capacitor across it as a phase lead (0.23 pF in the third cut, sections Model, third and fourth cut), and units that share both nodes share one MIM instance with m and mult at their count. Until the third cut the fixed part was 5 RU and there was no lead.
+- rfr_bank: a base of l = 47.5 plus bits of long units (129 kOhm, l = 553) switched by the inverted IF code, so that G_FR falls as the code rises (third cut, section Model), and a trim share of 3.3 uS an LSB switched by the trim code (fourth cut), together 7.7 kOhm at code 15 and trim 13. The four code inverters sit once in the baseband for all four banks (the third cut had a set in each bank). In the second cut the bank was 4.2 kOhm fixed plus 120 kOhm units switched by the code itself, re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k, and the first cut had 3.97 kOhm and 143 kOhm units.
 
 R_rep is 5 RU where the exact ratio would be 4.94 RU, so the IF sat about 1.2% high at every code. In the third cut the half unit of rfi_bank's fixed part moves every code down by 0.25 MHz, which takes this and the port's offset out together (section Model).
 
@@ -556,6 +556,31 @@ Tone by tone the two agree within 0.12 dB inside each band and within 0.30 dB ov
 The model also changed. The banks are read by .ac at each code's IF, a conductance and a capacitance each, and the model carries the capacitive current of each bank. rf_in's bond wire is a state of the model, and the source, bond and pad come from the lines that the receiver deck draws. The fit raises a bench error where a check passes its bound: C_T's spread over the codes 1%, G_x 10% of the node's real part, the amplifier fit 0.1 dB and 0.1 deg, and the switch's peak 0.9 to 1.3 times the switch bench. It also prints the switches' dead time a period (no switch above 10% of the bench's conductance: 136, 206 and 94 ps at tt, ss_cold and ff_hot) and the gap between adjacent switches' 50% conductance crossings (58 to 60 ps at tt, 80 at ss_cold, 52 at ff_hot, against the 16 to 32 ps that the lo rows read at the gates). model_gain reads model and transistors over the same settle and window, and the code-15 transient carries a second tone at LO - IF, so the image at -IF is compared too (row model_image_agreement, 1 dB). At tt: gain errors 0.044, 0.056 and 0.043 dB at codes 5, 10 and 15, image 0.194 dB (sim model_gain on dcdfc81 with the model changes and the port of section Port, before the third cut's banks).
 
 Waveforms of the rx wanted deck at tt from the clean-clone CI run of 7dbf7a2 (the signals the bench saves: pins, port, board supply currents; 600 ns): from 300 ns I and Q swing 44.7 mV peak to peak differential with Q 89.9 deg behind I, the outputs' common mode sits at 0.448 V from 20 ns on (0.4497, 0.4489 and 0.4488 V at 20, 100 and 300 ns), the mean differential offsets are -0.32 and +0.15 mV, and the board currents are 4.78 mA on vdd (4.72 to 4.85) and 2.88 mA on vdd_lo (2.75 to 2.98). The gates and the nodes are not saved by the bench and were not read again in this cut.
+
+### Fourth cut: a trim share in R_FR and a shorter lead
+
+Where passives and transistors part, the third cut's band spread. The antenna's share of each node's damping, 1/(4 (R_S + R_sw)), does not follow the trim, while C_T does, and the lead's R C follows the passives while the lag it cancels follows the transistors. The model on block runs of this tree (before the change, codes 0 and 15, a scratch configuration with a command bench that runs the block runs and the fit at each corner and crossing) put the bandwidth at 4.30 to 5.97 MHz: 4.34 and 4.30 at ss, 1.71 V, -40 C with low passives (trim 28), and 5.97 at code 15 at ff, 1.89 V, 85 C with high passives (trim 3).
+
+Two changes were kept:
+- rfr_bank has a trim share: five units switched by the trim code itself, 3.3 uS an LSB at tt, and the base is lowered by 13 LSB, so the node's damping at tt is as before. Where the resistors are low the trim code is high and C_T large, so the share adds damping there, and the reverse where they are high.
+- The lead capacitor on each R_FI unit is 0.215 pF (w = l = 10.15 um), 7% under the lag at tt, since at the hot crossings with high passives the lead's R C moves by 1.33 against the lag's 1.16.
+
+A share that cancels the whole of the antenna's spread over the trim (6.6 uS an LSB) over-corrects. At ss_cold (trim 5) and ss, 85 C, high passives (trim 3) the antenna's share is already small, since R_sw is high at ss, so those bands fell to 4.24 to 4.37 MHz, and at the high trim codes code 0's low edge went into the DC null (centre +7.6 to +8.5%). Half the share leaves the rest to the process. The corners held the band before because there the passives' and the transistors' spreads cancel, and at the crossings they add up.
+
+The attempts, all on the model at a 1 GHz LO at the three corners and the four crossings. The first four edit the fitted parameters of each corner (G_FR by the share times the corner's poly factor, C_FI by the lead's ratio), the last is the circuit on its own block runs (study runs under build/, not committed):
+
+| Attempt | change | codes read | bandwidth (MHz) | worst IF error | why not kept |
+|---|---|---|---|---|---|
+| 0 | third cut, this tree | 0, 15 | 4.30 to 5.97 | 5.9% (ff, 1.89 V, 85 C, high, code 0) | the crossings spread by -14% and +19% |
+| 1 | trim share 6.6 uS an LSB | 0, 15 | 4.24 to 5.61 | 8.5% (ff_hot, code 0) | ss_cold and ss at 85 C with high passives too narrow, ff_hot's code 15 too wide |
+| 2 | as 1, lead 0.93 of its value | 0, 15 | 4.23 to 5.48 | 8.5% | the same |
+| 3 | trim share 3.3 uS, lead 0.93 | 0, 7, 15 | 4.48 to 5.44 | 5.5% (ff_hot, code 0) | kept, built as attempt 5 |
+| 4 | trim share 3.3 uS, lead 0.96 | 0, 7, 15 | 4.48 to 5.50 | 5.5% | the code-15 bands at the hot crossings with high passives wider |
+| 5 | attempt 3 in the cells | 0, 4, 7, 10, 15 | 4.483 to 5.501 | 5.55% (ff_hot, code 0) | |
+
+Attempt 5 holds the bandwidth within -10.3% and +10.0% over the codes read, at the corners and the crossings. The narrowest band is code 0 at ss, 1.71 V, 85 C with high passives (4.483 MHz) and the widest code 10 at ff, 1.89 V, 85 C with high passives (5.501 MHz). Both sit at trim 3, so no trim share can separate them. They differ in process: at ss R_sw is high and the amplifier lags more, at ff the reverse, and the ratio of the two widths, 1.227, is beyond the 1.222 that 5 MHz +-10% allows. A lead that follows the transistors (a part of it inside the amplifier) would be needed to close it, and it is not built. The aim of 5 MHz +-10% at every corner and crossing is therefore missed by 0.3% at one crossing, and stays in signoff/pending with its figure. At the three corners the band is 4.55 to 5.39 MHz.
+
+The share costs damping at ss_cold (trim 5) and adds it at ff_hot (trim 24). The IF errors at code 0 follow the band's upper edge, since the DC null holds the lower one: +5.55% at ff_hot against +2.86% before. Codes 2 to 5 still sit 2 to 4% low at every corner, and the half unit in R_FI's base was not centred again, since it moves every code by the same 0.25 MHz and code 0 is the highest.
 
 ## Crossings
 
