@@ -5,7 +5,7 @@ The architecture plan was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. A second reading of the corrected plan added
 four cases (R1 to R4). A reading of the first transistor cut, with runs at
 the crossings, added cases 12 to 19, the runs on the extracted core cases
-20 to 22, the model and the logic's flow cases 23 and 24, and a review of the drawn core, the model and the flow, with runs of the fitted model on a fine tone grid, cases 25 to 34. The table keeps each finding with the
+20 to 22, the model and the logic's flow cases 23 and 24, and a review of the drawn core, the model and the flow, with runs of the fitted model on a fine tone grid, cases 25 to 34, and a review of the third cut (phase lead on R_FI) with runs at the crossings, cases 35 to 38. The table keeps each finding with the
 case that shows it, how we fixed it, and the test or run that now covers it. Figures quoted
 here come from ``signoff sim signoff/robin_quad.toml BENCH --corner tt`` on
 the schematics unless the row says otherwise.
@@ -347,3 +347,48 @@ the schematics unless the row says otherwise.
      - The fit prints the switches' dead time a period and the gap between
        their 50% conductance crossings from the switch profile.
      - Bench if_sweep (fit_switch_dead_ps, 94 to 206 ps over the corners).
+   * - 35
+     - The band spreads where passives and transistors part: the lead's
+       R C moves by 1.33 at ff, 1.89 V, 85 C with high passives and 0.74
+       at ss, 1.71 V, -40 C with low passives, the lag by 1.16 and 0.79,
+       and the antenna's share of the damping does not follow the trim.
+       The model put the band at 4.30 to 5.97 MHz there.
+     - serious
+     - A trim share in R_FR (3.3 uS a trim LSB) and a lead 7% under the
+       lag at tt. The model gives 4.483 to 5.501 MHz at the corners and
+       crossings, -10.3% to +10.0%; the last 0.3% is a process spread
+       that no passive lever separates, and stays in signoff/pending.
+     - Rows if_bandwidth and if_bandwidth_lo_low at the corners; if_sweep
+       at the four crossings and rx with samples at the two lowest in
+       ``make crossings``.
+   * - 36
+     - The loop margin at the cold crossing with low passives was not
+       shown with the lead or with mismatch, and the start from held
+       outputs burst for 7.18 us there.
+     - serious
+     - amp_loop's probe on one copy of the baseband (two copies drew
+       different mismatch and misread the margin by up to 6 deg); Miller
+       capacitor 0.22 pF, 52.70 deg in five samples there; an input hold
+       from cal_sar for one cycle after the synchronised release, 0.111 us.
+     - Row amp_stability_mismatch (ff_hot at -40 C, five samples); amp_loop
+       with samples and startup at the cold crossing in ``make crossings``;
+       the logic bench and the reset test for amp_hold.
+   * - 37
+     - Damping half the decoupling behind 3 ohm raised the LO rail's
+       impedance at 4 x LO from 0.36 to 0.68 ohm, and the resistor's
+       contacts (6.6 ohm at tt) were not in the netlist.
+     - minor
+     - A third damped behind 9.4 ohm with a piece for the drawn contacts:
+       peak 11.4 ohm, 0.54 ohm at 4 GHz, vdd_lo ripple at 4 x LO 1.44 to
+       1.15 mV.
+     - AC decks and a 400 ns rx deck in the design notes, section Supply;
+       the lo bench once on the package at ff_hot (least gap 15.55 ps).
+   * - 38
+     - The transient paid for repeated elements, and 13 processes ran on
+       8 cores.
+     - minor
+     - MIM units that share both nodes are one instance with m and mult,
+       one set of R_FR code inverters, and each bench runs at most
+       BENCH_JOBS simulations so that signoff's jobs times that stays
+       within the cores.
+     - Clean-clone CI time in the design notes, section Simulation cost.

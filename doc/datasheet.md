@@ -34,6 +34,7 @@ Analog top level:
 | if0 to if3 | in | IF code, IF = 0.5 MHz x (5 + code) |
 | t0 to t4 | in | trim code from cal_sar to the node banks and the replica |
 | cal_chg, cal_dis, cal_strobe | in | replica charge, discharge and comparator strobe from cal_sar |
+| amp_hold | in | amplifier input hold from cal_sar, high in reset and for one clock cycle after the synchronised release |
 | cal_cmp | out | comparator decision to cal_sar, high when the replica has crossed 12/19 of vdd |
 | i_outp, i_outn | out | differential I baseband at VCM, for a load of 1 pF and 100 kOhm a pin |
 | q_outp, q_outn | out | differential Q baseband at VCM, wired so that i_out + j q_out rotates positively for a tone at LO + IF |
@@ -53,14 +54,15 @@ Calibration logic (cal_sar):
 | chg, dis, strobe | out | to cal_chg, cal_dis and cal_strobe |
 | trim[4:0] | out | to t0 to t4 |
 | cal_done | out | high once the search has ended |
+| amp_hold | out | to amp_hold; high in reset, falls on the first clock edge after the synchronised release |
 
 ## Operation
 
-**Start-up.** With both supplies up, the bias reference and the amplifiers' output common mode settle within 2.4 us at every corner, from 1 us and 1 ms ramps and from a start with both outputs held at vdd. At ss, 1.71 V and -40 C with low passives the start from held outputs bursts for about 7 us before it settles (section Not done yet). The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
+**Start-up.** With both supplies up, the bias reference and the amplifiers' output common mode settle within 2.7 us at every corner, from 1 us and 1 ms ramps and from a start with both outputs held at vdd. While cal_sar holds amp_hold high (reset and one clock cycle after the synchronised release), each amplifier's inputs are tied to its feedback pins, which keeps the start from held outputs from bursting at ss, 1.71 V and -40 C with low passives (0.11 us). At ss, 1.71 V and 85 C with high passives the held start takes 4.9 us. The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
 
 **Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
 
-**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.23 pF capacitor across each R_FI unit cancels the amplifier's phase lag in the cross current and follows it over process and temperature.
+**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.215 pF capacitor across each R_FI unit cancels most of the amplifier's phase lag in the cross current and follows it over process and temperature, and a share of R_FR follows the trim code, so that the antenna's share of the damping is partly made up where the trim moves the node capacitance. On the model the band holds 5 MHz within 10% at the three corners, and within -10.3% and +10.0% at the crossings of the specification's ranges (section Model).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -211,8 +213,8 @@ The model's passband at tt (lines, `make sweep`) with the transistor points of t
 - Linearity has not been measured. No compression, IIP3 or desensitisation figure exists. The blocker run uses two equal small tones, so it gives only the linear rejection 40 MHz off the passband, at tt.
 - The noise figure estimate is 24.5 dB against the 6 dB stretch limit, and noise folding from the LO harmonics is not in it.
 - The blocker and the noise estimate have not been run at ss_cold and ff_hot.
-- A start with the outputs and the amplifiers' inputs held at vdd takes 7.2 us to settle at ss, 1.71 V, -40 C with low passives, against the project's 5 us, because the differential loop bursts while the input pairs turn back on. The three corners hold. A switch that holds the inputs at vcm after reset is not built.
-- The receiver's crossings since the third cut ran without mismatch samples.
+- The bandwidth at the crossings spans 4.48 to 5.50 MHz on the model, 0.3% past the 5 MHz +-10% aim at one crossing (ss, 1.71 V, 85 C, high passives, code 0).
+- The input hold does not bring the amplifiers' inputs to vcm before it releases, and it costs about 19 dB of the wanted tone's mirror suppression at tt (58 dB against the 20 dB row).
 - Power is within 14 mW at tt only, where the row is stated (13.76 mW). At ff_hot the receiver draws 18.66 mW.
 - The return of the amplifiers' inputs after a start with the outputs at vdd (about 28 us) has not been measured, and no row covers it.
 - The vth divider of the replica draws current at all times. It is not switched off after calibration.

@@ -33,6 +33,34 @@ Waveforms of the receiver on the extracted core, outside signoff: the rx wanted 
 
 At 1.5 to 2 ns, when the logic's reset loads the trim code (13, from 0 in the operating point), the on-chip rails, the nodes and the outputs all jump by about 0.2 V together and ring for about 3 ns: vdd 1.39 to 2.13 V, vdd_lo 1.40 to 2.14 V, n0 0.06 to 0.78 V, board currents -10 to 18 mA. They move together, so it is vss that moves. The likely path, not isolated by a run: the deck drives the trim lines from the d_cosim bridge, referenced to board ground with 0.1 ns edges, into the bank switch gates, and their charge returns through the 0.1 nH ground estimate. Everything settled within 0.01 V by 5 ns, 295 ns before the measurement window, so no row figure carried it. The receiver decks now drive the trim lines through buffers on the chip's rails, which removes the step (section Port).
 
+### Damping sized on the rail
+
+A third of each supply's 120 units (40) now sits behind about 9 ohm, and 80 sit straight on the rail. The third cut had half behind a res_generic_po of w = 16, l = 1, which the kit models as its sheet alone, 3.0 ohm. Drawn with a row of 47 licons and 44 mcons at each end, its contacts add 6.6 ohm at tt (the kit's rcp1 = 145.28 ohm a licon on poly and rcl1 = 9.3 ohm a mcon, 61.28 and 3.91 ohm at low resistors, 213.88 and 18.61 ohm at high), so it was really 9.6 ohm. The new resistor is res_generic_po w = 32, l = 4 (6.0 ohm of sheet), with a second piece of w = 32, l = 2.2 in series for its drawn contacts (94 licons and 89 mcons an end, 3.3 ohm at tt), 9.36 ohm in all. That piece follows the poly sheet's corner, not the contacts' own (8.6 against 7.0 ohm drawn at ff_hot, 10.2 against 11.0 ohm at ss_cold).
+
+Above about 1/(w C) of the damped group, the rail at four times the LO is set by the undamped units alone, so the damped share trades the resonance's peak against the ripple. Scratch AC decks of the package network as the receiver decks have it (both supplies through 0.2 ohm and 1 nH, vss through 0.05 ohm and 0.1 nH, the contacts as the kit's mrcp1 and mrcl1), at tt, peak / impedance at 3.2 GHz / at 4 GHz in ohm:
+
+| damped share | 3 ohm | 6 ohm | 10 ohm |
+|---|---|---|---|
+| none | 27.2 / 0.46 / 0.36 | | |
+| 1/4 | 17.2 / 0.56 / 0.45 | 14.3 / 0.59 / 0.47 | 13.2 / 0.60 / 0.48 |
+| 1/3 (kept, 9.4 ohm) | 14.3 / 0.63 / 0.51 | 11.8 / 0.67 / 0.54 | 11.5 / 0.68 / 0.54 |
+| 1/2 (third cut, 3.0 ohm modelled, 9.6 drawn) | 10.2 / 0.83 / 0.68 | 8.6 / 0.90 / 0.72 | 9.8 / 0.92 / 0.73 |
+| 2/3 | 7.3 / 1.20 / 0.99 | 7.0 / 1.35 / 1.08 | 9.5 / 1.40 / 1.10 |
+
+With half damped the least peak falls near 6 ohm, as the review estimated, but the rail at 4 GHz stays near 0.7 ohm. A third damped keeps the peak near the third cut's (11.4 against 10.2 ohm) and takes the rail at 4 GHz from 0.68 to 0.54 ohm, and its peak stays within 4% of its least from 6 to 12 ohm, so the contacts' spread over the corners does little. At ff_hot and ss_cold the kept split gives 12.5 / 0.76 / 0.61 and 11.0 / 0.61 / 0.48 ohm.
+
+The rx wanted deck at tt (trim 13, from sim rx on the tree of this cut before the input hold), rerun for 400 ns with ngspice outside signoff and the rails saved, read from 300 to 400 ns:
+
+| Decoupling | vdd_lo - vss pp | at 4 x LO | vdd_lo pp | vss pp |
+|---|---|---|---|---|
+| half behind 3.0 ohm (third cut, as modelled) | 3.20 mV | 1.44 mV | 8.60 mV | 6.85 mV |
+| half behind 9.6 ohm (third cut, as drawn) | 3.40 mV | 1.54 mV | 8.74 mV | 6.86 mV |
+| a third behind 9.4 ohm (kept) | 2.53 mV | 1.15 mV | 8.18 mV | 6.95 mV |
+
+The ripple at 4 x LO follows the rail's impedance at 4 GHz. vss against board ground rings at the exposed pad and does not change.
+
+The lo bench once on the package (a scratch copy of benches/lo.sp whose vdd comes through the bond onto the kept decoupling, vss ideal, sim lo at ff_hot with the five locked samples at 0.8 and 1 GHz) gives a least gap of 15.55 ps (0.8 GHz, sample 2) against 15.62 ps with the ideal vdd on the same tree, a largest gap of 19.27 ps in both, a shortest pulse of 228.11 against 228.09 ps and a slowest edge of 44.17 against 43.98 ps. Sample by sample the package moves the gaps by -0.07 to 0 ps. The lo rows keep their ideal vdd.
+
 ## Port
 
 The receiver benches drive rf_in from a 50 ohm source through the board's 1 nF DC block and a bond wire of 1 nH and 0.2 ohm, the same estimate as each supply pin's. Behind the bond, the pad and its ESD put 0.45 pF from rf_in to vss. The earlier benches had 0.5 pF from rf_in to board ground and no bond wire. The pad capacitance is estimated by hand at the pin's bias of 0.45 V:
@@ -59,7 +87,7 @@ The bond wire in series with the chip cancels about half of the shunt susceptanc
 
 The bond alone is worth about 0.9 dB at ss_cold and 2 dB at tt by hand. The 0.05 pF less of pad is worth under 0.1 dB. The rx runs with the port changes land 0.4 dB short of the estimate at tt and 0.3 dB short at ss_cold (table below). A board shunt inductor cancels the susceptance that remains behind the bond, so it centres the notch on LO + IF. About 68 nH does this at a 1 GHz LO. At 0.8 GHz the same part leaves the notch 0.2 MHz above LO + IF, since w C falls and 1/(w L) rises. It must sit on the 50 ohm side of the DC block, because rf_in carries VCM and a shunt to ground on the chip side would pull it to 0 V. It gains 1.5 dB at tt and 0.6 dB at ss_cold by hand, and it makes the -8 dB range symmetric about LO + IF. At ss_cold that range stays narrower than the 5 MHz channel (+-1.8 MHz against +-2.5 MHz), because the limit there is the N-path's real part (96 ohm), not the reactance. No bench simulates the shunt, and the passband runs of the third cut (section Passband) read S11 at each tone.
 
-The trim lines t0 to t4 are driven by two-inverter buffers on the chip's vdd and vss (cells/trim_driver.spice, last stage 1/2 um), between the logic's bridge and the pins. They stand in for the logic's output drivers. Driven straight from the bridge against board ground with 0.1 ns edges, the banks' switch gates returned their charge through the exposed pad when the trim loaded. Half of each supply's decoupling now sits behind 3 ohm (res_generic_po, w = 16, l = 1), about sqrt(L/C) of the bond and the decoupling, which takes the 0.48 GHz resonance from a Q of about 15 to about 4 by hand. It also raises the rail's impedance at four times the LO from 0.37 to 0.69 ohm. Scratch copies of the rx wanted deck at tt (trim 13) on dcdfc81 with the port changes, run with ngspice outside signoff, with the rails saved:
+The trim lines t0 to t4 are driven by two-inverter buffers on the chip's vdd and vss (cells/trim_driver.spice, last stage 1/2 um), between the logic's bridge and the pins. They stand in for the logic's output drivers. Driven straight from the bridge against board ground with 0.1 ns edges, the banks' switch gates returned their charge through the exposed pad when the trim loaded. In the third cut half of each supply's decoupling sat behind 3 ohm (res_generic_po, w = 16, l = 1), about sqrt(L/C) of the bond and the decoupling, which takes the 0.48 GHz resonance from a Q of about 15 to about 4 by hand. It also raised the rail's impedance at four times the LO from 0.37 to 0.69 ohm, and the resistor's contacts were missing from it (section Supply, Damping sized on the rail). Scratch copies of the rx wanted deck at tt (trim 13) on dcdfc81 with the port changes, run with ngspice outside signoff, with the rails saved:
 
 | Deck | vss when the trim loads (16.3 ns) | exposed pad current | vss beyond 10 mV | vdd_lo ripple after 300 ns | vdd_lo - vss ripple |
 |---|---|---|---|---|---|
@@ -275,7 +303,7 @@ bb_amp is a fully differential two-stage OTA with its capacitive gain network in
 
 - First stage: pfet_01v8_lvt pair (W = 800, L = 0.5) folded into NMOS cascodes. A telescopic cascode does not fit between the 1.05 V tail and a first-stage output near 0.6 V. The fold sinks set the first-stage common mode through a 500 kOhm res_high_po sense with 0.1 pF across each resistor.
 - Second stage: NMOS common source (nfet_01v8_lvt, L = 0.3) with PMOS sources. Both devices are AC-coupled from the first stage and biased from mirrors of ibias, and the PMOS side adds its gm (class AB), which raised the second-stage gain into the 480 ohm load of code 15 from 3.3 to about 6. The NMOS gates also take about a fifth of the first-stage output at DC, through 8 MOhm against the 2 MOhm mirror bias, which closes the differential DC loop.
-- Miller compensation: 0.20 pF (0.17 pF until the third cut, where the R_FI lead capacitors load the outputs) with about 4 kOhm in series. The amplifier is compensated for its noise gain of about 15, not for unity.
+- Miller compensation: 0.22 pF with about 4 kOhm in series (0.17 pF until the third cut, where the R_FI lead capacitors load the outputs, then 0.20 pF until the loop was read with mismatch, section Input hold and loop margin with mismatch). The amplifier is compensated for its noise gain of about 15, not for unity.
 - CMFB: a five-transistor amplifier against vcm drives an NMOS sink on each output, carrying about a quarter of the output current. The sinks pull the outputs down from vdd whatever the input pair does.
 
 bias_gen is an NMOS beta multiplier on a 3.7 kOhm res_high_po with a start-up that releases once the core gate reaches its working level. It sinks 40 uA for each amplifier at tt and makes vcm as one third of vdd.
@@ -295,6 +323,39 @@ Bench amp_loop runs both amplifiers in place (four cl_banks at trim code 12, bot
 The lag at 10 MHz is 8.2 deg at ss_cold against the plan's 7 deg (closed-loop pole near 70 MHz against 85 MHz). The constant-gm reference gives 0.7 of the tt current there and the MIM Miller capacitor is 11.5% high, so the crossover falls by about 21%. Raising it costs code-0 phase margin at ff_hot, which has less than a degree to spare in the worst sample.
 
 Start-up (bench startup, 1 us and 1 ms ramps, and a case that starts with both outputs and the OTA inputs at vdd) settles within 0.24 us at every corner. The OTA inputs then return through R_dc (C_in + C_f), about 42 us, and are still up to 0.38 V off vcm 30 us after the held case at ff_hot. settle_us does not cover this slow return.
+
+### Input hold and loop margin with mismatch
+
+cal_sar drives amp_hold, a new input of the top level. It is high in reset and falls on the first clock edge after the synchronised release, whether or not trim_load is high, so every receiver deck releases it the same way (at 109.4 ns, against a measurement window from 300 ns). In each bb_amp two nfet_01v8 (W 0.42, L 1, about 17 kOhm at tt) tie ga to fbp and gb to fbn while it is high. The loop stays closed while held (72.8 deg at tt, amp_loop on a scratch copy with the hold high), and the inputs follow the outputs' common mode, which the CMFB holds at vcm. The hold is what mends the start from held outputs at ss, 1.71 V, -40 C with low passives: 0.111 us against 7.35 us without the switches, and 2.40 to 2.68 us with three mismatch samples against 7.24 to 7.72 us (sim startup on the crossings configuration).
+
+| Case (sim startup, settle_us) | tt | ss_cold | ff_hot | ss, 1.71 V, -40 C, low passives |
+|---|---|---|---|---|
+| ramp 1 us | 0.108 | 0.221 | 0.099 | 0.213 |
+| ramp 1 ms | 0 | 0 | 0 | 0 |
+| held, worst of both ramps | 2.345 | 0.071 | 2.665 | 0.111 |
+| held, CI of 7dbf7a2 | 0.363 | 0.227 | 2.33 | 7.18 (b4d9fa1) |
+
+The figures are sim startup on the final cells with the 0.22 pF Miller capacitor (the cold crossing on the crossings configuration), run before the commit of this cut with the same cells. The hold does not bring the inputs to vcm within its 94 ns: at the cold crossing ga is still at 1.20 V when it falls and returns through R_dc (C_in + C_f) from there. The case passes because the pairs then turn on while the outputs settle, and no burst follows. The held start is slower than before at tt, ff_hot and the hot crossings, where the pairs turn on with the outputs near vss and the first stage's swing reaches the drivers through their couplings: 4.92 us at ss, 1.71 V, 85 C with high passives (0.25 us before) and 4.44 us at ff, 1.89 V, 85 C with high passives. A longer hold made it slower at every corner tried, so the count is one cycle. The hold costs the receiver at tt 0.035 dB of gain, 0.05 dB of image rejection, 0.2 dB of S11 and about 19 dB of mirror suppression (58.4 dB against 77.7 dB with the hold tied low, sim rx and a control copy), because the nodes' transient from the held interval has not died out by 300 ns. The row asks for 20 dB.
+
+The attempts, sim startup on scratch copies, held case with a 1 us ramp at the cold crossing:
+
+| Switch | Result |
+|---|---|
+| ga, gb to vcm, W 4 L 0.15 | bias_gen's vcm (about 75 kOhm, 1.8 pF) rose to 0.90 V under 4 x 13 pF from vdd, and ga stayed at 1.45 V |
+| across C_in to the node, W 4 L 0.15 | 0.84 us, but the amplifier is open loop while held, and with a 3 us hold a mismatch sample railed the outputs (1.6 V differential) |
+| across C_f, W 4 L 0.15 | loop margin -21 deg while held |
+| across C_f, W 2 L 1 | 0.95 us; 5.005 us at ff, 1.89 V, 85 C, high passives |
+| across C_f, W 0.42 L 1 (kept) | 0.16 us released 94 ns after the supply |
+
+Bench amp_loop probed the loop on two copies of the baseband in place, one for the voltage and one for the current injection, in one analysis. With mismatch the two copies draw differently, so the figure belonged to neither circuit: at the cold crossing, sample 2, copy a drew 2.74 mA an amplifier and copy b 2.21 mA, the bench printed 43.65 deg, and each copy alone gave 50.12 and 52.13 deg. Without mismatch both forms agree to the last printed digit. The bench now runs one copy and two analyses. Read so, the least margin in five samples was 49.81 deg at the cold crossing with low passives (Q amplifier, sample 1) with the 0.20 pF Miller capacitor, under the specification's 50 deg. The margin falls as the amplifiers' current rises, and both amplifiers of a copy move together, which points at bias_gen. Scratch copies with the Miller capacitor raised (sim amp_loop, five samples, least of the samples):
+
+| Miller capacitor | cold crossing, low passives | ff_hot at -40 C | ff_hot nominal |
+|---|---|---|---|
+| 0.20 pF (w = 9.85) | 49.81 | 51.34 | 53.10 |
+| 0.21 pF (w = 10.1) | 51.25 | 52.80 | 54.64 |
+| 0.22 pF (w = 10.35, kept) | 52.70 | 54.26 | 56.19 |
+
+The gain error moves by under 0.01%, and the held start at the hot crossings with high passives by under 0.01 us. Row amp_stability_mismatch holds the loop with five samples at ff_hot at -40 C, the least of the forms that a row of the project's configuration can take, since `at` sets supply and temperature but not the passives, and a corner of its own would put every other row there too. `make crossings` samples the cold crossing itself.
 
 ### Second cut
 
@@ -390,6 +451,8 @@ Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in 
 rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before, and 14.85 us at every corner in the CI run of e5dc2b6. In the receiver decks the held code now loads after the synchronised release, about 109 ns, where it differs from the reset code (ss_cold, ff_hot), against 47 ns before. At tt the held code is the reset code, and the trim lines step from the operating point's 0 to 13 at the first clock edge, 16 ns, instead of 1.5 to 2 ns: in d_cosim the state flops, now reset from the synchroniser's flop, take their reset values only at the model's next input event, the clock edge, while the RTL in Icarus resets them 1 ns after rst_n falls (logic bench). Waveforms of the rx wanted deck at tt from the CI run of 7284753, rerun for 600 ns with the gates, nodes, rf_in, rails and two trim lines saved (outside signoff): the ground bounce of section Supply now sits at 15 to 25 ns (vss -0.39 to 0.33 V, vdd 1.40 to 2.13 V) and has settled within 3 mV by 25 ns; from 300 ns on the gates are clean 25% pulses in order (233 ps wide, gaps of about 20 ps), the nodes sit at 0.449 V with 6.4 mV peak to peak, the outputs' common mode at 0.448 V with I and Q at 46 mV peak to peak, vdd and vdd_lo ripple 4.5 and 5.7 mV, and the board currents are 4.79 and 2.88 mA, as before the change. In the CI run of e5dc2b6 against that of c172b30, the mirror suppression of the wanted tone fell from 71.5 to 66.1 dB at tt, 62.9 to 58.5 at ss_cold and 65.7 to 60.0 at ff_hot (51.8 dB in the worst mismatch sample), with gain, image rejection and S11 within 0.06 dB (S11 at ss_cold -9.148 to -9.087 dB). The row's 20 dB holds. The cause is not found: at tt the trim step still ends 275 ns before the window, and the I and Q means stay within 0.5 mV from 120 ns on, so the later step alone does not explain it; no run has separated it from the changed event times of the logic.
 
 The logic bench runs cal_sar around `model/replica_model.sv`, the model's replica: tau = R_rep (C_fixed + code C_lsb) with the cell's unit counts, stepped at 1 ns with the exact exponential, and a comparator that decides on the rising strobe and holds to the next. The bench scales R_rep so that the crossing sits half a code above each target from 0 to 31. `make -f mk/logic.mk logic`: failures = 0; with the planted sar_polarity patch, 33; the same bench on the RTL without the synchroniser, 66 (its edge counts). The reset test releases rst_n seven times, on a rising edge (before and after it in the same time step) and between edges (0.001, 5, 15.625, 25 and 31.249 ns after one), and counts unknown outputs after each: unknown_outputs = 0. A zero-delay RTL run cannot show a split first state, and the RTL without the synchroniser also gives 0, so this test does not tell the fix; the flow's recovery and removal checks and the logic bench's edge counts do.
+
+amp_hold (section Baseband amplifier, Input hold) is high in reset and falls on the first clock edge after the synchronised release (HOLD_CYCLES = 1), three edges after rst_n rises, in every search and warm start. The logic bench checks that edge and that the line stays low afterwards, and the reset test counts it among the outputs (ten bits). `make -f mk/logic.mk logic logic_reset`: failures = 0, unknown_outputs = 0; with sar_polarity applied to a copy, 33 failures; with HOLD_CYCLES = 2 in a copy, 36; with the hold made to wait for trim_load low in a copy, the three warm starts fail. The d_cosim wrapper carries ten outputs, amp_hold last, and the receiver decks drive the pin through a trim_driver like the trim lines. `make logic_flow` with the hold: violations 0, setup slack 9.965 ns, hold slack 0.116 ns. In d_cosim the line should be high from the first clock edge (16 ns) to 109.4 ns; no run saved it to confirm this.
 
 `flow/run.sh` runs the stock OpenROAD flow ($FLOW_HOME) on cal_sar for sky130hd: 90 by 90 um, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, a 5% derate both ways in `flow/cal_sar.sdc`, HOLD_SLACK_MARGIN 0.1, two threads. Bench logic_flow then reads the route step's DRC count and antenna nets, and OpenSTA's worst slacks on the final layout with its parasitics, one corner loaded at a time. Bench logic_flow in the CI run of e5dc2b6 (and three runs before it): violations 0, setup slack 9.984 ns (set by the 10 ns bound on rst_n's assertion; the worst register path has 17.62 ns at slow), hold slack 0.111 ns (the synchronised reset's removal check at fast), 75 to 82 s. Both corners use the flow's nominal RC; the port-budget steps of signoff's closing notes are left out, since the logic has no block configuration.
 
@@ -680,7 +743,13 @@ In model_gain KLU stopped at its first step in 6 of the 9 transients, which then
 
 ### With the third cut
 
-The clean-clone CI run of 7dbf7a2 took 3441 s, and its first half shared the machine with four other ngspice runs (the passband runs of section Model, third cut). ngspice's analysis time summed to 19514 s over all benches, against 8238 s in the CI run of e5dc2b6: rx 12579 s (longest single run 619 s), model_gain 5763 s (683 s), blocker 564 s, if_sweep's ngspice block runs 88 s. The transients have as many time points as before (95435 against 94742 in the rx wanted deck at tt), but each point costs more: the rx wanted deck at ss_cold took 336 s against 215 s with the port changes alone, both on a shared machine, so most of the increase comes with the third cut's banks (160 lead capacitors and 16 inverters in the baseband) and the rest from the shared machine. The model runs of if_sweep cost about 15 CPU minutes a sweep (two passes over 16 codes, 15.5 us of model time a code), and CI runs four sweeps and one more for the planted fault. CI therefore misses the 30-minute aim on 8 cores; the split of the increase between the devices and the shared machine was not measured on an idle machine (signoff/pending).
+The clean-clone CI run of 7dbf7a2 took 3441 s, and its first half shared the machine with four other ngspice runs (the passband runs of section Model, third cut). ngspice's analysis time summed to 19514 s over all benches, against 8238 s in the CI run of e5dc2b6: rx 12579 s (longest single run 619 s), model_gain 5763 s (683 s), blocker 564 s, if_sweep's ngspice block runs 88 s. The transients have as many time points as before (95435 against 94742 in the rx wanted deck at tt), but each point costs more: the rx wanted deck at ss_cold took 336 s against 215 s with the port changes alone, both on a shared machine, so most of the increase comes with the third cut's banks (84 lead capacitors, 21 a bank, and 16 inverters in the baseband) and the rest from the shared machine. The model runs of if_sweep cost about 15 CPU minutes a sweep (two passes over 16 codes, 15.5 us of model time a code), and CI runs four sweeps and one more for the planted fault. CI therefore misses the 30-minute aim on 8 cores; the split of the increase between the devices and the shared machine was not measured on an idle machine (signoff/pending).
+
+### With the fourth cut
+
+Units of the kit's MIM that share both nodes are now one instance each, with m and mult at their count (rfi_bank's 21 lead capacitors a bank become 7, bb_amp's C_in, couplings and CMFB capacitors 50 an amplifier become 17, the replica's 90 become 7), and the four R_FR banks share one set of code inverters. The MIM that the signoff headers load (the kit's combined models) is a single capacitor with no series resistors, and it declares mult, which scales its mismatch term by 1/sqrt(area x mult). The kit's older spice library declares mf instead, and there the MIM carries two series resistors and two internal nodes. A scratch run with the combined models and 30 seeds gave 0.044% sigma for one 10 um unit, 0.052% with m=4 mf=4 (mf ignored) and 0.023% with m=4 mult=4, so the groups are written with mult, as cl_bank and the decoupling already were. The design failure "closed-loop gain 0.93" (mult scales only the mismatch term) holds for these models. The grouping took the rx bench at tt from 248 and 249 s to 224 and 225 s a transient (sim rx at tt without samples, before and after, four transients on the machine at once), with gain, image rejection, S11 and power within 0.03 dB and 0.001 mW. The trim share then adds five resistors and five switches to each R_FR bank.
+
+Each bench runs at most BENCH_JOBS simulations at once (benches/deck.py), which the Makefile sets to the cores over signoff's jobs (two on eight cores with four jobs), so that no more runs than cores share the machine. model_gain's three transients and its block runs and fit, and if_sweep's 16 model runs, now share those two places.
 
 ## Design failures
 
@@ -723,6 +792,15 @@ The clean-clone CI run of 7dbf7a2 took 3441 s, and its first half shared the mac
 | if_sweep | code 0's centre read -0.4% where a 0.1 MHz grid gives +10.9% | the low edge was interpolated across DC between tones 1 MHz apart, over the amplifier's null | tones on each side of DC in separate runs, a fine pass near DC and the edges, a fit of the slow mode (section Model, third cut) |
 | bb_amp | loop phase margin 51.4 deg at ss, 1.71 V, -40 C, low passives with the R_FI lead | the lead capacitors load each output with up to 4.5 pF at code 15 | Miller capacitor 0.17 to 0.20 pF |
 | bb_amp | start from held outputs 7.18 us at ss, 1.71 V, -40 C, low passives with the third cut's banks | the differential loop bursts while the input pairs turn back on, with less R_FR damping at code 15 than before; the case passes or fails with small changes of the Miller capacitor | not mended: an input hold switch timed from reset (signoff/pending) |
+| bb_amp | an input hold to vcm left ga at 1.45 V | bias_gen's vcm divider (about 75 kOhm) took the charge of 4 x 13 pF and rose to 0.90 V | each input tied to its feedback pin, so the outputs' common mode sets it |
+| bb_amp | outputs railed while the inputs were held at the node | the amplifier is open loop while held, so its offset is amplified | the hold across C_f keeps the loop closed |
+| bb_amp | loop margin -21 deg while held | a low-ohmic switch across C_f makes the feedback factor near 1 | W 0.42 L 1, about 17 kOhm, 72.8 deg while held |
+| robin_quad | mirror suppression 54.2 dB at tt (77.7 dB with the hold tied low) | the hold released at 140.6 ns, and the nodes' transient reaches the 300 ns window | one cycle of hold, 58.4 dB; not mended further (row 20 dB) |
+| bb_amp | held start 4.92 us at ss, 1.71 V, 85 C, high passives (0.25 us before the hold) | the input pairs turn on with the outputs near vss, and the first stage's swing reaches the drivers through their couplings | not mended; 0.08 us under the row's 5 us, outside CI |
+| amp_loop | 43.65 deg in a mismatch sample whose own loop has 50.12 deg | the probe's two copies of the baseband drew different mismatch | one copy and two analyses |
+| bb_amp | loop margin 49.81 deg with mismatch at ss, 1.71 V, -40 C, low passives | margin falls with the amplifiers' current, which bias_gen moves for both | Miller capacitor 0.20 to 0.22 pF, 52.70 deg |
+| rfr_bank, rfi_bank | bandwidth 4.30 MHz at ss, 1.71 V, -40 C, low passives and 5.97 MHz at ff, 1.89 V, 85 C, high passives | the antenna's share of the damping does not follow the trim, and the lead's R C follows the passives, not the lag | a trim share in R_FR and a lead 7% under the lag at tt, 4.48 to 5.50 MHz (section Model, fourth cut) |
+| robin_quad | damping resistor 9.6 ohm where the netlist said 3 ohm | the kit's res_generic_po leaves out its contacts | a piece in series for the contacts, sized on the rail |
 | CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
 
 ## Open
