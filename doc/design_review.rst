@@ -354,10 +354,11 @@ the schematics unless the row says otherwise.
        and the antenna's share of the damping does not follow the trim.
        The model put the band at 4.30 to 5.97 MHz there.
      - serious
-     - A trim share in R_FR (3.3 uS a trim LSB) and a lead 7% under the
-       lag at tt. The model gives 4.483 to 5.501 MHz at the corners and
-       crossings, -10.3% to +10.0%; the last 0.3% is a process spread
-       that no passive lever separates, and stays in signoff/pending.
+     - A trim share in R_FR (3.3 uS a trim LSB); a shorter lead was tried
+       and dropped once the Miller capacitor grew. The model gives 4.487
+       to 5.540 MHz at the corners and crossings over the codes read,
+       -10.3% to +10.8%; the rest is a process spread that no passive
+       lever separates, and stays in signoff/pending.
      - Rows if_bandwidth and if_bandwidth_lo_low at the corners; if_sweep
        at the four crossings and rx with samples at the two lowest in
        ``make crossings``.

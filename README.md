@@ -1,6 +1,6 @@
 # robin-quad
 
-robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the sub-GHz radio of a wireless microcontroller. An NMOS switch quad, driven by four 25% LO phases from 0.8 to 1.0 GHz, samples the 50 ohm antenna port onto four baseband nodes. Two fully differential amplifiers feed back to those nodes through own-path resistors R_FR and cross-coupled resistors R_FI. The quadrature current through R_FI moves the N-path passband from the LO to LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code and a fixed 5 MHz bandwidth. A capacitor across each R_FI unit cancels most of the amplifiers' phase lag in that current, R_FR steps with the inverted code, and a share of R_FR steps with the trim code. On the model the band then holds 5 MHz within 10% at every code at the three corners, and within -10.3% and +10.0% at the crossings of the specification's ranges (doc/crossings.md). The low IF keeps the radio clear of the DC offset and 1/f noise of a zero-IF receiver. Image rejection is the main figure. It is held at every corner by an RC calibration at start-up, in which a SystemVerilog successive-approximation search trims the node capacitance against a replica.
+robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the sub-GHz radio of a wireless microcontroller. An NMOS switch quad, driven by four 25% LO phases from 0.8 to 1.0 GHz, samples the 50 ohm antenna port onto four baseband nodes. Two fully differential amplifiers feed back to those nodes through own-path resistors R_FR and cross-coupled resistors R_FI. The quadrature current through R_FI moves the N-path passband from the LO to LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code and a fixed 5 MHz bandwidth. A capacitor across each R_FI unit cancels most of the amplifiers' phase lag in that current, R_FR steps with the inverted code, and a share of R_FR steps with the trim code. On the model the band then holds 5 MHz within 10% at every code at the three corners, and within -10.3% and +10.8% at the crossings of the specification's ranges (doc/crossings.md). The low IF keeps the radio clear of the DC offset and 1/f noise of a zero-IF receiver. Image rejection is the main figure. It is held at every corner by an RC calibration at start-up, in which a SystemVerilog successive-approximation search trims the node capacitance against a replica.
 
 ```
  lo[3:0] --> lo_buffer x4 --> g[3:0] -----------+

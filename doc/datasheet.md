@@ -62,7 +62,7 @@ Calibration logic (cal_sar):
 
 **Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
 
-**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.215 pF capacitor across each R_FI unit cancels most of the amplifier's phase lag in the cross current and follows it over process and temperature, and a share of R_FR follows the trim code, so that the antenna's share of the damping is partly made up where the trim moves the node capacitance. On the model the band holds 5 MHz within 10% at the three corners, and within -10.3% and +10.0% at the crossings of the specification's ranges (section Model).
+**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.23 pF capacitor across each R_FI unit cancels most of the amplifier's phase lag in the cross current and follows it over process and temperature, and a share of R_FR follows the trim code, so that the antenna's share of the damping is partly made up where the trim moves the node capacitance. On the model the band holds 5 MHz within 10% at the three corners, and within -10.3% and +10.8% at the crossings of the specification's ranges (section Model).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -213,7 +213,7 @@ The model's passband at tt (lines, `make sweep`) with the transistor points of t
 - Linearity has not been measured. No compression, IIP3 or desensitisation figure exists. The blocker run uses two equal small tones, so it gives only the linear rejection 40 MHz off the passband, at tt.
 - The noise figure estimate is 24.5 dB against the 6 dB stretch limit, and noise folding from the LO harmonics is not in it.
 - The blocker and the noise estimate have not been run at ss_cold and ff_hot.
-- The bandwidth at the crossings spans 4.48 to 5.50 MHz on the model, 0.3% past the 5 MHz +-10% aim at one crossing (ss, 1.71 V, 85 C, high passives, code 0).
+- The bandwidth at the crossings spans 4.49 to 5.54 MHz on the model, past the 5 MHz +-10% aim at the two crossings with high passives at 85 C (ss at code 0, ff at codes 10 to 15).
 - The input hold does not bring the amplifiers' inputs to vcm before it releases, and it costs about 19 dB of the wanted tone's mirror suppression at tt (58 dB against the 20 dB row).
 - Power is within 14 mW at tt only, where the row is stated (13.76 mW). At ff_hot the receiver draws 18.66 mW.
 - The return of the amplifiers' inputs after a start with the outputs at vdd (about 28 us) has not been measured, and no row covers it.

@@ -121,7 +121,7 @@ All banks share two units, so that the replica tracks the nodes by count. The se
 | C_in, C_f | cap_mim_m3_1, w = l = 21.4, 14 and 1 units | 0.929 pF | same |
 
 - cl_bank: 289 CU fixed, bits of 11, 22, 44, 88 and 176 CU with bottom-plate NMOS switches of 6 um a unit (0.72 ohm on the MSB). With the amplifier's C_in and the wire load the node spans 332 to 707 pF, 0.68 to 1.45 of the 487 pF nominal, in steps of 12.1 pF (2.49%). In the first cut it was 304 CU with bits of 10 to 160 CU, 0.72 to 1.41 of 413 pF.
-- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.215 pF MIM capacitor across it as a phase lead (0.23 pF in the third cut, sections Model, third and fourth cut), and units that share both nodes share one MIM instance with m and mult at their count. Until the third cut the fixed part was 5 RU and there was no lead.
+- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.23 pF MIM capacitor across it as a phase lead (section Model, third cut), and units that share both nodes share one MIM instance with m and mult at their count. Until the third cut the fixed part was 5 RU and there was no lead.
 - rfr_bank: a base of l = 47.5 plus bits of long units (129 kOhm, l = 553) switched by the inverted IF code, so that G_FR falls as the code rises (third cut, section Model), and a trim share of 3.3 uS an LSB switched by the trim code (fourth cut), together 7.7 kOhm at code 15 and trim 13. The four code inverters sit once in the baseband for all four banks (the third cut had a set in each bank). In the second cut the bank was 4.2 kOhm fixed plus 120 kOhm units switched by the code itself, re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k, and the first cut had 3.97 kOhm and 143 kOhm units.
 
 R_rep is 5 RU where the exact ratio would be 4.94 RU, so the IF sat about 1.2% high at every code. In the third cut the half unit of rfi_bank's fixed part moves every code down by 0.25 MHz, which takes this and the port's offset out together (section Model).
@@ -355,7 +355,7 @@ Bench amp_loop probed the loop on two copies of the baseband in place, one for t
 | 0.21 pF (w = 10.1) | 51.25 | 52.80 | 54.64 |
 | 0.22 pF (w = 10.35, kept) | 52.70 | 54.26 | 56.19 |
 
-The gain error moves by under 0.01%, and the held start at the hot crossings with high passives by under 0.01 us. Row amp_stability_mismatch holds the loop with five samples at ff_hot at -40 C, the least of the forms that a row of the project's configuration can take, since `at` sets supply and temperature but not the passives, and a corner of its own would put every other row there too. `make crossings` samples the cold crossing itself.
+The scratch copies had the 0.215 pF lead of section Model, fourth cut. The gain error moves by under 0.01%, and the held start at the hot crossings with high passives by under 0.01 us. With the lead back at 0.23 pF and 0.22 pF, ff_hot gives 55.85 deg nominal and 53.93 deg at -40 C in five samples (sim amp_loop on 3367259). Row amp_stability_mismatch holds the loop with five samples at ff_hot at -40 C, the least of the forms that a row of the project's configuration can take, since `at` sets supply and temperature but not the passives, and a corner of its own would put every other row there too. `make crossings` samples the cold crossing itself.
 
 ### Second cut
 
@@ -620,30 +620,33 @@ The model also changed. The banks are read by .ac at each code's IF, a conductan
 
 Waveforms of the rx wanted deck at tt from the clean-clone CI run of 7dbf7a2 (the signals the bench saves: pins, port, board supply currents; 600 ns): from 300 ns I and Q swing 44.7 mV peak to peak differential with Q 89.9 deg behind I, the outputs' common mode sits at 0.448 V from 20 ns on (0.4497, 0.4489 and 0.4488 V at 20, 100 and 300 ns), the mean differential offsets are -0.32 and +0.15 mV, and the board currents are 4.78 mA on vdd (4.72 to 4.85) and 2.88 mA on vdd_lo (2.75 to 2.98). The gates and the nodes are not saved by the bench and were not read again in this cut.
 
-### Fourth cut: a trim share in R_FR and a shorter lead
+### Fourth cut: a trim share in R_FR
 
 Where passives and transistors part, the third cut's band spread. The antenna's share of each node's damping, 1/(4 (R_S + R_sw)), does not follow the trim, while C_T does, and the lead's R C follows the passives while the lag it cancels follows the transistors. The model on block runs of this tree (before the change, codes 0 and 15, a scratch configuration with a command bench that runs the block runs and the fit at each corner and crossing) put the bandwidth at 4.30 to 5.97 MHz: 4.34 and 4.30 at ss, 1.71 V, -40 C with low passives (trim 28), and 5.97 at code 15 at ff, 1.89 V, 85 C with high passives (trim 3).
 
-Two changes were kept:
-- rfr_bank has a trim share: five units switched by the trim code itself, 3.3 uS an LSB at tt, and the base is lowered by 13 LSB, so the node's damping at tt is as before. Where the resistors are low the trim code is high and C_T large, so the share adds damping there, and the reverse where they are high.
-- The lead capacitor on each R_FI unit is 0.215 pF (w = l = 10.15 um), 7% under the lag at tt, since at the hot crossings with high passives the lead's R C moves by 1.33 against the lag's 1.16.
+rfr_bank now has a trim share: five units switched by the trim code itself, 3.3 uS an LSB at tt, and its base is lowered by 13 LSB, so the node's damping at tt is as before. Where the resistors are low the trim code is high and C_T large, so the share adds damping there, and the reverse where they are high. A share that cancels the whole of the antenna's spread over the trim (6.6 uS an LSB) over-corrects. At ss_cold (trim 5) and ss, 85 C, high passives (trim 3) the antenna's share is already small, since R_sw is high at ss, so those bands fell to 4.24 to 4.37 MHz, and at the high trim codes code 0's low edge went into the DC null (centre +7.6 to +8.5%). Half the share leaves the rest to the process. The corners held the band before because there the passives' and the transistors' spreads cancel, and at the crossings they add up.
 
-A share that cancels the whole of the antenna's spread over the trim (6.6 uS an LSB) over-corrects. At ss_cold (trim 5) and ss, 85 C, high passives (trim 3) the antenna's share is already small, since R_sw is high at ss, so those bands fell to 4.24 to 4.37 MHz, and at the high trim codes code 0's low edge went into the DC null (centre +7.6 to +8.5%). Half the share leaves the rest to the process. The corners held the band before because there the passives' and the transistors' spreads cancel, and at the crossings they add up.
+A lead 7% under the lag at tt (0.215 pF) took the hot crossings with high passives from 5.50 to 5.44 MHz at their widest. Then the Miller capacitor went from 0.20 to 0.22 pF for the loop's margin with mismatch (section Baseband amplifier, Input hold and loop margin with mismatch), which adds lag at every corner, and with the shorter lead ss_cold's code 15 fell to 4.378 MHz, past the project's row. The lead is therefore 0.23 pF again.
 
-The attempts, all on the model at a 1 GHz LO at the three corners and the four crossings. The first four edit the fitted parameters of each corner (G_FR by the share times the corner's poly factor, C_FI by the lead's ratio), the last is the circuit on its own block runs (study runs under build/, not committed):
+The attempts, all on the model at a 1 GHz LO at the three corners and the four crossings. Attempts 1 to 4 edit the fitted parameters of each corner (G_FR by the share times the corner's poly factor, C_FI by the lead's ratio), the others are the cells on their own block runs (study runs under build/, not committed):
 
 | Attempt | change | codes read | bandwidth (MHz) | worst IF error | why not kept |
 |---|---|---|---|---|---|
 | 0 | third cut, this tree | 0, 15 | 4.30 to 5.97 | 5.9% (ff, 1.89 V, 85 C, high, code 0) | the crossings spread by -14% and +19% |
 | 1 | trim share 6.6 uS an LSB | 0, 15 | 4.24 to 5.61 | 8.5% (ff_hot, code 0) | ss_cold and ss at 85 C with high passives too narrow, ff_hot's code 15 too wide |
 | 2 | as 1, lead 0.93 of its value | 0, 15 | 4.23 to 5.48 | 8.5% | the same |
-| 3 | trim share 3.3 uS, lead 0.93 | 0, 7, 15 | 4.48 to 5.44 | 5.5% (ff_hot, code 0) | kept, built as attempt 5 |
+| 3 | trim share 3.3 uS, lead 0.93 | 0, 7, 15 | 4.48 to 5.44 | 5.5% (ff_hot, code 0) | built as attempt 5 |
 | 4 | trim share 3.3 uS, lead 0.96 | 0, 7, 15 | 4.48 to 5.50 | 5.5% | the code-15 bands at the hot crossings with high passives wider |
-| 5 | attempt 3 in the cells | 0, 4, 7, 10, 15 | 4.483 to 5.501 | 5.55% (ff_hot, code 0) | |
+| 5 | attempt 3 in the cells, Miller 0.20 pF | 0, 4, 7, 10, 15 | 4.483 to 5.501 | 5.55% (ff_hot, code 0) | the loop's margin with mismatch needed a larger Miller capacitor |
+| 6 | as 5, Miller 0.22 pF | 0, 4, 7, 10, 15 | 4.378 to 5.417 | 5.65% | ss_cold, code 15, 4.378 MHz, past the project's row |
+| 7 | as 6, lead 0.97 | 0, 7, 10, 15 | 4.485 to 5.485 | 5.62% | ss_cold, code 15, 4.494 MHz, at the row's edge |
+| 8 | trim share 3.3 uS, lead 0.23 pF, Miller 0.22 pF (kept) | 0, 7, 10, 13, 15 at tt, ss_cold, ff_hot and the two crossings with high passives | 4.487 to 5.540 | 5.59% (ff_hot, code 0) | |
 
-Attempt 5 holds the bandwidth within -10.3% and +10.0% over the codes read, at the corners and the crossings. The narrowest band is code 0 at ss, 1.71 V, 85 C with high passives (4.483 MHz) and the widest code 10 at ff, 1.89 V, 85 C with high passives (5.501 MHz). Both sit at trim 3, so no trim share can separate them. They differ in process: at ss R_sw is high and the amplifier lags more, at ff the reverse, and the ratio of the two widths, 1.227, is beyond the 1.222 that 5 MHz +-10% allows. A lead that follows the transistors (a part of it inside the amplifier) would be needed to close it, and it is not built. The aim of 5 MHz +-10% at every corner and crossing is therefore missed by 0.3% at one crossing, and stays in signoff/pending with its figure. At the three corners the band is 4.55 to 5.39 MHz.
+With attempt 8 the corners hold 4.557 to 5.399 MHz (-8.9% to +8.0%) over the codes read. At the crossings the narrowest band is code 0 at ss, 1.71 V, 85 C with high passives (4.487 MHz) and the widest code 13 at ff, 1.89 V, 85 C with high passives (5.540 MHz). Both sit at trim 3, so no trim share can separate them. They differ in process: at ss R_sw is high and the amplifier lags more, at ff the reverse, and the ratio of the two widths, 1.235, is beyond the 1.222 that 5 MHz +-10% allows. A lead that follows the transistors (a part of it inside the amplifier) would be needed to close it, and it is not built. The aim of 5 MHz +-10% at every corner and crossing is therefore missed at the crossings, and stays in signoff/pending with its figures. The if_sweep rows at all 16 codes are in the results table and, at the crossings, in `doc/crossings.md`.
 
-The share costs damping at ss_cold (trim 5) and adds it at ff_hot (trim 24). The IF errors at code 0 follow the band's upper edge, since the DC null holds the lower one: +5.55% at ff_hot against +2.86% before. Codes 2 to 5 still sit 2 to 4% low at every corner, and the half unit in R_FI's base was not centred again, since it moves every code by the same 0.25 MHz and code 0 is the highest.
+The share costs damping at ss_cold (trim 5) and adds it at ff_hot (trim 24). The IF errors at code 0 follow the band's upper edge, since the DC null holds the lower one: +5.59% at ff_hot against +2.86% before. Codes 2 to 5 still sit 2 to 4% low at every corner, and the half unit in R_FI's base was not centred again, since it moves every code by the same 0.25 MHz and code 0 is the highest.
+
+Passband on transistors at the two extremes of attempt 5 (sim passband on the crossings configuration, on the tree of attempt 5 with the lead at 0.215 pF and the 0.20 pF Miller capacitor): ff, 1.89 V, 85 C, high passives, code 15: centre 9.806 MHz (-1.94%), 7.033 to 12.579 MHz, 5.546 MHz wide, against 5.445 on the model (2816 CPU s for both transients); ss, 1.71 V, 85 C, high passives, code 0: centre 2.550 MHz (+1.99%), 0.382 to 4.717 MHz, 4.335 MHz wide, against 4.483 on the model, whose fine pass puts the low edge below the transistor runs' first tone at 0.4 MHz (section Model, third cut). The model reads code 15 about 2% narrow, as at ss_cold in the third cut.
 
 ## Crossings
 
@@ -665,6 +668,21 @@ Image rejection before the extraction was 18.39, 17.71, 17.97 and 17.57 dB at th
 The trim codes at the crossings run from 3 to 28, so three codes remain at each end of the range.
 
 The table of commit 16b6844 had one miss: the start with the outputs and OTA inputs held at vdd and a 1 us ramp settled in 9.77 us at ss, 1.71 V, -40 C with low passives, against 5 us. The 2 MOhm across C_f (section Baseband amplifier) mends it: 0.039 us on 40e4b96. The slowest case of that table is now the held start at ff, 1.89 V, 85 C with high passives, 3.98 us against 5.
+
+### Receiver at the crossings on the fourth cut
+
+`make crossings` on 3367259 (27 runs, none failed) wrote `doc/crossings.md`. Its rx cases:
+
+| Crossing | trim | gain (dB) | image rejection (dB) | S11 (dB) | mirror suppression (dB) |
+|---|---|---|---|---|---|
+| ss, 1.71 V, 85 C, high passives, nominal / 3 samples | 3 | 27.14 / 26.73 to 27.29 | 18.33 / 17.94 to 18.46 | -10.11 / -10.59 to -9.95 | 60.3 / 53.3 to 63.3 |
+| ff, 1.71 V, 85 C, low passives | 24 | 25.95 | 18.29 | -15.46 | 55.0 |
+| ss, 1.71 V, -40 C, low passives | 28 | 25.05 | 18.57 | -14.42 | 56.1 |
+| ff, 1.89 V, 85 C, high passives, nominal / 3 samples | 3 | 28.05 / 27.69 to 28.18 | 17.27 / 16.91 to 17.37 | -14.02 / -14.80 to -13.82 | 61.2 / 52.0 to 58.3 |
+| tt, 0.8 GHz LO | 13 | 27.28 | 17.99 | -15.78 | 63.2 |
+| ss_cold, 0.8 GHz LO | 5 | 28.03 | 18.54 | -11.74 | 57.5 |
+
+Image rejection with the samples is 16.91 dB at worst (ff, 1.89 V, 85 C, high passives), against 16.62 dB without samples on the third cut, and S11 -9.95 dB at worst (ss, 85 C, high passives), against -11.10 dB, since the trim share takes damping away at trim 3. Both hold the 16 dB and -9.5 dB targets. if_sweep over all 16 codes in the same run: 4.487 to 4.970 MHz at ss, 85 C, high passives, 4.732 to 5.194 at ff, 1.71 V, 85 C, low passives, 4.678 to 5.111 at the cold crossing with low passives, and 4.794 to 5.546 MHz (+10.9%) at ff, 1.89 V, 85 C, high passives, with the IF within 4.47% at every code.
 
 ## Simulation cost
 
@@ -799,7 +817,7 @@ Each bench runs at most BENCH_JOBS simulations at once (benches/deck.py), which 
 | bb_amp | held start 4.92 us at ss, 1.71 V, 85 C, high passives (0.25 us before the hold) | the input pairs turn on with the outputs near vss, and the first stage's swing reaches the drivers through their couplings | not mended; 0.08 us under the row's 5 us, outside CI |
 | amp_loop | 43.65 deg in a mismatch sample whose own loop has 50.12 deg | the probe's two copies of the baseband drew different mismatch | one copy and two analyses |
 | bb_amp | loop margin 49.81 deg with mismatch at ss, 1.71 V, -40 C, low passives | margin falls with the amplifiers' current, which bias_gen moves for both | Miller capacitor 0.20 to 0.22 pF, 52.70 deg |
-| rfr_bank, rfi_bank | bandwidth 4.30 MHz at ss, 1.71 V, -40 C, low passives and 5.97 MHz at ff, 1.89 V, 85 C, high passives | the antenna's share of the damping does not follow the trim, and the lead's R C follows the passives, not the lag | a trim share in R_FR and a lead 7% under the lag at tt, 4.48 to 5.50 MHz (section Model, fourth cut) |
+| rfr_bank, rfi_bank | bandwidth 4.30 MHz at ss, 1.71 V, -40 C, low passives and 5.97 MHz at ff, 1.89 V, 85 C, high passives | the antenna's share of the damping does not follow the trim, and the lead's R C follows the passives, not the lag | a trim share in R_FR, 4.49 to 5.54 MHz over the codes read (section Model, fourth cut) |
 | robin_quad | damping resistor 9.6 ohm where the netlist said 3 ohm | the kit's res_generic_po leaves out its contacts | a piece in series for the contacts, sized on the rail |
 | CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
 
