@@ -12,9 +12,11 @@ PYTHON_MODULES := numpy pytest matplotlib
 RUN ?= build/signoff/robin_quad
 RUN_LABEL ?=
 
-DOCS_PASSBAND_RUNS := $(addprefix docs-passband-,$(DOCS_CODES))
+# tt at three codes, and the slow and fast corners at both ends of the code
+DOCS_PASSBAND_RUNS := $(addprefix docs-passband-tt-,$(DOCS_CODES)) \
+  docs-passband-ss_cold-0 docs-passband-ss_cold-15 docs-passband-ff_hot-0 docs-passband-ff_hot-15
 
-.PHONY: python-deps docs docs-data docs-cal-trace docs-passband-slow $(DOCS_PASSBAND_RUNS)
+.PHONY: python-deps docs docs-data docs-cal-trace $(DOCS_PASSBAND_RUNS)
 
 # PYTHON PACKAGES
 python-deps:
@@ -34,20 +36,16 @@ docs: python-deps
 	$(PYTHON) tools/plots.py cal doc/data/cal_trace_tt.csv doc/cal_trace_tt.png
 
 # TRANSISTOR RUNS BEHIND doc/data
-# each passband run is two 3 us transients of the whole receiver side by side, about 33 CPU minutes each;
-# make -j2 runs two runs at once
-docs-data: $(DOCS_PASSBAND_RUNS) docs-passband-slow docs-cal-trace
+# docs-passband-CORNER-CODE: two 2.5 us transients of the whole receiver side by side, 25 to 50 CPU
+# minutes each; make -j4 runs four at once
+docs-data: $(DOCS_PASSBAND_RUNS) docs-cal-trace
 
 $(DOCS_PASSBAND_RUNS): docs-passband-%: python-deps cosim layout-extract
-	$(SIGNOFF) sim $(DOCS_CONFIG) passband --corner tt --at if_code=$* --out $(DOCS_BUILD)/passband_$*
-	$(PYTHON) tools/plots.py passband-data $(DOCS_BUILD)/passband_$* doc/data/passband_tt_code$*.csv \
-	  --source 'signoff sim $(DOCS_CONFIG) passband --corner tt --at if_code=$* on $(DOCS_COMMIT)'
-
-# S11 at the slow corner, code 15
-docs-passband-slow: python-deps cosim layout-extract
-	$(SIGNOFF) sim $(DOCS_CONFIG) passband --corner ss_cold --at if_code=15 --out $(DOCS_BUILD)/passband_ss_cold_15
-	$(PYTHON) tools/plots.py passband-data $(DOCS_BUILD)/passband_ss_cold_15 doc/data/passband_ss_cold_code15.csv \
-	  --source 'signoff sim $(DOCS_CONFIG) passband --corner ss_cold --at if_code=15 on $(DOCS_COMMIT)'
+	$(SIGNOFF) sim $(DOCS_CONFIG) passband --corner $(word 1,$(subst -, ,$*)) --at if_code=$(word 2,$(subst -, ,$*)) \
+	  --out $(DOCS_BUILD)/passband_$*
+	$(PYTHON) tools/plots.py passband-data $(DOCS_BUILD)/passband_$* \
+	  doc/data/passband_$(word 1,$(subst -, ,$*))_code$(word 2,$(subst -, ,$*)).csv \
+	  --source 'signoff sim $(DOCS_CONFIG) passband --corner $(word 1,$(subst -, ,$*)) --at if_code=$(word 2,$(subst -, ,$*)) on $(DOCS_COMMIT)'
 
 docs-cal-trace: python-deps cosim
 	$(SIGNOFF) sim $(DOCS_CONFIG) cal --corner tt --out $(DOCS_BUILD)/cal_tt

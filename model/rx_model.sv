@@ -86,11 +86,13 @@ module rx_model;
     int switch_index;
     int profile_seen = 0;
     fd = open_or_die(params_file, "r");
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       if (line.len() < 2 || line[0] == "#") continue;
       found = $sscanf(line, "%s %d %f", name, code, value);
       if (found != 3) $fatal(1, "rx_model: unparsed line in %s: %s", params_file, line);
-      if ($sscanf(name, "w%d", switch_index) == 1) begin
+      // w0 to w3: the switches' profile. Read by name, since $sscanf's "w%d" matched w_hp in one simulator
+      if (name.len() == 2 && name[0] == "w") begin
+        switch_index = int'(name[1]) - int'("0");
         if (switch_index < 0 || switch_index > 3 || code < 0 || code >= STEPS_PER_LO)
           $fatal(1, "rx_model: profile entry out of range in %s: %s", params_file, line);
         w[switch_index][code] = value;
@@ -126,7 +128,7 @@ module rx_model;
     string line;
     real amplitude, freq;
     fd = open_or_die(tones_file, "r");
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       if (line.len() < 2 || line[0] == "#") continue;
       found = $sscanf(line, "%f %f", amplitude, freq);
       if (found != 2) $fatal(1, "rx_model: unparsed line in %s: %s", tones_file, line);
@@ -190,8 +192,8 @@ module rx_model;
 
     // SOURCE
     // b at the middle of each hold, the LO's phase at the step's midpoint
-    bin = n % STEPS_PER_LO;
-    if (n % HOLD_STEPS == 0) begin
+    bin = int'(n % longint'(STEPS_PER_LO));
+    if (n % longint'(HOLD_STEPS) == 0) begin
       t = (n + HOLD_STEPS / 2.0) * h;
       b_re = 0.0;
       b_im = 0.0;
@@ -285,14 +287,13 @@ module rx_model;
       lo_sin[i] = $sin(2.0 * PI * (i + 0.5) / STEPS_PER_LO);
     end
     // one LO period past the stop, so that the last sample is not short of it
-    stop_n = longint'($ceil(stop_s / h)) + STEPS_PER_LO;
+    stop_n = longint'($ceil(stop_s / h)) + longint'(STEPS_PER_LO);
     out_fd = open_or_die(out_file, "w");
     $fdisplay(out_fd, "time i_out q_out");
     while (n < stop_n) begin
       step();
       // one sample an LO period, at the same phase of it
-      if (n % STEPS_PER_LO == 0) $fdisplay(out_fd, "%.9e %.9e %.9e", n * h, i_outp - i_outn, q_outp - q_outn);
-      #(h * 1e12);
+      if (n % longint'(STEPS_PER_LO) == 0) $fdisplay(out_fd, "%.9e %.9e %.9e", n * h, i_outp - i_outn, q_outp - q_outn);
     end
     $fclose(out_fd);
     $finish;

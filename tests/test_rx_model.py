@@ -174,3 +174,19 @@ def test_bond_limit_and_stability(binary, tmp_path):
     second = model_run.if_project.project(time, z, 10e6, SHORT_SETTLE + half)
     assert abs(first) > 0.5 * abs(none[0]) * TONE_V / 2
     assert abs(second / first - 1) < 1e-3
+
+
+def test_verilator_agrees_with_icarus(binary, tmp_path):
+    """The Verilator build that the benches run gives Icarus's output to its printed digits, switch profile,
+    bond, banks, lead and high-pass all in use."""
+    reference = model_run.build_icarus(tmp_path / "icarus")
+    params = params_file(tmp_path / "params.txt", g_fi=2.2e-3, g_fr=0.2e-3, a_0=14.0, w_p=2 * math.pi * 100e6,
+                         c_fi=2.2e-3 / (2 * math.pi * 100e6), c_fr=0.1e-12, w_hp=2 * math.pi * 0.1e6, l_bond=1e-9,
+                         c_rf=0.8e-12, r_sw=12.5)
+    tones = [(TONE_V, F_LO + 10e6), (TONE_V, F_LO - 10e6), (TONE_V / 2, F_LO + 3e6)]
+    runs = [model_run.simulate(build, params, 15, tones, 0.3e-6, tmp_path, name)
+            for build, name in ((binary, "verilator"), (reference, "icarus"))]
+    assert binary.suffix != ".vvp" and reference.suffix == ".vvp"
+    for ours, theirs in zip(*runs):
+        assert np.allclose(ours, theirs, rtol=1e-8, atol=1e-11)
+    assert np.max(np.abs(runs[0][1])) > 1e-3
