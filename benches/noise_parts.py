@@ -14,6 +14,7 @@ BLOCKS = [
     ("fold_sinks", r"^xbb\.xamp[iq]\.x(sink|main)[ab]$"),
     ("amplifiers_other", r"^xbb\.xamp[iq]\."),
     ("banks", r"^xbb\.x(fr|fi|cl)\d"),
+    ("banks", r"^xbb\.xi[np]\d$"),  # the R_FR banks' code inverters
     ("bias", r"^xbias\."),
     ("loads", r"^rl"),
 ]

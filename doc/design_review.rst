@@ -356,8 +356,8 @@ the schematics unless the row says otherwise.
      - serious
      - A trim share in R_FR (3.3 uS a trim LSB); a shorter lead was tried
        and dropped once the Miller capacitor grew. The model gives 4.487
-       to 5.540 MHz at the corners and crossings over the codes read,
-       -10.3% to +10.8%; the rest is a process spread that no passive
+       to 5.546 MHz at the corners and crossings over the 16 codes
+       (make crossings on 3367259), -10.3% to +10.9%; the rest is a process spread that no passive
        lever separates, and stays in signoff/pending.
      - Rows if_bandwidth and if_bandwidth_lo_low at the corners; if_sweep
        at the four crossings and rx with samples at the two lowest in

@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 DOCS_CONFIG ?= signoff/robin_quad.toml
 DOCS_BUILD := build/docs
 DOCS_CODES := 0 7 15
-DOCS_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo "an unknown commit")
+# changes under doc/ (the data that these runs write) do not count as local changes
+DOCS_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unknown commit")$(shell git diff --quiet HEAD -- . ':!doc' 2>/dev/null || echo ' with local changes')
 PYTHON_MODULES := numpy pytest matplotlib
 
 # the signoff run that the tables are taken from, and its name in them

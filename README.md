@@ -1,6 +1,6 @@
 # robin-quad
 
-robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the sub-GHz radio of a wireless microcontroller. An NMOS switch quad, driven by four 25% LO phases from 0.8 to 1.0 GHz, samples the 50 ohm antenna port onto four baseband nodes. Two fully differential amplifiers feed back to those nodes through own-path resistors R_FR and cross-coupled resistors R_FI. The quadrature current through R_FI moves the N-path passband from the LO to LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code and a fixed 5 MHz bandwidth. A capacitor across each R_FI unit cancels most of the amplifiers' phase lag in that current, R_FR steps with the inverted code, and a share of R_FR steps with the trim code. On the model the band then holds 5 MHz within 10% at every code at the three corners, and within -10.3% and +10.8% at the crossings of the specification's ranges (doc/crossings.md). The low IF keeps the radio clear of the DC offset and 1/f noise of a zero-IF receiver. Image rejection is the main figure. It is held at every corner by an RC calibration at start-up, in which a SystemVerilog successive-approximation search trims the node capacitance against a replica.
+robin-quad is a 4-path mixer-first low-IF receiver front end on SKY130 for the sub-GHz radio of a wireless microcontroller. An NMOS switch quad, driven by four 25% LO phases from 0.8 to 1.0 GHz, samples the 50 ohm antenna port onto four baseband nodes. Two fully differential amplifiers feed back to those nodes through own-path resistors R_FR and cross-coupled resistors R_FI. The quadrature current through R_FI moves the N-path passband from the LO to LO + IF, with the IF set from 2.5 to 10 MHz by a 4-bit code and a fixed 5 MHz bandwidth. A capacitor across each R_FI unit cancels most of the amplifiers' phase lag in that current, R_FR steps with the inverted code, and a share of R_FR steps with the trim code. On the model the band then holds 5 MHz within 10% at every code at the three corners, and within -10.3% and +10.9% at the crossings of the specification's ranges (doc/crossings.md). The low IF keeps the radio clear of the DC offset and 1/f noise of a zero-IF receiver. Image rejection is the main figure. It is held at every corner by an RC calibration at start-up, in which a SystemVerilog successive-approximation search trims the node capacitance against a replica.
 
 ```
  lo[3:0] --> lo_buffer x4 --> g[3:0] -----------+
@@ -73,10 +73,10 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d
 
 ```
 make tb     # the whole receiver at transistor level, 300 ns of settling and at least 300 ns of whole IF cycles (CORNER=tt TEMP=27 VDD=1.8 IF=10)
-make test   # unit tests, logic tests, then signoff run on signoff/robin_quad.toml
+make test   # unit tests, logic tests and signoff/mixer_core.toml side by side, then signoff/robin_quad.toml
 ```
 
-`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`, klayout.db) and runs `signoff run signoff/mixer_core.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS and the core's own gap row. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model CORNER=tt` checks the model's equations (tests/test_rx_model.py), then makes the block runs, the fit and the model's 16 codes at that corner through `signoff sim ... if_sweep`. `make sweep` runs if_sweep at the three corners with a 1 GHz and then a 0.8 GHz LO and writes `doc/if_sweep.md`, `doc/if_sweep.png` and the model's data in `doc/data`, recording a failed run too. `make logic_flow` runs the stock OpenROAD flow on cal_sar and prints its violations and slacks. `make docs RUN=build/signoff/robin_quad RUN_LABEL="..."` rewrites the results tables of README and datasheet from that signoff run and draws the plots from `doc/data`; `make docs-data` reruns the transistor runs behind them (passband at codes 0, 7 and 15 at tt and code 15 at ss_cold, the calibration trace). `make tb`, `make test` and `make docs` install numpy, pytest and matplotlib where they are missing.
+`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`, klayout.db) and runs `signoff run signoff/mixer_core.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS and the core's own gap row. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model CORNER=tt` checks the model's equations (tests/test_rx_model.py), then makes the block runs, the fit and the model's 16 codes at that corner through `signoff sim ... if_sweep`. `make sweep` runs if_sweep at the three corners with a 1 GHz and then a 0.8 GHz LO and writes `doc/if_sweep.md`, `doc/if_sweep.png` and the model's data in `doc/data`, recording a failed run too. `make logic_flow` runs the stock OpenROAD flow on cal_sar and prints its violations and slacks. `make docs RUN=build/signoff/robin_quad RUN_LABEL="..."` rewrites the results tables of README and datasheet from that signoff run and draws the plots from `doc/data`; `make docs-data` reruns the transistor runs behind them (passband at codes 0, 7 and 15 at tt and codes 0 and 15 at ss_cold and ff_hot, the calibration trace). `make tb`, `make test` and `make docs` install numpy, pytest and matplotlib where they are missing.
 
 ## Ports
 

@@ -119,24 +119,29 @@ A cell is the worst value at that corner over the row's samples and settings; a 
 | bias and both amplifiers' output common mode settled, 1 us and 1 ms ramps, and from outputs held at vdd (transistors) | at most 5 | 0.3632 | 0.2267 | 2.33 | us | met on the schematic |
 <!-- end results by corner -->
 
-Rows marked "not run" at a corner are stated by the specification at tt only (mirror suppression alone, blocker, power, noise), run with no analog corner (logic), or are crossings kept as rows at one corner. The rx runs at ss_cold and ff_hot draw 10.09 and 18.66 mW (sim rx, design notes, section Baseband amplifier); the power row is stated at tt. Since the third cut's banks the receiver has been run at the crossings without mismatch samples (sim rx on the crossings configuration and at a 0.8 GHz LO, b4d9fa1): S11 -11.10, -14.52, -13.33 and -15.72 dB and image rejection 17.58, 18.72, 19.25 and 16.62 dB at ss 1.71 V 85 C high passives, ff 1.71 V 85 C low passives, ss 1.71 V -40 C low passives (trim code 28) and ff 1.89 V 85 C high passives (trim code 3), and S11 -16.25 and -13.11 dB with image rejection 17.84 and 17.91 dB at tt and ss_cold with a 0.8 GHz LO. The second cut's crossings are in the design notes, section Crossings.
+Rows marked "not run" at a corner are stated by the specification at tt only (mirror suppression alone, blocker, power, noise), run with no analog corner (logic), or are crossings kept as rows at one corner. The rx runs at ss_cold and ff_hot draw 10.09 and 18.66 mW (sim rx, design notes, section Baseband amplifier); the power row is stated at tt. On this cut the receiver runs at the crossings outside CI (`make crossings` on 3367259, doc/crossings.md), with the locked three samples at the two crossings where image rejection is lowest: image rejection 16.91 to 18.57 dB and S11 -9.95 to -15.78 dB over all of them, the worst at ff 1.89 V 85 C high passives (trim code 3, sample 3) and at ss 1.71 V 85 C high passives (sample 1). The power row is stated at tt; at the crossings the receiver draws 12.1 to 15.7 mW. The second cut's crossings are in the design notes, section Crossings.
 
-## Passband and S11 at three IF codes
+## Passband and S11 on transistors
 
-Bench passband calibrates, then runs the whole receiver twice side by side, with the tones above the LO in one transient and those below in the other, 0.5 mV each and 0.4 MHz apart over a 2.5 us window, and reads each tone at the outputs and at the port. Runs: `make docs-passband-N` (`signoff sim signoff/robin_quad.toml passband --corner tt --at if_code=N`) for N = 0, 7 and 15 on c83cfe2, e788ed5 and 8b3b883, and the same at ss_cold for code 15 on b4d9fa1, which all hold the same cells and benches (trim code 13 at tt, 5 at ss_cold).
+Bench passband calibrates, then runs the whole receiver twice side by side, with the tones above the LO in one transient and those below in the other, 0.5 mV each and 0.4 MHz apart over a 2.5 us window, and reads each tone at the outputs and at the port. Runs: `make docs-passband-CORNER-N` (`signoff sim signoff/robin_quad.toml passband --corner CORNER --at if_code=N`) on 03c9769, at tt for codes 0, 7 and 15 and at ss_cold and ff_hot for codes 0 and 15 (trim code 13 at tt, 5 at ss_cold, 24 at ff_hot). The model beside them is `make sweep` on the same commit, at the same corner and a 1 GHz LO.
 
-| Corner, IF code | IF setting (MHz) | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | peak gain (dB) | S11 at LO + IF (dB) | worst S11 in LO + IF +-2.5 MHz (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt, 0 | 2.5 | 2.617 | +4.69% | 0.374 to 4.861 | 4.487 | 26.94 | -14.9 at 2.4 MHz | -9.06 at 4.8 MHz |
-| tt, 7 | 6.0 | 5.829 | -2.85% | 3.233 to 8.426 | 5.193 | 26.79 | -14.92 | -9.16 at 8.4 MHz |
-| tt, 15 | 10.0 | 9.850 | -1.50% | 7.297 to 12.403 | 5.106 | 27.01 | -14.80 | -8.98 at 12.4 MHz |
-| ss_cold, 15 | 10.0 | 10.031 | +0.31% | 7.458 to 12.604 | 5.146 | 27.18 | -11.71 | -9.73 at 12.4 MHz |
+| Corner, IF code | IF setting (MHz) | centre (MHz) | centre error | -3 dB edges (MHz) | bandwidth (MHz) | model: centre, edges, bandwidth (MHz) | peak gain (dB) | S11 at LO + IF (dB) | worst S11 in LO + IF +-2.5 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | 2.5 | 2.629 | +5.17% | 0.377 to 4.882 | 4.505 | 2.574, 0.226 to 4.922, 4.695 | 26.93 | -13.45 at 2.4 MHz | -8.74 at 4.8 MHz |
+| tt, 7 | 6.0 | 5.838 | -2.69% | 3.270 to 8.407 | 5.136 | 5.846, 3.250 to 8.442, 5.192 | 26.85 | -14.92 | -9.02 at 8.4 MHz |
+| tt, 15 | 10.0 | 9.851 | -1.49% | 7.361 to 12.342 | 4.981 | 9.866, 7.390 to 12.343, 4.953 | 27.21 | -14.44 | -8.82 at 12.4 MHz |
+| ss_cold, 0 | 2.5 | 2.578 | +3.11% | 0.377 to 4.778 | 4.401 | 2.528, 0.249 to 4.806, 4.557 | 27.47 | -10.51 at 2.4 MHz | -9.11 at 4.4 MHz |
+| ss_cold, 15 | 10.0 | 9.999 | -0.01% | 7.650 to 12.348 | 4.698 | 9.995, 7.704 to 12.286, 4.583 | 27.88 | -10.51 | -9.13 at 11.2 MHz |
+| ff_hot, 0 | 2.5 | 2.695 | +7.81% | 0.368 to 5.022 | 4.654 | 2.640, 0.221 to 5.059, 4.838 | 25.87 | -15.48 at 2.4 MHz | -8.28 at 4.8 MHz |
+| ff_hot, 15 | 10.0 | 9.846 | -1.54% | 7.251 to 12.441 | 5.190 | 9.861, 7.286 to 12.436, 5.151 | 26.18 | -17.81 | -8.46 at 12.4 MHz |
 
-At code 0 the first tone above the LO, at 0.4 MHz, lies inside the band, so the bench's low edge is extrapolated toward zero at DC and sits higher than the model's fine reading (0.226 MHz at tt). Tone by tone, transistors and model agree within 0.12 dB inside each band (design notes, section Model), and the rows take the IF and the bandwidth from the model.
+At code 15 the model's centre lies within 0.15% of the transistors' at all three corners, and its bandwidth within 0.6% at tt, 0.8% at ff_hot and 2.4% narrow at ss_cold. At code 0 the high edges agree within 0.04 MHz; the low edge is where they part (next paragraph), so the transistors' centre errors at code 0 are not the IF that the rows judge. Each passband run took 2900 to 3600 CPU seconds for its two transients. KLU ran through all fourteen transients, including ss_cold at code 15, which it had stopped late on an earlier cut (design notes, section Simulation cost).
+
+At code 0 the first tone above the LO, at 0.4 MHz, lies inside the band, so the bench's low edge is extrapolated toward zero at DC and sits higher than the model's fine reading (0.226 MHz at tt). Tone by tone at tt, transistors and model agree within 0.09 dB inside the band at codes 7 and 15, and within 0.19 dB at code 0 but for the tone at -0.4 MHz, next to the DC null, 0.40 dB above the model (the runs of the table and `make sweep` on 03c9769). The rows take the IF and the bandwidth from the model.
 
 ![S11 against the offset from the LO](s11_tt.png)
 
-S11 against the RF offset from the LO at tt from the three runs above, and at ss_cold at code 15, drawn by `tools/plots.py s11` from `doc/data/passband_tt_code{0,7,15}.csv` and `doc/data/passband_ss_cold_code15.csv`. The match is best 1.2 to 2.4 MHz below LO + IF, so S11 is worst at the upper end of the channel, -8.98 dB at tt and -9.73 dB at ss_cold, within the specification's -8 dB over the whole channel. A shunt inductor of about 68 nH on the board, on the 50 ohm side of the DC block, would centre the notch on LO + IF at a 1 GHz LO (an estimate by hand, design notes section Port; no bench simulates it).
+S11 against the RF offset from the LO at tt from the three runs above, and at ss_cold at code 15, drawn by `tools/plots.py s11` from `doc/data/passband_tt_code{0,7,15}.csv` and `doc/data/passband_ss_cold_code15.csv`. The match is best 1.2 to 2.4 MHz below LO + IF, so S11 is worst at the upper end of the channel: -8.82 dB at tt, -9.13 dB at ss_cold and -8.28 dB at ff_hot (code 0, 4.8 MHz, table above), within the specification's -8 dB over the whole channel. A shunt inductor of about 68 nH on the board, on the 50 ohm side of the DC block, would centre the notch on LO + IF at a 1 GHz LO (an estimate by hand, design notes section Port; no bench simulates it).
 
 The model's passband with these transistor points, and the IF against the code at every corner, are in section Model.
 
@@ -146,26 +151,26 @@ The model's passband with these transistor points, and the IF against the code a
 
 ![Calibration at tt](cal_trace_tt.png)
 
-Replica voltage, strobes with their decisions, and the trim code through one calibration at tt, drawn by `tools/plots.py cal` from `doc/data/cal_trace_tt.csv`. The trace is the calibration deck of the cal bench with its waveforms written (`tools/cal_trace.py`, on the corner files of `signoff sim signoff/robin_quad.toml cal --corner tt`, commit 09ec426 with the calibration logic's reset synchroniser uncommitted). The search tries 16, 8, 12, 14 and 13 and keeps 13, and cal_done rises at 14.9 us.
+Replica voltage, strobes with their decisions, and the trim code through one calibration at tt, drawn by `tools/plots.py cal` from `doc/data/cal_trace_tt.csv`. The trace is the calibration deck of the cal bench with its waveforms written (`tools/cal_trace.py`, on the corner files of `signoff sim signoff/robin_quad.toml cal --corner tt`, `make docs-cal-trace` on 03c9769). The search tries 16, 8, 12, 14 and 13 and keeps 13, and cal_done rises at 14.9 us.
 
 ## Noise
 
 The noise figure is an estimate from .noise on the linear equivalent of the receiver, not a measurement of the switching circuit. The switch quad is replaced by 4 (R_A + R_sw) on each node (200 ohm for the source and 40 ohm for the switch), so noise folded from the LO harmonics is left out. The figure is the whole output noise at 10 MHz over the part that the four source resistors give.
 
-Run: `signoff sim signoff/robin_quad.toml noise --corner tt` on the tree of commit 09ec426, whose uncommitted changes touch no cell (IF code 15, trim code 13), with the breakdown by block that the bench's post script prints. Shares are of the output noise power, I differential at 10 MHz.
+Run: `signoff sim signoff/robin_quad.toml noise --corner tt` on 03c9769 with the post script's block for the R_FR code inverters (committed after it; the CI of 42245f3 measured no figure, design notes, section Design failures), IF code 15, trim code 13, with the breakdown by block that the bench's post script prints. Shares are of the output noise power, I differential at 10 MHz.
 
 | Source | nV/rtHz at the output | share |
 |---|---|---|
-| fold sinks of the amplifiers' first stage | 174.3 | 66.17% |
-| input pairs | 99.8 | 21.71% |
-| rest of the amplifiers | 72.5 | 11.45% |
-| antenna source (the reference) | 12.7 | 0.35% |
-| R_FR, R_FI and C_L banks | 10.8 | 0.25% |
+| fold sinks of the amplifiers' first stage | 174.7 | 66.19% |
+| input pairs | 100.1 | 21.72% |
+| rest of the amplifiers | 72.7 | 11.45% |
+| antenna source (the reference) | 12.6 | 0.35% |
+| R_FR, R_FI and C_L banks and the code inverters | 10.1 | 0.22% |
 | switches | 5.7 | 0.07% |
 | bias and output loads | under 0.1 | 0 |
-| total | 214.2 | 100% |
+| total | 214.7 | 100% |
 
-NF estimate: 24.5 dB against the 6 dB stretch limit. The amplifiers give 99.3% of the output noise, two thirds of it from the fold sinks, whose overdrive is fixed by the first stage's output common mode (design notes, section Noise).
+NF estimate: 24.6 dB against the 6 dB stretch limit. The amplifiers give 99.4% of the output noise, two thirds of it from the fold sinks, whose overdrive is fixed by the first stage's output common mode (design notes, section Noise).
 
 ## Layout
 
@@ -187,18 +192,18 @@ v_own and v_cross are the output pins that R_FR and R_FI connect to node k (n0: 
 
 Every parameter comes from block runs that the bench makes at the same corner and LO (`benches/model_blocks.py`): R_S, the bond and the pad from the receiver bench's port, R_sw from the switch bench's deck, w_k(t) from a transient of the extracted core with the receiver's LO sources, the rf_in capacitance of the extracted core, the admittance G + j w C of each bank at each code's IF, A_0 and w_p at each code and w_hp from the baseband in place at the trim code, and C_T and G_x from the node admittance of the same in-place runs. The design notes, section Model, give the runs and the fit's checks.
 
-Run: `make sweep` (tools/sweep_table.py) on commit b4d9fa1, read as in section Passband and S11.
+Run: `make sweep` (tools/sweep_table.py) on commit 03c9769, read as in section Passband and S11 on transistors.
 
 | LO | corner | trim code | worst IF error, 16 codes | -3 dB bandwidth over the codes |
 |---|---|---|---|---|
-| 1 GHz | tt | 13 | 3.53% (code 3) | 4.689 to 5.229 MHz |
-| 1 GHz | ss_cold | 5 | 2.76% (code 2) | 4.738 to 5.244 MHz |
-| 1 GHz | ff_hot | 24 | 3.16% (code 3) | 4.594 to 5.065 MHz |
-| 0.8 GHz | tt | 13 | 3.57% (code 3) | 4.740 to 5.318 MHz |
-| 0.8 GHz | ss_cold | 5 | 4.09% (code 0) | 4.823 to 5.401 MHz |
-| 0.8 GHz | ff_hot | 24 | 3.37% (code 0) | 4.634 to 5.136 MHz |
+| 1 GHz | tt | 13 | 3.39% (code 3) | 4.695 to 5.192 MHz |
+| 1 GHz | ss_cold | 5 | 2.91% (code 2) | 4.557 to 4.936 MHz |
+| 1 GHz | ff_hot | 24 | 5.59% (code 0) | 4.838 to 5.401 MHz |
+| 0.8 GHz | tt | 13 | 3.61% (code 0) | 4.746 to 5.281 MHz |
+| 0.8 GHz | ss_cold | 5 | 2.84% (code 2) | 4.654 to 5.092 MHz |
+| 0.8 GHz | ff_hot | 24 | 6.13% (code 0) | 4.876 to 5.471 MHz |
 
-The IF row (10%) and the project's bandwidth row (5 MHz +-10%) hold at every corner and both LO ends. The agreement with the transistors' gain, and with their image at -IF at code 15, is in section Results by corner (rows model_agreement and model_image_agreement). The full table is `doc/if_sweep.md`.
+The IF row (10%) and the project's bandwidth row (5 MHz +-10%) hold at every corner and both LO ends. The crossings' aim of 5% for the IF is missed at code 0 at ff_hot, 5.59% at 1 GHz and 6.13% at 0.8 GHz (signoff/pending). The agreement with the transistors' gain, and with their image at -IF at code 15, is in section Results by corner (rows model_agreement and model_image_agreement). The full table is `doc/if_sweep.md`.
 
 ![IF and bandwidth against the code, model](if_sweep.png)
 
@@ -206,7 +211,7 @@ Passband centre and -3 dB bandwidth against the IF code at each corner, on the m
 
 ![Passband at codes 0, 7 and 15](passband_tt.png)
 
-The model's passband at tt (lines, `make sweep`) with the transistor points of the passband runs above, drawn by `tools/plots.py passband`. At code 7 the model's centre is 5.838 MHz against the transistors' 5.829, at code 15 9.861 against 9.850, and its bandwidth within 0.6% at both.
+The model's passband at tt (lines, `make sweep`) with the transistor points of the passband runs above, drawn by `tools/plots.py passband`. At code 7 the model's centre is 5.846 MHz against the transistors' 5.838, at code 15 9.866 against 9.851, and its bandwidth 1.1% wide at code 7 and 0.6% narrow at code 15 (runs on 03c9769).
 
 ## Not done yet
 
@@ -214,11 +219,12 @@ The model's passband at tt (lines, `make sweep`) with the transistor points of t
 - The noise figure estimate is 24.5 dB against the 6 dB stretch limit, and noise folding from the LO harmonics is not in it.
 - The blocker and the noise estimate have not been run at ss_cold and ff_hot.
 - The bandwidth at the crossings spans 4.49 to 5.54 MHz on the model, past the 5 MHz +-10% aim at the two crossings with high passives at 85 C (ss at code 0, ff at codes 10 to 15).
-- The input hold does not bring the amplifiers' inputs to vcm before it releases, and it costs about 19 dB of the wanted tone's mirror suppression at tt (58 dB against the 20 dB row).
+- The input hold does not bring the amplifiers' inputs to vcm before it releases. Its later release leaves more of the start transient in the rx bench's window, which the mirror suppression reads: 58.8 dB at tt against 77.7 dB with the hold tied low (20 dB row; design notes, section Calibration logic).
+- The IF is within 5% at every code and corner but code 0 at ff_hot, 5.59% at a 1 GHz LO and 6.13% at 0.8 GHz on the model (the specification's row is 10%).
 - Power is within 14 mW at tt only, where the row is stated (13.76 mW). At ff_hot the receiver draws 18.66 mW.
 - The return of the amplifiers' inputs after a start with the outputs at vdd (about 28 us) has not been measured, and no row covers it.
 - The vth divider of the replica draws current at all times. It is not switched off after calibration.
 - The comparator's offset comes from a scratch deck with 20 samples a corner. There is no offset bench or row.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim.
 - The benches drive the trim lines through two-inverter buffers on the chip's rails, which stand in for the logic's output drivers; the calibration bench's replica still takes its trim from the logic's bridge.
-- A 600 ns receiver transient takes 192 to 259 CPU seconds, over the aim of 3 CPU minutes for 700 ns.
+- A 600 ns receiver transient takes 223 to 287 CPU seconds in the clean-clone CI of 42245f3, over the aim of 3 CPU minutes for 700 ns.

@@ -450,6 +450,19 @@ Three codes remain at each end (codes 3 and 28 are the extremes). RESET_CODE in 
 
 rst_n is released asynchronously to the 32 MHz clock, so the SAR's first state could split (design review case 21). cal_sar now has a two-flop release synchroniser: reset asserts at once and releases on the second rising edge after rst_n rises, and the state machine's flops take the synchronised reset. cal_done rises 476 cycles after release. cal at tt (sim): trim code 13, tau error 0.367%, settle 14.851 us against 14.788 us before, and 14.85 us at every corner in the CI run of e5dc2b6. In the receiver decks the held code now loads after the synchronised release, about 109 ns, where it differs from the reset code (ss_cold, ff_hot), against 47 ns before. At tt the held code is the reset code, and the trim lines step from the operating point's 0 to 13 at the first clock edge, 16 ns, instead of 1.5 to 2 ns: in d_cosim the state flops, now reset from the synchroniser's flop, take their reset values only at the model's next input event, the clock edge, while the RTL in Icarus resets them 1 ns after rst_n falls (logic bench). Waveforms of the rx wanted deck at tt from the CI run of 7284753, rerun for 600 ns with the gates, nodes, rf_in, rails and two trim lines saved (outside signoff): the ground bounce of section Supply now sits at 15 to 25 ns (vss -0.39 to 0.33 V, vdd 1.40 to 2.13 V) and has settled within 3 mV by 25 ns; from 300 ns on the gates are clean 25% pulses in order (233 ps wide, gaps of about 20 ps), the nodes sit at 0.449 V with 6.4 mV peak to peak, the outputs' common mode at 0.448 V with I and Q at 46 mV peak to peak, vdd and vdd_lo ripple 4.5 and 5.7 mV, and the board currents are 4.79 and 2.88 mA, as before the change. In the CI run of e5dc2b6 against that of c172b30, the mirror suppression of the wanted tone fell from 71.5 to 66.1 dB at tt, 62.9 to 58.5 at ss_cold and 65.7 to 60.0 at ff_hot (51.8 dB in the worst mismatch sample), with gain, image rejection and S11 within 0.06 dB (S11 at ss_cold -9.148 to -9.087 dB). The row's 20 dB holds. The cause is not found: at tt the trim step still ends 275 ns before the window, and the I and Q means stay within 0.5 mV from 120 ns on, so the later step alone does not explain it; no run has separated it from the changed event times of the logic.
 
+What the mirror suppression reads, on the waveforms of the rx wanted deck at tt with the hold tied low and with the hold (sim rx on the fourth cut and its control copy, read outside signoff): z = I + jQ projected at -IF over 100 ns windows that start every 50 ns. The -IF part decays by a factor of about 2.1 every 50 ns in both decks, a time constant of about 66 ns, which is the band's own 1/(pi BW) at 5 MHz. It is the start transient, not a steady mirror of the wanted tone:
+
+| window from (ns) | -IF, hold tied low (uV) | -IF, with hold (uV) | +IF, with hold (mV) |
+|---|---|---|---|
+| 150 | 166.6 | 632.7 | 17.81 |
+| 200 | 78.3 | 293.7 | 20.52 |
+| 250 | 33.2 | 137.4 | 21.77 |
+| 300 | 14.9 | 65.8 | 22.35 |
+| 350 | 3.5 | 31.0 | 22.62 |
+| 400 | 6.0 | 16.6 | 22.75 |
+
+The hold, released at about 110 ns, starts the same decay later, so more of it lies in the 300 ns window: 4.4 times as much at 300 ns, 58.4 against 77.7 dB over the whole window. A constant and a cubic in time fitted beside the two tones take out only 3.8 dB of the 19 dB, since the tail rotates at -IF. The drop after the release synchroniser fits the same reading at ss_cold and ff_hot, where the held code's step moved from 47 to 109 ns (e^(62/66), about 8 dB at most, against 4.4 and 5.7 dB). At tt the step moved by 14 ns, which accounts for about 2 of the 5.4 dB; the rest is not separated. The +IF level is still 0.2 dB under its final value at 300 ns with the hold. Gain and image rejection read the tones themselves, and the hold moved them by 0.035 and 0.05 dB (section Baseband amplifier, Input hold).
+
 The logic bench runs cal_sar around `model/replica_model.sv`, the model's replica: tau = R_rep (C_fixed + code C_lsb) with the cell's unit counts, stepped at 1 ns with the exact exponential, and a comparator that decides on the rising strobe and holds to the next. The bench scales R_rep so that the crossing sits half a code above each target from 0 to 31. `make -f mk/logic.mk logic`: failures = 0; with the planted sar_polarity patch, 33; the same bench on the RTL without the synchroniser, 66 (its edge counts). The reset test releases rst_n seven times, on a rising edge (before and after it in the same time step) and between edges (0.001, 5, 15.625, 25 and 31.249 ns after one), and counts unknown outputs after each: unknown_outputs = 0. A zero-delay RTL run cannot show a split first state, and the RTL without the synchroniser also gives 0, so this test does not tell the fix; the flow's recovery and removal checks and the logic bench's edge counts do.
 
 amp_hold (section Baseband amplifier, Input hold) is high in reset and falls on the first clock edge after the synchronised release (HOLD_CYCLES = 1), three edges after rst_n rises, in every search and warm start. The logic bench checks that edge and that the line stays low afterwards, and the reset test counts it among the outputs (ten bits). `make -f mk/logic.mk logic logic_reset`: failures = 0, unknown_outputs = 0; with sar_polarity applied to a copy, 33 failures; with HOLD_CYCLES = 2 in a copy, 36; with the hold made to wait for trim_load low in a copy, the three warm starts fail. The d_cosim wrapper carries ten outputs, amp_hold last, and the receiver decks drive the pin through a trim_driver like the trim lines. `make logic_flow` with the hold: violations 0, setup slack 9.965 ns, hold slack 0.116 ns. In d_cosim the line should be high from the first clock edge (16 ns) to 109.4 ns; no run saved it to confirm this.
@@ -497,7 +510,7 @@ The table above comes from the second cut's reading, 21 tones in one run with th
 
 ## Model
 
-`model/rx_model.sv` is a real-number SystemVerilog model of the four baseband nodes behind the switch quad, run in Icarus at 64 steps an LO period (15.6 ps at 1 GHz). Each step it solves the rf_in node exactly (source, rf_in capacitance and the switches that conduct in that step), gives each node the charge its switch carried, and steps the four node equations and the two amplifiers:
+`model/rx_model.sv` is a real-number SystemVerilog model of the four baseband nodes behind the switch quad, compiled by Verilator for the benches (Icarus, the reference, gives the same output to its printed digits, tests/test_rx_model.py), at 64 steps an LO period (15.6 ps at 1 GHz). Each step it solves the rf_in node exactly (source, rf_in capacitance and the switches that conduct in that step), gives each node the charge its switch carried, and steps the four node equations and the two amplifiers:
 
     c_rf dv_rf/dt = (v_oc - v_rf)/R_S + sum_k g_k(t) (v_k - v_rf)
     C_T dv_k/dt = g_k(t) (v_rf - v_k) + G_FR (own output - v_k) + G_FI (cross output - v_k) - G_x v_k
@@ -769,6 +782,25 @@ Units of the kit's MIM that share both nodes are now one instance each, with m a
 
 Each bench runs at most BENCH_JOBS simulations at once (benches/deck.py), which the Makefile sets to the cores over signoff's jobs (two on eight cores with four jobs), so that no more runs than cores share the machine. model_gain's three transients and its block runs and fit, and if_sweep's 16 model runs, now share those two places.
 
+### CI of the fourth cut
+
+The stop's CI of 42245f3 took 2137 s, and a clean-clone `.ci/run` of the same commit 2218 s (SIGNOFF PASS for both configurations; a Verilator build and a 36 s model run shared the machine for about a minute). From the files' times in that run: before robin_quad's sign-off about 240 s (apt, pytest 105 s, the builds, the logic benches, the drawn core's sign-off), then rx 0 to 834 s, blocker to 1041 s, if_sweep's three corners 884 to 1256 s on Icarus, model_gain's slow and fast corners only from 1245 s, when if_sweep left their places, to 1748 s, and the planted faults to 1961 s, of which rfi_half_bit (if_sweep at three corners) took 212 s.
+
+| Bench | points | ngspice runs | analysis (s) | longest (s) |
+|---|---|---|---|---|
+| rx | 12 | 56 | 6282 | 287 |
+| model_gain | 3 | 32 | 2189 | 281 |
+| blocker | 1 | 3 | 274 | 266 |
+| lo | 40 | 40 | 220 | 7.2 |
+| cal | 18 | 48 | 159 | 9.5 |
+| amp_loop | 9 | 9 | 83 | 15.1 |
+| if_sweep | 4 | 31 | 70 | 9.7 |
+| all | | | 9292 | |
+
+The model's runs, not ngspice, held if_sweep: about 340 s of wall time a corner for two runs at a time. The model is now compiled by Verilator: a 10.5 us run took 0.24 s against 36 s in Icarus's vvp, with the same output to the printed digit (the sweep at tt on this change gave every code's figures as the CI run above; tests/test_rx_model.py checks the two builds on one run with the bond, banks, lead and high-pass in use). The build takes about 16 s a bench point. `make sweep` now takes 91 s for six sweeps, and pytest 18.5 s. `make test` runs the unit tests, the builds, the logic benches and the drawn core's sign-off side by side (at most three at once), then the receiver's sign-off alone.
+
+KLU stopped none of the transients of the fourth cut that were looked for: none in the CI run of 42245f3 (rx, model_gain, blocker), none in the fourteen passband transients on 03c9769 (ss_cold at code 15 among them, 1527 CPU s a transient), none in the rx runs of `make crossings` on 3367259. The late stop of the third cut's ss_cold passband at code 15 (2.27 of 2.3 us, then Sparse) did not come back, and its cause is not found: the third cut's deck was not run again.
+
 ## Design failures
 
 | Block | Failure | Cause | Fix |
@@ -820,11 +852,13 @@ Each bench runs at most BENCH_JOBS simulations at once (benches/deck.py), which 
 | rfr_bank, rfi_bank | bandwidth 4.30 MHz at ss, 1.71 V, -40 C, low passives and 5.97 MHz at ff, 1.89 V, 85 C, high passives | the antenna's share of the damping does not follow the trim, and the lead's R C follows the passives, not the lag | a trim share in R_FR, 4.49 to 5.54 MHz over the codes read (section Model, fourth cut) |
 | robin_quad | damping resistor 9.6 ohm where the netlist said 3 ohm | the kit's res_generic_po leaves out its contacts | a piece in series for the contacts, sized on the rail |
 | CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
+| noise bench | the noise figure was not measured in the clean-clone CI of 42245f3, with SIGNOFF PASS since the row is a stretch | the R_FR code inverters, moved into the baseband in the fourth cut, fell in no block of the post script, which stops on such a device | the inverters are counted with the banks; 24.60 dB, banks 0.22% (sim noise at tt) |
+| model | the Verilator build of rx_model.sv stopped on "profile entry out of range" at w_hp | Verilator's $sscanf matched "w%d" on w_hp, where Icarus's did not | the switch profile's names are read by their characters; both builds give the same output (tests/test_rx_model.py) |
 
 ## Open
 
-- A start with the outputs and the amplifiers' inputs held at vdd bursts for about 7 us at ss, 1.71 V, -40 C with low passives (section Model, third cut); an input hold switch timed from reset is not built.
-- Since the third cut's banks the receiver has run at the four crossings and with a 0.8 GHz LO at tt and ss_cold without mismatch samples: S11 -11.10 dB at worst (ss, 85 C, high passives) and image rejection 16.62 dB at worst (ff, 1.89 V, 85 C, high passives), sim rx on b4d9fa1. The blocker bench runs only in CI at tt.
+- The start from held outputs takes 4.92 us at ss, 1.71 V, 85 C with high passives (0.08 us under the row's 5 us) and 4.44 us at ff, 1.89 V, 85 C with high passives, since the input hold (section Baseband amplifier, Input hold); make crossings on 3367259. No row runs the hot crossings.
+- The receiver runs at the crossings outside CI only (make crossings, doc/crossings.md): on the fourth cut image rejection is 16.91 dB at worst (ff, 1.89 V, 85 C, high passives, sample 3) and S11 -9.95 dB at worst (ss, 1.71 V, 85 C, high passives, sample 1). The blocker bench runs only in CI at tt.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
 - The core row (core_gap) runs no mismatch sample.
 - The fold sinks still give 66.6% of the amplifier's noise (section Noise), and the noise figure estimate is 24.6 dB against the 6 dB stretch.
@@ -834,5 +868,5 @@ Each bench runs at most BENCH_JOBS simulations at once (benches/deck.py), which 
 - The vth divider draws its current at all times. It is not switched off after calibration.
 - The comparator's offset comes from a scratch deck with 20 samples a corner. The project has no offset bench or row.
 - In d_cosim cal_sar's outputs take their reset values at the first clock edge after rst_n falls (16 ns), not at once as in Icarus (section Calibration logic). The benches' trim step moved with it.
-- The mirror suppression of the wanted tone fell by 4.6 to 5.7 dB between the CI runs of c172b30 and e5dc2b6 (row 20 dB, worst 51.8 dB); the cause is not found (section Calibration logic).
+- The mirror suppression that the rx bench reads is the tail of the start transient at -IF, which the hold and the release synchroniser move later (section Calibration logic); the steady mirror of the wanted tone is not read by any bench. The row's 20 dB holds with 36 dB to spare (56.5 dB at ss_cold, CI of 42245f3).
 - The ripple on vdd_lo is 8.8 mV peak to peak with the damped decoupling (section Port), above the 2 mV estimate; the lo rows read the gates from an ideal supply, and the gates in place did not move.
