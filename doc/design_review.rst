@@ -391,5 +391,9 @@ the schematics unless the row says otherwise.
      - MIM units that share both nodes are one instance with m and mult,
        one set of R_FR code inverters, and each bench runs at most
        BENCH_JOBS simulations so that signoff's jobs times that stays
-       within the cores.
-     - Clean-clone CI time in the design notes, section Simulation cost.
+       within the cores; the model compiled by Verilator (a hundredth of
+       Icarus's time, the same output), and the unit tests beside the
+       builds. CI 1837 s on a clean clone of 92d56d8, over the 30 minutes,
+       in signoff/pending.
+     - Clean-clone CI time in the design notes, section Simulation cost;
+       tests/test_rx_model.py for the two builds of the model.
