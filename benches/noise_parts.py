@@ -13,8 +13,7 @@ BLOCKS = [
     ("input_pairs", r"^xbb\.xamp[iq]\.xin[ab]$"),
     ("fold_sinks", r"^xbb\.xamp[iq]\.x(sink|main)[ab]$"),
     ("amplifiers_other", r"^xbb\.xamp[iq]\."),
-    ("banks", r"^xbb\.x(fr|fi|cl)\d"),
-    ("banks", r"^xbb\.xi[np]\d$"),  # the R_FR banks' code inverters
+    ("banks", r"^xbb\.(x(fr|fi|cl)\d|xi[np]\d$)"),  # xin, xip: the R_FR banks' code inverters
     ("bias", r"^xbias\."),
     ("loads", r"^rl"),
 ]

@@ -41,12 +41,16 @@ docs: python-deps
 # minutes each; make -j4 runs four at once
 docs-data: $(DOCS_PASSBAND_RUNS) docs-cal-trace
 
+# CORNER-CODE into its corner and its code
+docs_corner = $(word 1,$(subst -, ,$(1)))
+docs_code = $(word 2,$(subst -, ,$(1)))
+docs_passband_sim = signoff sim $(DOCS_CONFIG) passband --corner $(call docs_corner,$(1)) --at if_code=$(call docs_code,$(1))
+
 $(DOCS_PASSBAND_RUNS): docs-passband-%: python-deps cosim layout-extract
-	$(SIGNOFF) sim $(DOCS_CONFIG) passband --corner $(word 1,$(subst -, ,$*)) --at if_code=$(word 2,$(subst -, ,$*)) \
-	  --out $(DOCS_BUILD)/passband_$*
+	$(call docs_passband_sim,$*) --out $(DOCS_BUILD)/passband_$*
 	$(PYTHON) tools/plots.py passband-data $(DOCS_BUILD)/passband_$* \
-	  doc/data/passband_$(word 1,$(subst -, ,$*))_code$(word 2,$(subst -, ,$*)).csv \
-	  --source 'signoff sim $(DOCS_CONFIG) passband --corner $(word 1,$(subst -, ,$*)) --at if_code=$(word 2,$(subst -, ,$*)) on $(DOCS_COMMIT)'
+	  doc/data/passband_$(call docs_corner,$*)_code$(call docs_code,$*).csv \
+	  --source '$(call docs_passband_sim,$*) on $(DOCS_COMMIT)'
 
 docs-cal-trace: python-deps cosim
 	$(SIGNOFF) sim $(DOCS_CONFIG) cal --corner tt --out $(DOCS_BUILD)/cal_tt

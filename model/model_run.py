@@ -21,33 +21,32 @@ class ModelError(deck.BenchError):
     pass
 
 
+def compiled(folder, tool, command, binary):
+    """Run one compiler on the model into folder, its output in a log beside it. Returns the binary's path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    log = folder / f"rx_model_{tool}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.is_file():
+        raise ModelError(f"{tool} failed on {SOURCE.name}; see {log}")
+    return binary
+
+
 def build(folder):
     """The model compiled by Verilator into folder, one build process. Returns the binary's path.
 
     Its runs agree with Icarus's to the printed digit (tests/test_rx_model.py) and take about a hundredth of the time.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    work = folder / "rx_model_obj"
-    binary = work / "rx_model"
-    done = subprocess.run(["verilator", "--binary", "-O3", "-j", "1", "--Mdir", str(work), "-o", binary.name,
-                           str(SOURCE)], capture_output=True, text=True)
-    (folder / "rx_model_build.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not binary.is_file():
-        raise ModelError(f"verilator failed on {SOURCE.name}; see {folder / 'rx_model_build.log'}")
-    return binary
+    work = Path(folder) / "rx_model_obj"
+    return compiled(Path(folder), "verilator",
+                    ["verilator", "--binary", "-O3", "-j", "1", "--Mdir", str(work), "-o", "rx_model", str(SOURCE)],
+                    work / "rx_model")
 
 
 def build_icarus(folder):
     """The same model compiled by Icarus, the reference for the Verilator build. Returns the vvp file's path."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "rx_model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(SOURCE)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not binary.is_file():
-        raise ModelError(f"iverilog failed on {SOURCE.name}: {done.stderr.strip() or done.stdout.strip()}")
-    return binary
+    binary = Path(folder) / "rx_model.vvp"
+    return compiled(Path(folder), "iverilog", ["iverilog", "-g2012", "-Wall", "-o", str(binary), str(SOURCE)], binary)
 
 
 def simulate(binary, params, code, tones, stop, folder, name):
