@@ -56,3 +56,12 @@ def test_unequal_parts_keep_their_blocks_in_either_order():
 def test_bad_listing_fails(text):
     with pytest.raises(noise_parts.PartsError):
         noise_parts.by_block(*noise_parts.read_parts(text))
+
+
+def test_code_inverters_count_with_the_banks():
+    """The R_FR banks' code inverters sit in the baseband, beside the amplifiers, and belong to the banks."""
+    devices = [("onoise.m.xbb.xin0.msky130_fd_pr__nfet_01v8", 3e-9), ("onoise.m.xbb.xip3.msky130_fd_pr__pfet_01v8", 4e-9)]
+    parts, total = noise_parts.read_parts(listing(5e-9, devices))
+    blocks, _ = noise_parts.by_block(parts, total)
+    assert blocks["banks"] == pytest.approx(25e-18)
+    assert blocks["amplifiers_other"] == 0
