@@ -799,7 +799,7 @@ The stop's CI of 42245f3 took 2137 s, and a clean-clone `.ci/run` of the same co
 
 The model's runs, not ngspice, held if_sweep: about 340 s of wall time a corner for two runs at a time. The model is now compiled by Verilator: a 10.5 us run took 0.24 s against 36 s in Icarus's vvp, with the same output to the printed digit (the sweep at tt on this change gave every code's figures as the CI run above; tests/test_rx_model.py checks the two builds on one run with the bond, banks, lead and high-pass in use). The build takes about 16 s a bench point. `make sweep` now takes 91 s for six sweeps, and pytest 18.5 s. `make test` runs the unit tests, the builds, the logic benches and the drawn core's sign-off side by side (at most three at once), then the receiver's sign-off alone.
 
-The clean-clone CI of 92d56d8, with these changes, took 1837 s (SIGNOFF PASS for both configurations, faults caught): 72 s before robin_quad's sign-off, then rx 0 to 1011 s, if_sweep's four sweeps 48 to 56 s each (the three corners 1064 to 1124 s), model_gain 1120 to 1714 s with its three corners side by side, and the faults 1715 to 1769 s (rfi_half_bit 54 s). ngspice's analysis summed to 11101 s against 9292 s for the same decks in the run of 42245f3 (rx 7573 against 6282 s, its transients 269 to 354 s against 223 to 287 s), so this machine ran about a fifth slower than in that run, and at the earlier speed the run would have ended near 1550 s. The 30-minute aim is missed by 37 s on this run and stays in signoff/pending. What holds the end now is model_gain: its three corners wait for the rx, blocker, cal and if_sweep rows ahead of them in the locked order, and each takes two waves of transients on its two places.
+The clean-clone CI of 92d56d8, with these changes, took 1837 s (SIGNOFF PASS for both configurations, faults caught): 72 s before robin_quad's sign-off, then rx 0 to 1011 s, if_sweep's four sweeps 48 to 56 s each (the three corners 1064 to 1124 s), model_gain 1120 to 1714 s with its three corners side by side, and the faults 1715 to 1769 s (rfi_half_bit 54 s). ngspice's analysis summed to 11101 s against 9292 s for the same decks in the run of 42245f3 (rx 7573 against 6282 s, its transients 269 to 354 s against 223 to 287 s), so this machine ran about a fifth slower than in that run, and at the earlier speed the run would have ended near 1550 s. The 30-minute aim is missed by 37 s on this run and stays in signoff/pending. The clean-clone CI of d015c0f (refactors of the model build, the noise post script and the docs rules, same decks) took 2288 s, with every figure of the table as in 92d56d8 and the analysis at 14078 s (rx 9784 s, transients up to 444 s). What holds the end now is model_gain: its three corners wait for the rx, blocker, cal and if_sweep rows ahead of them in the locked order, and each takes two waves of transients on its two places.
 
 The rx wanted decks of that run at the three corners, read from their saved outputs, port and board currents (the deck saves no gate or node): from 300 ns the outputs' common mode is flat at 0.448, 0.427 and 0.468 V (tt, ss_cold, ff_hot) within 5.2 to 6.5 mV peak to peak, I and Q swing equally (45.6, 49.7 and 41.3 mV peak to peak), vdd draws 4.78, 3.33 and 6.68 mA and vdd_lo 2.88, 2.57 and 3.19 mA, steady from 100 ns on. The hold's release shows as a dip of the I output's mean between 100 and 200 ns (-1.2 mV at tt, -2.6 mV at ss_cold).
 
