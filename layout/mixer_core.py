@@ -126,12 +126,18 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
+    "lvtn": (125, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
 }
 MERGED = ("nwell", "diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "nsdm", "psdm", "npc")
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 
 def snap(v):

@@ -28,6 +28,11 @@ def test_fingers_merge_with_their_junctions():
     assert "C0 rf n 1.8e-14" in text
 
 
+def test_junctions_with_a_scale_suffix():
+    text = CORE.replace("as=0.3 ps=2.6", "as=0.3 ps=1.9206k")
+    assert "ps=1920.6" in lean_netlist.lean(text)[0]
+
+
 def test_unlike_lengths_stay_apart():
     text = CORE.replace("X1 n g rf vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=4.0 as=0.7 ps=5.0 w=4 l=0.15",
                         "X1 n g rf vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=4.0 as=0.7 ps=5.0 w=4 l=0.3")
@@ -43,3 +48,18 @@ def test_unlike_lengths_stay_apart():
 def test_garbled_netlist_fails(broken):
     with pytest.raises(lean_netlist.NetlistError):
         lean_netlist.lean(broken)
+
+
+def test_merged_devices_take_schematic_names():
+    schematic = """.subckt core rf g n vdd vss
+xsw n g rf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+xa g n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xb g n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends
+"""
+    names = lean_netlist.schematic_names(schematic)
+    text, _, _, _ = lean_netlist.lean(CORE, names)
+    lines = [line for line in text.split("\n") if line[:1] in "Xx"]
+    assert lines[0].startswith("xsw n g rf vss ")
+    # two schematic devices on the same terminals: no name is guessed
+    assert lines[1].startswith("X1 g n vdd vdd ")
