@@ -19,7 +19,7 @@ SIGNOFF ?= signoff
 # process corner to the configuration's corner, whose passives follow the process
 corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,ff_hot))
 
-.PHONY: all tb cal test unit signoff signoff-core signoff-receiver crossings check-args clean
+.PHONY: all tb cal test unit signoff signoff-core signoff-amp signoff-receiver crossings check-args clean
 
 all: cosim
 
@@ -44,18 +44,22 @@ cal: check-args cosim python-deps
 unit: python-deps
 	$(PYTHON) -m pytest -q tests
 
-# the unit tests, the builds, the logic benches and the drawn core's sign-off side by side (a few runs
+# the unit tests, the builds, the logic benches and the drawn blocks' sign-off side by side (a few runs
 # at once), then the receiver's sign-off alone on the machine; each part runs whatever the others give
 test: python-deps
-	$(MAKE) --no-print-directory -k -j3 -Otarget unit cosim logic logic_reset signoff-core; first=$$?; \
+	$(MAKE) --no-print-directory -k -j3 -Otarget unit cosim logic logic_reset signoff-core signoff-amp; first=$$?; \
 	  $(MAKE) --no-print-directory signoff-receiver && exit $$first
 
 # every configuration in signoff/; both run whatever the first gives
 signoff: cosim layout-extract python-deps
-	$(MAKE) --no-print-directory signoff-core; core=$$?; $(MAKE) --no-print-directory signoff-receiver && exit $$core
+	$(MAKE) --no-print-directory signoff-core; core=$$?; $(MAKE) --no-print-directory signoff-amp; amp=$$?; \
+	  $(MAKE) --no-print-directory signoff-receiver && exit $$(( core || amp ))
 
 signoff-core: layout-extract python-deps
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/mixer_core.toml
+
+signoff-amp: layout-extract python-deps
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/bb_amp.toml
 
 signoff-receiver: cosim layout-extract python-deps
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)

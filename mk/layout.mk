@@ -38,5 +38,5 @@ layout: layout-gds
 # pictures for the docs, committed with their generator
 layout-png: layout-gds
 	for block in $(LAYOUT_BLOCKS); do \
-	  $(KLAYOUT) -zz -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -r layout/mixer_core_png.py || exit 1; \
+	  $(KLAYOUT) -zz -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -r layout/png.py || exit 1; \
 	done

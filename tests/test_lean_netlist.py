@@ -63,3 +63,44 @@ xb g n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
     assert lines[0].startswith("xsw n g rf vss ")
     # two schematic devices on the same terminals: no name is guessed
     assert lines[1].startswith("X1 g n vdd vdd ")
+
+
+AMP = """* extracted
+.subckt amp a b t vss
+X0 t a vss vss sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.3 as=0.6 ps=4.3 w=4 l=0.15
+X1 a m1 vss sky130_fd_pr__res_high_po_0p35 l=250
+X2 m2 m1 vss sky130_fd_pr__res_high_po_0p35 l=250
+X3 m2 b vss sky130_fd_pr__res_high_po_0p35 l=250
+X4 vss vss vss sky130_fd_pr__res_high_po_0p35 l=250
+X5 t b sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X6 t b sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+C0 m1 vss 4e-15
+C1 m2 t 2e-15
+C2 m1 m2 1e-15
+C3 t b 5e-15
+.ends amp
+"""
+
+
+def test_resistor_chains_and_mim_units_merge():
+    text, _, _, _ = lean_netlist.lean(AMP)
+    lines = text.split("\n")
+    resistors = [line for line in lines if "res_high_po" in line]
+    # three units in series through m1 and m2 into one; the dummy with both ends on vss goes
+    assert len(resistors) == 1 and " l=750" in resistors[0]
+    assert sorted(resistors[0].split()[1:3]) == ["a", "b"]
+    mims = [line for line in lines if "cap_mim" in line]
+    assert len(mims) == 1 and "m=2 mult=2" in mims[0]
+    caps = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) for line in lines if line.startswith("C")}
+    # a chain node's capacitors split between the chain's ends; one inside the chain goes
+    assert caps[("a", "vss")] == pytest.approx(2e-15) and caps[("b", "vss")] == pytest.approx(2e-15)
+    assert caps[("a", "t")] == pytest.approx(1e-15) and caps[("b", "t")] == pytest.approx(6e-15)
+    assert "m1" not in text and "m2" not in text
+
+
+def test_long_chains_keep_pieces_of_1000_um():
+    units = "\n".join(f"X{k + 10} n{k} n{k + 1} vss sky130_fd_pr__res_high_po_0p35 l=250" for k in range(6))
+    text = AMP.replace("X4 vss vss vss", units + "\nX4 vss vss vss").replace(".subckt amp a b t vss",
+                                                                             ".subckt amp a b t vss n0 n6")
+    pieces = sorted(line for line in lean_netlist.lean(text)[0].split("\n") if " n" in line and "res_" in line)
+    assert [p.split()[-1] for p in pieces] == ["l=1000", "l=500"]
