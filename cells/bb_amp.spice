@@ -19,9 +19,10 @@ xrfb fbn gb vss sky130_fd_pr__res_high_po w=0.35 l=2000
 * INPUT HOLD
 * While hold is high each input is tied to its feedback pin, so the loop stays closed and the inputs move toward the
 * outputs' common mode, which the CMFB holds at vcm. bias_gen's vcm, about 75 kOhm, could not take 4 x 13 pF from vdd.
-* W 0.42 L 1, about 17 kOhm at tt: wider switches lengthened the start from held outputs at the hot corners.
-xholda ga hold fbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdb gb hold fbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 1 L 1, about 7 kOhm at tt. With W 0.42 the drawn amplifier's inputs were still near 1.2 V at the release
+* at ss_cold, and the R_FI loop burst as the pairs turned on (5.2 us); wider switches lengthen the hot starts.
+xholda ga hold fbp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdb gb hold fbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS
 xpbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -17,8 +17,8 @@ SIZES = {
     "xtopb": (40.0, 8, 0.5),
     "xbnsrc": (5.0, 1, 0.5),
     "xbndiode": (2.0, 1, 1.0),
-    "xholda": (0.42, 1, 1.0),
-    "xholdb": (0.42, 1, 1.0),
+    "xholda": (1.0, 1, 1.0),
+    "xholdb": (1.0, 1, 1.0),
 }
 DUMMY = "dummy"
 
@@ -472,7 +472,7 @@ def draw(layout):
     for s, d, g, f in ((-1, "xholda", "ga", "fbp"), (1, "xholdb", "gb", "fbn")):
         x0 = s * HOLD_X - 0.80
         nets = [g, f] if s < 0 else [f, g]
-        h = row(c, x0, yt + HOLD_DY, 0.42, [(d, 1.0)], nets, "nsdm")
+        h = row(c, x0, yt + HOLD_DY, SIZES[d][0], [(d, 1.0)], nets, "nsdm")
         y_g = gate_contacts(c, h, [[0]], 1)
         xg = h["centres"][0]
         strip_line(c, xg, y_g - VIA_TOP, lv["hold"] + VIA_TOP)
@@ -480,7 +480,7 @@ def draw(layout):
         hold_x.append(xg)
         xs_g = h["strips"][0 if s < 0 else 1]
         xs_f = h["strips"][1 if s < 0 else 0]
-        ym = yt + HOLD_DY + 0.21
+        ym = yt + HOLD_DY + SIZES[d][0] / 2
         strip_line(c, xs_g, ym - VIA_TOP, ym + VIA_TOP)
         c.via1(xs_g, ym)
         c.box("met2", min(xs_g, s * (xp + G_X)) - 0.16, ym - 0.15, max(xs_g, s * (xp + G_X)) + 0.16, ym + 0.15)

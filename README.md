@@ -74,10 +74,10 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d
 
 ```
 make tb     # the whole receiver at transistor level, 300 ns of settling and at least 300 ns of whole IF cycles (CORNER=tt TEMP=27 VDD=1.8 IF=10)
-make test   # unit tests, logic tests and signoff/mixer_core.toml side by side, then signoff/robin_quad.toml
+make test   # unit tests, logic tests, signoff/mixer_core.toml and signoff/bb_amp.toml side by side, then signoff/robin_quad.toml
 ```
 
-`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`, klayout.db) and runs `signoff run signoff/mixer_core.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS and the core's own gap row. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model CORNER=tt` checks the model's equations (tests/test_rx_model.py), then makes the block runs, the fit and the model's 16 codes at that corner through `signoff sim ... if_sweep`. `make sweep` runs if_sweep at the three corners with a 1 GHz and then a 0.8 GHz LO and writes `doc/if_sweep.md`, `doc/if_sweep.png` and the model's data in `doc/data`, recording a failed run too. `make logic_flow` runs the stock OpenROAD flow on cal_sar and prints its violations and slacks. `make docs RUN=build/signoff/robin_quad RUN_LABEL="..."` rewrites the results tables of README and datasheet from that signoff run and draws the plots from `doc/data`; `make docs-data` reruns the transistor runs behind them (passband at codes 0, 7 and 15 at tt and codes 0 and 15 at ss_cold and ff_hot, the calibration trace). `make tb`, `make test` and `make docs` install numpy, pytest and matplotlib where they are missing.
+`make tb CORNER=ss TEMP=-40 VDD=1.71 IF=10` runs the calibration at that corner, then the whole receiver with a 50 ohm port, a tone at LO + IF and the trim code held by the logic, and prints gain, sideband suppression, S11, power and the trim code. CORNER is the process (tt, ss or ff, with the passives of the matching corner of the configuration), VDD must lie in 1.71 to 1.89 V, TEMP in -40 to 85 C, and IF must be one of the 16 settings. `make cal CORNER=ff` runs the replica, comparator and logic through d_cosim and Verilator and prints the trim code, the time-constant error before and after calibration and the settling time. `make layout` draws the mixer core (`layout/mixer_core.py`) and the baseband amplifier (`layout/bb_amp.py` with its four regions), both with klayout.db, and runs `signoff run signoff/mixer_core.toml` and `signoff run signoff/bb_amp.toml`: Magic DRC, the kit's KLayout DRC, capacitance-only extraction, netgen LVS, each block's own row (the core's gap, the amplifier's loop margin alone) and each block's planted layout slip. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. `make model CORNER=tt` checks the model's equations (tests/test_rx_model.py), then makes the block runs, the fit and the model's 16 codes at that corner through `signoff sim ... if_sweep`. `make sweep` runs if_sweep at the three corners with a 1 GHz and then a 0.8 GHz LO and writes `doc/if_sweep.md`, `doc/if_sweep.png` and the model's data in `doc/data`, recording a failed run too. `make logic_flow` runs the stock OpenROAD flow on cal_sar and prints its violations and slacks. `make docs RUN=build/signoff/robin_quad RUN_LABEL="..."` rewrites the results tables of README and datasheet from that signoff run and draws the plots from `doc/data`; `make docs-data` reruns the transistor runs behind them (passband at codes 0, 7 and 15 at tt and codes 0 and 15 at ss_cold and ff_hot, the calibration trace). `make tb`, `make test` and `make docs` install numpy, pytest and matplotlib where they are missing.
 
 ## Ports
 
@@ -103,13 +103,13 @@ cal_sar (`rtl/cal_sar.sv`) takes clk (32 MHz), rst_n, trim_load, trim_in[4:0] an
 | Folder | Contents |
 |---|---|
 | cells | one block a file in hand-written SPICE, with robin_quad.spice as the top level and baseband.spice as the baseband in place |
-| layout | the drawn mixer core and its picture |
+| layout | the drawn mixer core and baseband amplifier, and the script for their pictures |
 | crossings | the configuration of the crossing corners for `make crossings` |
 | rtl, mk | the calibration logic, its d_cosim build and the make fragments |
 | model | the real-number SystemVerilog model (rx_model.sv), its fit and runner, and the replica model of the logic bench |
 | flow | the stock OpenROAD flow on cal_sar (sky130hd, slow and fast corners, 5% derate) |
 | benches | ngspice decks and the command benches (rx, blocker, cal, tb, passband, if_sweep, model_gain and the model's block runs) |
-| tools | the projection routine if_project.py, the crossing and sweep tables, the results-table generator, the plots, the extraction's finger merge and small helpers |
+| tools | the projection routine if_project.py, the crossing and sweep tables, the results-table generator, the plots, the extraction's merge of fingers, resistor units and MIM units, and small helpers |
 | tests | unit tests of the routines, logic benches |
-| signoff | the sign-off configurations (receiver and drawn core), the copy of the locked limits and the list of open items |
+| signoff | the sign-off configurations (receiver, drawn core and drawn amplifier), the copy of the locked limits and the list of open items |
 | doc | datasheet, design notes, the design review table, the IF sweep's table, small PNG plots and the data behind them (doc/data, each file naming its generator and run) |

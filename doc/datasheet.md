@@ -177,7 +177,11 @@ NF estimate: 24.6 dB against the 6 dB stretch limit. The amplifiers give 99.4% o
 
 ![Mixer core layout](mixer_core_layout.png)
 
-The drawn mixer core, four LO buffer channels around the switch quad, 45.15 x 50.15 um, drawn by `make layout-png` (`layout/mixer_core_png.py`) and committed with 16b6844.
+The drawn mixer core, four LO buffer channels around the switch quad, 45.15 x 50.15 um (2264.3 um^2), drawn by `make layout-png` (`layout/png.py`) and committed with 16b6844.
+
+![Baseband amplifier layout](bb_amp_layout.png)
+
+The drawn baseband amplifier, 330.0 x 281.95 um (93043.5 um^2, one of the two in the receiver), drawn by `make layout-png` on b13c21f: from the top the capacitor arrays, the output stages and CMFB, the input stage and the resistor rows, with the routing channels between them and the pins on the bottom edge (design notes, section Baseband amplifier layout).
 
 ## Model
 

@@ -297,6 +297,108 @@ The extracted gaps span 15.9 to 31.2 ps, 3.7 ps wider than on the schematic, and
 
 The receiver benches simulate this extraction. Magic writes each finger as its own device (228 in all), which cost 22% more CPU in a 100 ns receiver run (73 s against 60 s on the schematic, the three decks run side by side). `tools/lean_netlist.py` merges the parallel fingers of each device back into one multi-finger device with the summed junctions and drops the shorted dummies (68 devices, every capacitor kept). The same run on the merged netlist took 61 s. The models configuration points its extracted key at that netlist (`make layout-extract`).
 
+## Baseband amplifier layout
+
+`layout/bb_amp.py` draws bb_amp with klayout.db as four regions stacked with a routing channel between each pair, and writes one flat cell. Each region is a short script of its own that draws one flat cell with met2 port pads on the edge that faces its channel and no met3, so the top's wires pass over it. The a side (ga, fbp, d1, gdn, pgn, za, outn) is the left half of every region and the b side its mirror image.
+
+| Region | Script | Size (um) | Holds | Matching |
+|---|---|---|---|---|
+| capacitors | layout/bb_amp_caps.py | 312.6 x 99.4 | every MIM | on each side one ga plate with a 4 x 4 array of 21.4 um units: 14 C_in, the C_f unit in the bottom row among them, and the 10 um fifteenth part in one slot; C_ab (3 units) and C_drv (2 units) in columns with their tops joined, the Miller capacitor above C_drv and a C_cmc unit above C_ab; at the centre the C_cm pair on one cm1 plate between the two C_s pieces |
+| output | layout/bb_amp_output.py | 86.90 x 26.85 | output stages, CMFB amplifier, nbias | the n side drawn once and mirrored; the CMFB pair as dummy, s s, r r r r, s s, dummy in its own n-well tied to cmt; the CMFB diode and mirror as A B, nbias diode, B A |
+| input | layout/bb_amp_input.py | 137.17 x 29.40 | input pair, tail, fold sinks and cascodes, top sources, bias, hold switches | the pair as 160 fingers of 10 um in units of two, ABBA x 20, both centroids on the centre line, two dummies on tail at each end, its own n-well with a tail n-tap ring inside a vss p-tap ring; the sinks interleaved abba in one NMOS row with the cascodes mirrored at its ends; the top sources in two mirrored PMOS rows beside the tail fingers |
+| resistors | layout/bb_amp_res.py | 265.16 x 70.10 | every res_high_po | 115 units of 0.35 x 250 um (108 and 7 dummies on vss) at a 0.56 um pitch under one rpm, each pair's units interleaved a b b a in its own group (R_f, R_dc, the mirror bias, class AB, the first-stage sense), the chains snaking so that both ends sit at one side; a short row with R_z, R_s, R_cmc, R_s, R_z mirrored |
+
+The channels carry met2 lanes, one a net with the a and b partners on one lane, and met3 stubs from each pad to its lane. The inputs and the supplies have met3 spines at the block's edges. Every other net has its spine at the free x nearest the middle of its ports, over the transistor and resistor regions, with the b net's spine at the mirror of its partner's and 2 um between spines. In every channel ga and gb have only their input and a quiet net (cm1) beside them. The pins are labelled on met3 at the bottom edge, which the banks will meet: inp, vss and vdd at the left corner, inn at the right, and fbp, outn, vcm, ibias, hold, outp and fbn near the centre.
+
+![Baseband amplifier layout](bb_amp_layout.png)
+
+The amplifier is 330.0 x 281.95 um (bb_amp.area_um2 = 93043.5), 41 times the mixer core. The capacitor and resistor regions take 53% of it, the transistor regions 7%, and the channels and spines the rest. `make layout` draws both blocks and runs `signoff run signoff/bb_amp.toml` (kind analog): Magic's full DRC and the kit's KLayout deck, netgen LVS, capacitance-only extraction (bb_amp.wiring_fF = 4407.4), the row amp_alone_pm on the amplifier alone and the planted slip cf_bridged, a patch that gives each C_f unit the vertical bridge of the C_in units beside it, so that fbp joins inp, and which LVS catches. SIGNOFF PASS on b13c21f (working tree).
+
+### Extraction
+
+Capacitance of the key nets, summed over the capacitors of `build/extracted/bb_amp.spice` on b13c21f (714 capacitors):
+
+| Net | a side (fF) | b side (fF) | Of which |
+|---|---|---|---|
+| ga, gb | 892.3 | 909.5 | 592.5 to the input, 46.7 to fbp (with C_f's own 4.4%), 144.3 to vss |
+| inp, inn | 631.6 | 631.6 | |
+| d1, d2 | 322.3 | 321.4 | 130.6 to pgn and 93.3 to gdn beside C_ab and C_drv |
+| fa, fb | 219.7 | 225.3 | the pair's drain strips beside its sources |
+| gdn, gdp | 157.2 | 157.3 | |
+| pgn, pgp | 212.8 | 213.1 | |
+| outn, outp | 111.7 | 112.9 | |
+| fbp, fbn | 106.5 | 106.4 | |
+| za, zb | 45.7 | 45.7 | |
+| tail | 496.2 | | the pair's sources beside its drains and the ring |
+| cms, cmfb, cmz | 42.4, 44.0, 163.0 | | |
+
+Magic puts about 4.5% of a MIM unit beside it as a capacitor between its plates: 9.48 fF beside 200 fF for a 10 um unit drawn by Magic's own generator (signoff extract on a scratch cell). Whether the kit's MIM model, which has its own perimeter term, already holds that share was not settled. C_in and C_f carry it alike, so the closed-loop gain barely moves.
+
+The receiver benches simulate `build/extracted/bb_amp_lean.spice` (make layout-extract). Besides merging parallel fingers, tools/lean_netlist.py names each merged MOS after the schematic device with the same terminals, so that probes such as amp_loop's tail headroom reach it, merges MIM units on the same two nets into one instance with m and mult (as the schematic writes them), and joins resistor units in series into pieces of at most 1000 um, with the capacitors of the nodes inside a piece split between its ends. The kit's res_high_po puts half of an instance's poly capacitance at each end: merged into whole resistors, R_dc's 8000 um put half of its poly on d1, and the loop margin at ff_hot fell from 54.97 to 52.26 deg and the gain error rose from 1.05 to 1.90%; pieces of 1000 um, the schematic's R_dc legs, give 54.01 deg and 1.00%. Magic gives a shorted dummy finger the whole diffusion of its net, which the other fingers already carry (a tail dummy had as = 279 um^2), so the dummies are dropped with their junctions. rx at tt took 849 CPU s for its two transients with every unit kept (inside a whole signoff run, eight runs at once), 653 s with whole resistors (alone) and 726 s with pieces (beside one amp_loop run); the loads differ, so these are not a measured saving.
+
+### Amplifier alone
+
+Bench amp_alone (signoff/bb_amp.toml) holds bb_amp alone: 40 uA into ibias and vcm at vdd/4, the bias generator's values at tt, 60 ohm from each input to a source at vdd/4, and at each feedback pin 480 ohm to vdd/4 (the banks at code 15) and 4 pF (the R_FI leads at a corner), with Tian's probe between each output and its feedback pin.
+
+| Figure | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pm_deg | schematic | 86.04 | 90.02 | 81.44 |
+| | first wiring | 84.66 | 87.77 | 81.00 |
+| | as drawn | 84.03 | 87.54 | 80.15 |
+| cmfb_pm_deg | schematic | 89.84 | 94.32 | 87.06 |
+| | first wiring | 69.41 | 78.24 | 62.94 |
+| | as drawn | 84.57 | 88.19 | 83.03 |
+| closed-loop gain at 1 MHz | schematic | 13.929 | 14.001 | 13.833 |
+| | first wiring | 13.685 | 13.815 | 13.523 |
+| | as drawn | 14.059 | 14.149 | 13.941 |
+
+Schematic: `signoff sim signoff/bb_amp.toml amp_alone --schematic` on feeae10's parent; first wiring: `signoff run signoff/bb_amp.toml` on a working tree before feeae10, every unit kept; as drawn: the same on b13c21f. The first wiring ran every spine at the block's edges with the a side's nets in one order beside each other, so fbp ran beside ga in every channel and zone: fbp to ga was 68.2 fF, 28 fF of it wiring, and the common nets ran out to the left edge and back (cms 91.4 fF). The gain as drawn is 0.9% above the schematic's, while the plates' ratio, with the extracted capacitance, is 0.5% below it; the difference was not traced.
+
+### In place, before and after
+
+amp_loop on the receiver's baseband, before on the schematic (CI of 92d56d8, and `signoff sim crossings/robin_quad_crossings.toml amp_loop --samples 5` on c5b4f86 for the sampled cases) and after on the drawn amplifier (the same commands on b13c21f):
+
+| Figure | before | after |
+|---|---|---|
+| pm_deg, ff_hot, nominal | 55.853 | 54.012 |
+| pm_deg, ff_hot, five samples | 54.678 to 56.398 | 52.836 to 54.501 |
+| pm_deg, ff at -40 C, five samples (row amp_stability_mismatch) | 53.93 | 51.989 |
+| pm_deg, ss, 1.71 V, -40 C, low passives, nominal | 54.336 | 52.700 |
+| pm_deg, the same, five samples | 52.376 to 55.142 | 50.693 to 53.557 |
+| cmfb_pm_deg, ff_hot / cold crossing | 67.52 / 68.113 | 61.955 / 62.507 |
+| gain_error_pct, ff_hot / cold crossing | 1.4409 / 1.1938 | 1.0013 / 0.87857 |
+
+The first wiring gave 52.38 deg at ff_hot and 49.79 deg in the worst sample at ff, -40 C, which misses the row. Leaving out each group of nets' extracted capacitors in turn (amp_loop at ff_hot, nominal, first wiring, every resistor unit kept) showed where it went:
+
+| Capacitors left out | pm_deg | cmfb_pm_deg | gain_error_pct |
+|---|---|---|---|
+| none | 52.38 | 62.01 | 0.92 |
+| fa, fb | 54.41 | 62.06 | 0.93 |
+| d1, d2 | 58.74 | 59.08 | 0.92 |
+| ga, gb, inp, inn, fbp, fbn | 58.46 | 61.14 | 1.62 |
+| gdn, gdp, pgn, pgp | 49.57 | 60.94 | 0.97 |
+| outn, outp, za, zb | 47.25 | 62.23 | 0.95 |
+| tail | 52.97 | 62.62 | 0.92 |
+
+d1's wiring and the coupling of fbp to ga cost most; the coupling across C_ab, C_drv and the Miller capacitor helps. Spines near the ports cut d1 from 358.5 to 322.3 fF and fbp to ga from 68.2 to 46.7 fF. The margin at the cold crossing with samples holds by 0.69 deg.
+
+### Held start on the drawn amplifier
+
+In the signoff run of b13c21f (make signoff-receiver on the working machine, 1940 s) bias_startup_cases missed: 5.234 us at ss_cold from outputs held at vdd (2.66 us at worst on the schematic, CI of 92d56d8). With the hold switches at W 0.42 the inputs were still near 1.23 V when the hold fell at 95 ns, and as the pairs turned on the outputs burst differentially (0.615 and 0.215 V at 2 us, 1.056 and 0.029 V at 4 us) before settling; the schematic settled in 0.071 us. Leaving out the capacitors of ga, gb, inp, inn, fbp and fbn together gave 0.105 us, and no single pair of them did it. Switches of W 1 (about 7 kOhm at tt) let the inputs follow the outputs during the hold (sim startup with W 0.42, 1, 2 and 4 on the drawn amplifier):
+
+| Hold W (um) | ss_cold | ff_hot | tt | ss 85 C high | ff 1.89 V 85 C high | ss -40 C low | ff 1.71 V 85 C low |
+|---|---|---|---|---|---|---|---|
+| 0.42 | 5.234 | 2.028 | 1.381 | 0.481 | 3.577 | 3.794 | 1.908 |
+| 1 | 0.450 | 2.236 | 1.873 | 3.404 | 3.844 | 0.286 | 2.127 |
+| 2 | 0.787 | 2.396 | 2.128 | | | | |
+| 4 | 0.898 | 2.457 | 2.195 | | | | |
+
+Each figure is the longer of the 1 us and 1 ms ramps with held outputs, in us; the crossings from crossings/robin_quad_crossings.toml. W 1 is drawn.
+
+### Model on the drawn amplifier
+
+The model's fit stops at tt and ss_cold on the drawn amplifier: amp_fit_error_deg is 0.1219 at tt and 0.1514 at ss_cold against its 0.1 deg bound (0.0942 at ff_hot). The error runs from +0.12 deg below each code's IF to -0.08 deg above it, the shape of a curvature that one pole and one high-pass with a single w_hp for all codes cannot follow. It comes with R_f in two pieces: with R_f in one piece, as the schematic writes it, the fit holds (0.0305 deg at tt, 0.0733 at ss_cold) but the bandwidth reads 10.82% at tt (4.459 to 5.090 MHz) and 20.12% at ss_cold (3.994 to 4.834 MHz), against 7.74% at ff_hot with two pieces. R_f's poly, distributed along 2 MOhm, has a corner of a few MHz, inside the band; the pieces are closer to the drawn line than one device. A w_hp fitted at each code does not help, since the high-pass has too little phase at the upper codes to fit (the fit's own check raises there). The rows if_accuracy, if_bandwidth, model_agreement, model_image_agreement and the 0.8 GHz rows are in signoff/pending, with the planted fault rfi_half_bit, whose row gives no value without it. What it needs: a line for R_f in the model's amplifier, and the R_FI lead re-tuned against the drawn amplifier's lag. Not attempted this issue.
+
 ## Baseband amplifier and bias
 
 bb_amp is a fully differential two-stage OTA with its capacitive gain network inside the cell: C_in = 14 CU from each input pin, C_f = 1 CU from each feedback pin, and about 3 MOhm of res_high_po across each C_f (corner near 57 kHz). In the top level fbp and fbn are wired to outp and outn. C_f, the DC resistor and the CMFB sense all sit on the feedback pins, so a probe between outp and fbp breaks every loop at once.
@@ -828,6 +930,11 @@ KLU stopped none of the transients of the fourth cut that were looked for: none 
 | cal_replica | vth dipped 9 mV at each strobe | 8 CU on a 47.7 kOhm divider | 32 CU on vth, divider units of two parallel RU |
 | strongarm | offset sigma 2.5 mV | 16 um^2 input devices | 128 um^2 a side, sigma 0.67 to 1.23 mV |
 | noise bench | no figure | each ngspice noise run opens a plot of its own, so the first result was lost | carry the first result in a variable |
+| bb_amp layout | loop margin 49.79 deg in a sample at ff, -40 C, and the gain 2.2% low at ff_hot alone | every spine at the block's edges: fbp beside ga in every channel (28 fF more across C_f), d1 out to the left edge and back | spines near their ports, b mirrored, ga beside only its input and cm1: 51.99 deg |
+| bb_amp layout | CMFB margin alone 62.9 deg against 87.1 on the schematic at ff_hot | the common nets, cms among them, ran out to the left edge and back | the common nets' spines near their ports: 83.0 deg |
+| lean netlist | loop margin 52.26 deg and gain error 1.90% at ff_hot | resistor units merged into whole resistors put half of R_dc's poly on d1 | pieces of at most 1000 um, the schematic's R_dc legs: 54.01 deg and 1.00% |
+| bb_amp layout | start from held outputs 5.23 us at ss_cold against the 5 us row | the drawn inputs' capacitance kept them near 1.2 V when the 95 ns hold fell, and the R_FI loop burst as the pairs turned on | hold switches of W 1 in place of 0.42: 0.45 us, 3.84 us at worst at the crossings |
+| model fit | the sweep stops at tt and ss_cold on the drawn amplifier | the one-pole, one-high-pass amplifier form misses R_f drawn as a line (0.12 and 0.15 deg against 0.1) | open, in signoff/pending |
 | rx bench | S11 -6.8 dB at ss_cold | the node's real part falls at ss_cold with high resistors, the amplifier's larger lag and a higher R_sw | fixed R_FR from 7.23 to 3.97 kOhm (section S11 and image rejection) |
 | rx bench | output common mode drifted from 0.546 to 0.626 V through the measurement window | every LO phase started low, so no switch conducted in the operating point, rf_in floated behind the 1 nF DC block, and the block recharged through the nodes for about 600 ns | phase 0 is centred on t = 0, so switch 0 conducts in the operating point. The common mode is then flat at 0.597 V from the start, and at tt gain moved from 27.63 to 27.43 dB and S11 from -12.3 to -11.7 dB |
 | rx bench | two runs stopped with "time is not increasing" | wrdata printed 9 digits, and ngspice took steps finer than that near 700 ns | 15 digits, and the reader keeps the last row of a repeated printed time while still failing on time that goes backwards |
@@ -861,6 +968,11 @@ KLU stopped none of the transients of the fourth cut that were looked for: none 
 
 ## Open
 
+- The drawn amplifier's cold crossing (ss, 1.71 V, -40 C, low passives) keeps 50.69 deg in the worst of five samples, 0.69 deg over the specification's 50 deg, and no row runs it (section Baseband amplifier layout).
+- Dummies missing in the drawn amplifier: the output drivers have a vss dummy at their source end only (25 fingers leave an outn strip at the other end); the CMFB diode and mirror, the nbias devices, the top sources and pbias have none of their own; the fold sinks' centroids are 0.043 um apart and the cascodes are mirrored, not interleaved.
+- The baseband's estimated wire loads between blocks (300 fF on each node, 150 fF on each output, 100 fF on each inverted code line) stay until the baseband is drawn; the amplifier's own wiring is in its extraction.
+- Magic's 4.5% between a MIM's plates beside the device may double the kit model's perimeter term; not settled. The drawn amplifier's closed-loop gain alone is 0.9% above the schematic's, which the extracted plates do not explain; not traced.
+- The amplifier's channels and spines take about 40% of its 93,044 um^2.
 - The start from held outputs takes 4.92 us at ss, 1.71 V, 85 C with high passives (0.08 us under the row's 5 us) and 4.44 us at ff, 1.89 V, 85 C with high passives, since the input hold (section Baseband amplifier, Input hold); make crossings on 3367259. No row runs the hot crossings.
 - The receiver runs at the crossings outside CI only (make crossings, doc/crossings.md): on the fourth cut image rejection is 16.91 dB at worst (ff, 1.89 V, 85 C, high passives, sample 3) and S11 -9.95 dB at worst (ss, 1.71 V, 85 C, high passives, sample 1). The blocker bench runs only in CI at tt.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
