@@ -397,3 +397,16 @@ the schematics unless the row says otherwise.
        in signoff/pending.
      - Clean-clone CI time in the design notes, section Simulation cost;
        tests/test_rx_model.py for the two builds of the model.
+   * - 39
+     - The amplifier was simulated from its schematic with no drawn
+       capacitance, 3.4 deg over its loop row at ff_hot.
+     - serious
+     - bb_amp drawn (layout/bb_amp.py and four regions), its own
+       configuration with the amplifier alone and a planted slip; every
+       receiver bench on its extraction. Spines near their ports after the
+       first wiring missed the loop row in a sample (49.79 deg); hold
+       switches of W 1 after the held start missed at ss_cold (5.23 us).
+       The model's fit misses the drawn R_f at tt and ss_cold, and its rows
+       are in signoff/pending.
+     - signoff/bb_amp.toml; the design notes, section Baseband amplifier
+       layout, with before and after in place.
