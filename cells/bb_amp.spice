@@ -92,12 +92,13 @@ xcabn d1 pgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=3 mult=3
 xcabp d2 pgp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=3 mult=3
 
 * MILLER COMPENSATION
-* 0.22 pF keeps 50 deg with mismatch at ss, 1.71 V, -40 C, low passives (0.20 pF: 49.8 deg)
-* 4 kOhm in series, zero near 200 MHz
+* 0.24 pF keeps 50 deg with mismatch at ss, 1.71 V, -40 C, low passives with the drawn amplifier
+* and the 0.29 pF R_FI leads (0.22 pF: 49.8 deg)
+* 4 kOhm in series, zero near 200 MHz; 3 and 5 kOhm both give less margin there
 xrza d1 za vss sky130_fd_pr__res_high_po w=1.41 l=16
 xrzb d2 zb vss sky130_fd_pr__res_high_po w=1.41 l=16
-xcca za outn sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 ; 0.22 pF
-xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+xcca za outn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 ; 0.24 pF
+xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 
 * COMMON-MODE FEEDBACK
 * sense at the feedback pins, so the probe bench sees the whole loop

@@ -406,7 +406,10 @@ the schematics unless the row says otherwise.
        receiver bench on its extraction. Spines near their ports after the
        first wiring missed the loop row in a sample (49.79 deg); hold
        switches of W 1 after the held start missed at ss_cold (5.23 us).
-       The model's fit misses the drawn R_f at tt and ss_cold, and its rows
-       are in signoff/pending.
+       The model's amplifier carries R_f's line (a pole on the high-pass,
+       fitted with w_hp over every code), and the R_FI lead went from 0.23
+       to 0.29 pF with the Miller capacitor from 0.22 to 0.24 pF against
+       the drawn amplifier's lower closed-loop pole.
      - signoff/bb_amp.toml; the design notes, section Baseband amplifier
-       layout, with before and after in place.
+       layout, with before and after in place and the attempts on the
+       model; tests/test_fit.py and tests/test_rx_model.py for the line.

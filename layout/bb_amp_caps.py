@@ -26,7 +26,7 @@ C_IN_ROWS = [
 ]
 C_AB = 22.2
 C_CMC = 24.4
-C_CC = 10.35
+C_CC = 10.8
 C_CM = 6.9
 C_S = 5.0
 C_IN15 = 10.0

@@ -26,6 +26,15 @@ SWITCH_PEAK_OVER_BENCH = (0.9, 1.3)
 # dead time: no switch conducts more than this share of the bench's on-conductance
 DEAD_LEVEL = 0.1
 
+# SEARCH FOR R_f'S LINE
+# w_l from a fifth of the lowest row's frequency to far above the highest, where the line leaves no trace;
+# w_hp within a factor of 3 of high_pass's start. Grids by count, then golden sections to 1e-9 of the span
+W_L_RANGE = (2 * math.pi * 0.1e6, 2 * math.pi * 10e9)
+W_L_GRID = 41
+HP_SEARCH_SPAN = math.log(3)
+HP_GRID = 25
+LINE_SEARCH_STEPS = 35
+
 
 class FitError(ValueError):
     pass
@@ -41,7 +50,7 @@ def high_pass(rows):
 
     1/A = c0 + j (w c1 - c2 / w) with c0 = (1 + w_hp / w_p) / a_0, c1 = 1 / (a_0 w_p) and
     c2 = w_hp / a_0: c0 is the mean real part, c1 and c2 a least-squares line in the imaginary part.
-    The pole is R_f across C_f, the same at every code.
+    The start of the search in line_fit, which adds R_f's line.
     """
     omegas = np.array([2 * math.pi * row["freq"] for row in rows])
     inverse = np.array([1 / amplifier(row) for row in rows])
@@ -54,10 +63,15 @@ def high_pass(rows):
     return a_0 * c2
 
 
-def low_pass(rows, w_hp):
-    """a_0 and w_p at one code, with w_hp known: 1 / (A (1 + w_hp / s)) = 1 / a_0 + s / (a_0 w_p)."""
+def feedback(s, w_hp, w_l):
+    """1 + w_hp / (s (1 + s / w_l)): C_f with R_f across it over C_f, R_f's current through its line's pole."""
+    return 1 + w_hp / (s * (1 + s / w_l))
+
+
+def low_pass(rows, w_hp, w_l):
+    """a_0 and w_p at one code, with w_hp and w_l known: 1 / (A feedback) = 1 / a_0 + s / (a_0 w_p)."""
     omegas = np.array([2 * math.pi * row["freq"] for row in rows])
-    inverse = np.array([1 / (amplifier(row) * (1 + w_hp / (1j * w))) for row, w in zip(rows, omegas)])
+    inverse = np.array([1 / (amplifier(row) * feedback(1j * w, w_hp, w_l)) for row, w in zip(rows, omegas)])
     a_0 = 1 / float(np.mean(inverse.real))
     slope = float(np.dot(omegas, inverse.imag) / np.dot(omegas, omegas))
     if slope <= 0:
@@ -65,9 +79,67 @@ def low_pass(rows, w_hp):
     return a_0, 1 / (a_0 * slope)
 
 
-def band_pass_gain(a_0, w_p, w_hp, freq):
+def band_pass_gain(a_0, w_p, w_hp, w_l, freq):
     s = 2j * math.pi * freq
-    return a_0 * (s / (s + w_hp)) / (1 + s / w_p)
+    return a_0 / feedback(s, w_hp, w_l) / (1 + s / w_p)
+
+
+def amp_residual(amp, w_hp, w_l):
+    """Sum over every code's rows of the squared errors in gain and phase, each over its check's bound,
+    a_0 and w_p fitted at each code; infinite where a code shows no lag."""
+    total = 0.0
+    for code in CODES:
+        rows = amp[str(code)]
+        try:
+            a_0, w_p = low_pass(rows, w_hp, w_l)
+        except FitError:
+            return math.inf
+        for row in rows:
+            error = cmath.log(band_pass_gain(a_0, w_p, w_hp, w_l, row["freq"]) / amplifier(row))
+            total += (20 / math.log(10) * error.real / AMP_FIT_ERROR_DB) ** 2
+            total += (math.degrees(error.imag) / AMP_FIT_ERROR_DEG) ** 2
+    return total
+
+
+def least(function, low, high, points):
+    """x in [low, high] where function is least: the best of a grid, then golden sections beside it."""
+    grid = np.linspace(low, high, points)
+    values = [function(x) for x in grid]
+    best = int(np.argmin(values))
+    a, b = grid[max(best - 1, 0)], grid[min(best + 1, points - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = function(c), function(d)
+    for _ in range(LINE_SEARCH_STEPS):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = function(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = function(d)
+    return (a + b) / 2
+
+
+def line_fit(amp):
+    """w_hp and w_l for every code at once, searched in their logarithms from high_pass's w_hp.
+
+    The drawn R_f is a poly line of about 2 MOhm whose capacitance to the substrate turns its current by up to
+    45 degrees within the band (design notes, section Model, the drawn amplifier). Where the rows show no
+    line, w_l comes out at the top of its range and the form is high_pass's.
+    """
+    start = math.log(high_pass(amp["0"]))
+
+    def best_hp(log_w_l):
+        return least(lambda x: amp_residual(amp, math.exp(x), math.exp(log_w_l)),
+                     start - HP_SEARCH_SPAN, start + HP_SEARCH_SPAN, HP_GRID)
+
+    log_w_l = least(lambda y: amp_residual(amp, math.exp(best_hp(y)), math.exp(y)),
+                    math.log(W_L_RANGE[0]), math.log(W_L_RANGE[1]), W_L_GRID)
+    if log_w_l < math.log(W_L_RANGE[0]) + 0.5:
+        raise FitError(f"R_f's line pole {math.exp(log_w_l):.4g} rad/s at the low end of the search")
+    return math.exp(best_hp(log_w_l)), math.exp(log_w_l)
 
 
 def switch_timing(profile, period):
@@ -121,8 +193,9 @@ def fit(blocks):
         ("f_lo", -1): blocks["lo_freq"],
     }
     c_codes, real_residual, pole_error_db, pole_error_deg = [], [], [], []
-    w_hp = high_pass(blocks["amp"]["0"])
+    w_hp, w_l = line_fit(blocks["amp"])
     params[("w_hp", -1)] = w_hp
+    params[("w_l", -1)] = w_l
     for code in CODES:
         # keys are strings, as JSON keeps them
         rows = blocks["amp"][str(code)]
@@ -131,7 +204,7 @@ def fit(blocks):
         g_fi, g_fr = blocks["g_fi"][str(code)], blocks["g_fr"][str(code)]
         c_fi, c_fr = blocks["c_fi"][str(code)], blocks["c_fr"][str(code)]
         gain = amplifier(centre)
-        a_0, w_p = low_pass(rows, w_hp)
+        a_0, w_p = low_pass(rows, w_hp, w_l)
         params[("g_fi", code)] = g_fi
         params[("g_fr", code)] = g_fr
         params[("c_fi", code)] = c_fi
@@ -151,7 +224,7 @@ def fit(blocks):
         # BAND-PASS FIT at the IF and either side
         for row in rows:
             measured = amplifier(row)
-            modelled = band_pass_gain(a_0, w_p, w_hp, row["freq"])
+            modelled = band_pass_gain(a_0, w_p, w_hp, w_l, row["freq"])
             pole_error_db.append(20 * math.log10(abs(modelled) / abs(measured)))
             pole_error_deg.append(math.degrees(cmath.phase(modelled / measured)))
 

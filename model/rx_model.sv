@@ -26,6 +26,7 @@ module rx_model;
   real a_0;   // amplifier's closed-loop gain, one-pole fit through its gain and phase at the code's IF
   real w_p;   // its low-pass pole
   real w_hp;  // its high-pass pole, from R_f across C_f
+  real w_l;   // pole of R_f's current along its poly line
   real f_lo;
 
   // STIMULUS
@@ -46,6 +47,7 @@ module rx_model;
   real u_i = 0.0, u_q = 0.0;  // amplifiers' low-pass part
   real dy_i = 0.0, dy_q = 0.0;  // amplifiers' change over the last step, for the banks' capacitance
   real l_i = 0.0, l_q = 0.0;  // and what their high-pass takes away
+  real z_i = 0.0, z_q = 0.0;  // R_f's current over G_f y, through the line's pole
   real h;
   longint n = 0;
 
@@ -82,7 +84,7 @@ module rx_model;
     int fd, code, found;
     string line, name;
     real value;
-    bit [14:0] seen = '0;
+    bit [15:0] seen = '0;
     int switch_index;
     int profile_seen = 0;
     fd = open_or_die(params_file, "r");
@@ -115,6 +117,7 @@ module rx_model;
       else if (name == "c_fi") begin c_fi = value; seen[12] = 1; end
       else if (name == "r_bond") begin r_bond = value; seen[13] = 1; end
       else if (name == "l_bond") begin l_bond = value; seen[14] = 1; end
+      else if (name == "w_l") begin w_l = value; seen[15] = 1; end
       else $fatal(1, "rx_model: unknown parameter %s in %s", name, params_file);
     end
     $fclose(fd);
@@ -186,7 +189,7 @@ module rx_model;
 
   // ONE STEP
   task automatic step;
-    real t, v_oc, g_all, g_sum, v_inf, i_inf, di, tau, decay, share, to, pole, low;
+    real t, v_oc, g_all, g_sum, v_inf, i_inf, di, tau, decay, share, to, pole, line;
     real g[4], dv[4], dq[4];
     int bin;
 
@@ -247,18 +250,23 @@ module rx_model;
     for (int k = 0; k < 4; k++) v[k] += (dv[k] * h + dq[k]) / (c_t + c_fr + c_fi);
 
     // AMPLIFIERS
-    // y = -a_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p), each pole exact over the step
+    // y = -a_0 (v_p - v_n) / (1 + w_hp / (s (1 + s / w_l))) / (1 + s / w_p): u the low-pass, y = u - l,
+    // dl/dt = w_hp z and dz/dt = w_l (y - z); the poles exact over the step, l by the trapezoid
     pole = $exp(-w_p * h);
-    low = $exp(-w_hp * h);
+    line = $exp(-w_l * h);
     dy_i = y_i;
     dy_q = y_q;
     to = -a_0 * (v[0] - v[2]);
     u_i = to + (u_i - to) * pole;
-    l_i = u_i + (l_i - u_i) * low;
+    to = z_i;
+    z_i = (u_i - l_i) + (z_i - (u_i - l_i)) * line;
+    l_i += w_hp * h * (to + z_i) / 2;
     y_i = u_i - l_i;
     to = -a_0 * (v[1] - v[3]);
     u_q = to + (u_q - to) * pole;
-    l_q = u_q + (l_q - u_q) * low;
+    to = z_q;
+    z_q = (u_q - l_q) + (z_q - (u_q - l_q)) * line;
+    l_q += w_hp * h * (to + z_q) / 2;
     y_q = u_q - l_q;
     dy_i = y_i - dy_i;
     dy_q = y_q - dy_q;

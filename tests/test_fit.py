@@ -16,6 +16,8 @@ R_SW = 12.5
 C_IN_PLACE = 490e-12
 C_NODE_CORE = 80e-15
 W_HP = 2 * math.pi * 85e3
+# R_f's line, near the drawn amplifier's at tt
+W_L = 2 * math.pi * 6.5e6
 BIN = 1 / (64 * F_LO)
 
 
@@ -60,14 +62,14 @@ def profile_of(k):
     return values
 
 
-def blocks_of():
+def blocks_of(w_l=W_L):
     """Block data as model_blocks.run_all writes it, made from the known values."""
     amp, banks = {}, {"g_fi": {}, "g_fr": {}, "c_fi": {}, "c_fr": {}}
     for code in range(16):
         centre = 0.5e6 * (5 + code)
         rows = []
         for freq in (centre - 2e6, centre, centre + 2e6):
-            gain = fit.band_pass_gain(a_0(code), w_p(code), W_HP, freq)
+            gain = fit.band_pass_gain(a_0(code), w_p(code), W_HP, w_l, freq)
             omega = 2 * math.pi * freq
             y_plus = (1j * omega * C_IN_PLACE + g_x(code) + (1 + gain) * complex(g_fr(code), omega * c_fr(code))
                       + (1 - 1j * gain) * complex(g_fi(code), omega * c_fi(code)))
@@ -87,6 +89,7 @@ def blocks_of():
 def test_round_trip():
     params, checks = fit.fit(blocks_of())
     assert params[("w_hp", -1)] == pytest.approx(W_HP, rel=1e-6)
+    assert params[("w_l", -1)] == pytest.approx(W_L, rel=1e-6)
     assert params[("c_t", -1)] == pytest.approx(C_IN_PLACE + C_NODE_CORE, rel=1e-9)
     assert params[("c_rf", -1)] == pytest.approx(0.8e-12, rel=1e-9)
     assert params[("l_bond", -1)] == 1e-9 and params[("r_bond", -1)] == 0.2 and params[("r_s", -1)] == 50.0
@@ -97,6 +100,14 @@ def test_round_trip():
     assert checks["c_t_spread_pct"] < 1e-6
     assert checks["amp_fit_error_db"] < 1e-6
     assert checks["switch_peak_over_bench"] == pytest.approx(1.0)
+
+
+def test_no_line():
+    """Gains with no line give w_l far above the rows and the form of one high-pass."""
+    params, checks = fit.fit(blocks_of(w_l=math.inf))
+    assert params[("w_l", -1)] > 2 * math.pi * 1e9
+    assert params[("w_hp", -1)] == pytest.approx(W_HP, rel=1e-3)
+    assert checks["amp_fit_error_deg"] < 0.01
 
 
 def test_switch_timing():

@@ -23,10 +23,10 @@ SHORT_WINDOW = 1e-6
 
 
 def params_file(path, g_fr=0.0, g_fi=0.0, a_0=1.0, c_rf=1e-18, r_sw=0.01, c_fr=0.0, c_fi=0.0, w_p=1e13, w_hp=0.0,
-                l_bond=0.0):
+                w_l=1e13, l_bond=0.0):
     """Ideal 25% switches, one set of values at every code; a per-code value may be given as a function of the code."""
     params = {("r_s", -1): R_S, ("c_rf", -1): c_rf, ("r_sw", -1): r_sw, ("c_t", -1): C_T,
-              ("f_lo", -1): F_LO, ("w_hp", -1): w_hp, ("r_bond", -1): 0.0, ("l_bond", -1): l_bond}
+              ("f_lo", -1): F_LO, ("w_hp", -1): w_hp, ("w_l", -1): w_l, ("r_bond", -1): 0.0, ("l_bond", -1): l_bond}
     per_code = {"g_fr": g_fr, "g_fi": g_fi, "c_fr": c_fr, "c_fi": c_fi, "g_x": 0.0, "a_0": a_0, "w_p": w_p}
     for code in range(16):
         for name, value in per_code.items():
@@ -156,6 +156,20 @@ def test_high_pass_and_its_null(binary, tmp_path):
     assert ratio[2] == pytest.approx(2j / (2j + 1), abs=0.02)
 
 
+def test_line_on_the_high_pass(binary, tmp_path):
+    """With w_l = w_hp the high-pass is 1 + w_hp / (s (1 + s / w_l)): 1 + j of the plain level at w_l,
+    1 / (0.8 - 0.1 j) at twice it, and the null at the LO kept."""
+    f_l = 2e6
+    offsets = [0.0, f_l, 2 * f_l]
+    plain = responses(binary, params_file(tmp_path / "plain.txt"), 0, tmp_path, offsets, "plain")
+    line = responses(binary, params_file(tmp_path / "line.txt", w_hp=2 * math.pi * f_l, w_l=2 * math.pi * f_l), 0,
+                     tmp_path, offsets, "line")
+    ratio = [h / p for h, p in zip(line, plain)]
+    assert abs(ratio[0]) < 0.02
+    assert ratio[1] == pytest.approx(1 + 1j, abs=0.03)
+    assert ratio[2] == pytest.approx(1 / (0.8 - 0.1j), abs=0.02)
+
+
 def test_bond_limit_and_stability(binary, tmp_path):
     """A vanishing bond gives the bond-less solve; a 1 nH bond with the pad's 0.8 pF (resonance at 5.6 GHz,
     11 model steps) settles: its reading over the window's two halves agrees."""
@@ -178,10 +192,11 @@ def test_bond_limit_and_stability(binary, tmp_path):
 
 def test_verilator_agrees_with_icarus(binary, tmp_path):
     """The Verilator build that the benches run gives Icarus's output to its printed digits, switch profile,
-    bond, banks, lead and high-pass all in use."""
+    bond, banks, lead, high-pass and line all in use."""
     reference = model_run.build_icarus(tmp_path / "icarus")
     params = params_file(tmp_path / "params.txt", g_fi=2.2e-3, g_fr=0.2e-3, a_0=14.0, w_p=2 * math.pi * 100e6,
-                         c_fi=2.2e-3 / (2 * math.pi * 100e6), c_fr=0.1e-12, w_hp=2 * math.pi * 0.1e6, l_bond=1e-9,
+                         c_fi=2.2e-3 / (2 * math.pi * 100e6), c_fr=0.1e-12, w_hp=2 * math.pi * 0.1e6,
+                         w_l=2 * math.pi * 6e6, l_bond=1e-9,
                          c_rf=0.8e-12, r_sw=12.5)
     tones = [(TONE_V, F_LO + 10e6), (TONE_V, F_LO - 10e6), (TONE_V / 2, F_LO + 3e6)]
     runs = [model_run.simulate(build, params, 15, tones, 0.3e-6, tmp_path, name)

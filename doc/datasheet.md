@@ -62,7 +62,7 @@ Calibration logic (cal_sar):
 
 **Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
 
-**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.23 pF capacitor across each R_FI unit cancels most of the amplifier's phase lag in the cross current and follows it over process and temperature, and a share of R_FR follows the trim code, so that the antenna's share of the damping is partly made up where the trim moves the node capacitance. On the model the band holds 5 MHz within 10% at the three corners, and within -10.3% and +10.8% at the crossings of the specification's ranges (section Model).
+**IF code.** IF = 0.5 MHz x (5 + code). The code switches R_FI (4.5 to 19.5 units) and, inverted, the R_FR bank, so that the node's damping and with it the 5 MHz bandwidth stay the same at every code. A 0.29 pF capacitor across each R_FI unit cancels most of the drawn amplifier's phase lag in the cross current and follows it over process and temperature, and a share of R_FR follows the trim code, so that the antenna's share of the damping is partly made up where the trim moves the node capacitance. On the model the band holds 5 MHz within 10% at the three corners (-9.1% to +7.0% on the drawn amplifier, signoff sim if_sweep on the working tree of the lead's change), and within -10.3% and +10.8% at the crossings of the specification's ranges with the schematic amplifier and the 0.23 pF lead before it (section Model).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -190,12 +190,12 @@ The drawn baseband amplifier, 330.0 x 281.95 um (93043.5 um^2, one of the two in
     c_rf dv_rf/dt = i_bond + sum_k g_k(t) (v_k - v_rf)                             rf_in and the bond current,
     L_bond di_bond/dt = v_oc - v_rf - (R_S + R_bond) i_bond                       solved exactly over the step
     C_T dv_k/dt   = g_k(t) (v_rf - v_k) + Y_FR (v_own - v_k) + Y_FI (v_cross - v_k) - G_x v_k    each node k, Y = G + s C
-    y             = -A_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p)            each amplifier, outp - outn
+    y             = -A_0 (v_p - v_n) / (1 + w_hp / (s (1 + s / w_l))) / (1 + s / w_p)    each amplifier, outp - outn
     g_k(t)        = w_k(t) / R_sw
 
-v_own and v_cross are the output pins that R_FR and R_FI connect to node k (n0: i_outp and q_outp, n1: q_outn and i_outp, n2: i_outn and q_outn, n3: q_outp and i_outn), and the Q amplifier's outputs are crossed at the pins. The node's real part G_B = G_FR (1 + Re A) + G_FI (1 + Im A) + G_x and the cross term -j A G_FI follow from these, with A = A_0 (s / (s + w_hp)) / (1 + s / w_p) at the code.
+v_own and v_cross are the output pins that R_FR and R_FI connect to node k (n0: i_outp and q_outp, n1: q_outn and i_outp, n2: i_outn and q_outn, n3: q_outp and i_outn), and the Q amplifier's outputs are crossed at the pins. The node's real part G_B = G_FR (1 + Re A) + G_FI (1 + Im A) + G_x and the cross term -j A G_FI follow from these, with A = A_0 / (1 + w_hp / (s (1 + s / w_l))) / (1 + s / w_p) at the code: w_hp is R_f across C_f, and w_l the pole of R_f's current along its poly line.
 
-Every parameter comes from block runs that the bench makes at the same corner and LO (`benches/model_blocks.py`): R_S, the bond and the pad from the receiver bench's port, R_sw from the switch bench's deck, w_k(t) from a transient of the extracted core with the receiver's LO sources, the rf_in capacitance of the extracted core, the admittance G + j w C of each bank at each code's IF, A_0 and w_p at each code and w_hp from the baseband in place at the trim code, and C_T and G_x from the node admittance of the same in-place runs. The design notes, section Model, give the runs and the fit's checks.
+Every parameter comes from block runs that the bench makes at the same corner and LO (`benches/model_blocks.py`): R_S, the bond and the pad from the receiver bench's port, R_sw from the switch bench's deck, w_k(t) from a transient of the extracted core with the receiver's LO sources, the rf_in capacitance of the extracted core, the admittance G + j w C of each bank at each code's IF, A_0 and w_p at each code and w_hp and w_l over every code from the baseband in place at the trim code, and C_T and G_x from the node admittance of the same in-place runs. The design notes, section Model, give the runs and the fit's checks.
 
 Run: `make sweep` (tools/sweep_table.py) on commit 03c9769, read as in section Passband and S11 on transistors.
 

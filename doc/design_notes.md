@@ -121,7 +121,7 @@ All banks share two units, so that the replica tracks the nodes by count. The se
 | C_in, C_f | cap_mim_m3_1, w = l = 21.4, 14 and 1 units | 0.929 pF | same |
 
 - cl_bank: 289 CU fixed, bits of 11, 22, 44, 88 and 176 CU with bottom-plate NMOS switches of 6 um a unit (0.72 ohm on the MSB). With the amplifier's C_in and the wire load the node spans 332 to 707 pF, 0.68 to 1.45 of the 487 pF nominal, in steps of 12.1 pF (2.49%). In the first cut it was 304 CU with bits of 10 to 160 CU, 0.72 to 1.41 of 413 pF.
-- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.23 pF MIM capacitor across it as a phase lead (section Model, third cut), and units that share both nodes share one MIM instance with m and mult at their count. Until the third cut the fixed part was 5 RU and there was no lead.
+- rfi_bank: 4.5 RU fixed (four units and two in series) plus bits of 1, 2, 4 and 8 RU, each bit's units on one NMOS switch of 16 um a unit on the amplifier side (72 ohm against a 9.03 kOhm unit at vdd/4, 0.8%). Each unit has a 0.29 pF MIM capacitor (w = l = 11.8 um) across it as a phase lead (section Model, third cut; 0.23 pF until the amplifier was drawn, section Baseband amplifier layout, Model on the drawn amplifier), and units that share both nodes share one MIM instance with m and mult at their count. Until the third cut the fixed part was 5 RU and there was no lead.
 - rfr_bank: a base of l = 47.5 plus bits of long units (129 kOhm, l = 553) switched by the inverted IF code, so that G_FR falls as the code rises (third cut, section Model), and a trim share of 3.3 uS an LSB switched by the trim code (fourth cut), together 7.7 kOhm at code 15 and trim 13. The four code inverters sit once in the baseband for all four banks (the third cut had a set in each bank). In the second cut the bank was 4.2 kOhm fixed plus 120 kOhm units switched by the code itself, re-solved from (1 + A) G_FR = G_B - G_FI + B sin(phi) with G_FI and B both scaled by k, and the first cut had 3.97 kOhm and 143 kOhm units.
 
 R_rep is 5 RU where the exact ratio would be 4.94 RU, so the IF sat about 1.2% high at every code. In the third cut the half unit of rfi_bank's fixed part moves every code down by 0.25 MHz, which takes this and the port's offset out together (section Model).
@@ -356,17 +356,17 @@ Schematic: `signoff sim signoff/bb_amp.toml amp_alone --schematic` on feeae10's 
 
 ### In place, before and after
 
-amp_loop on the receiver's baseband, before on the schematic (CI of 92d56d8, and `signoff sim crossings/robin_quad_crossings.toml amp_loop --samples 5` on c5b4f86 for the sampled cases) and after on the drawn amplifier (the same commands on b13c21f):
+amp_loop on the receiver's baseband, before on the schematic (CI of 92d56d8, and `signoff sim crossings/robin_quad_crossings.toml amp_loop --samples 5` on c5b4f86 for the sampled cases), after on the drawn amplifier (the same commands on b13c21f), and with the 0.29 pF R_FI lead and the 0.24 pF Miller capacitor of section Model on the drawn amplifier (the same commands on the working tree of that change, make layout-extract):
 
-| Figure | before | after |
-|---|---|---|
-| pm_deg, ff_hot, nominal | 55.853 | 54.012 |
-| pm_deg, ff_hot, five samples | 54.678 to 56.398 | 52.836 to 54.501 |
-| pm_deg, ff at -40 C, five samples (row amp_stability_mismatch) | 53.93 | 51.989 |
-| pm_deg, ss, 1.71 V, -40 C, low passives, nominal | 54.336 | 52.700 |
-| pm_deg, the same, five samples | 52.376 to 55.142 | 50.693 to 53.557 |
-| cmfb_pm_deg, ff_hot / cold crossing | 67.52 / 68.113 | 61.955 / 62.507 |
-| gain_error_pct, ff_hot / cold crossing | 1.4409 / 1.1938 | 1.0013 / 0.87857 |
+| Figure | before | after | lead 0.29 pF, Miller 0.24 pF |
+|---|---|---|---|
+| pm_deg, ff_hot, nominal | 55.853 | 54.012 | 55.334 |
+| pm_deg, ff_hot, five samples | 54.678 to 56.398 | 52.836 to 54.501 | 54.117 to 55.845 |
+| pm_deg, ff at -40 C, five samples (row amp_stability_mismatch) | 53.93 | 51.989 | 53.205 |
+| pm_deg, ss, 1.71 V, -40 C, low passives, nominal | 54.336 | 52.700 | 53.957 |
+| pm_deg, the same, five samples | 52.376 to 55.142 | 50.693 to 53.557 | 51.892 to 54.831 |
+| cmfb_pm_deg, ff_hot / cold crossing | 67.52 / 68.113 | 61.955 / 62.507 | 60.873 / 61.527 |
+| gain_error_pct, ff_hot / cold crossing | 1.4409 / 1.1938 | 1.0013 / 0.87857 | 1.0013 / 0.88114 |
 
 The first wiring gave 52.38 deg at ff_hot and 49.79 deg in the worst sample at ff, -40 C, which misses the row. Leaving out each group of nets' extracted capacitors in turn (amp_loop at ff_hot, nominal, first wiring, every resistor unit kept) showed where it went:
 
@@ -380,7 +380,7 @@ The first wiring gave 52.38 deg at ff_hot and 49.79 deg in the worst sample at f
 | outn, outp, za, zb | 47.25 | 62.23 | 0.95 |
 | tail | 52.97 | 62.62 | 0.92 |
 
-d1's wiring and the coupling of fbp to ga cost most; the coupling across C_ab, C_drv and the Miller capacitor helps. Spines near the ports cut d1 from 358.5 to 322.3 fF and fbp to ga from 68.2 to 46.7 fF. The margin at the cold crossing with samples holds by 0.69 deg.
+d1's wiring and the coupling of fbp to ga cost most; the coupling across C_ab, C_drv and the Miller capacitor helps. Spines near the ports cut d1 from 358.5 to 322.3 fF and fbp to ga from 68.2 to 46.7 fF. The margin at the cold crossing with samples held by 0.69 deg, and holds by 1.89 deg with the larger Miller capacitor.
 
 ### Held start on the drawn amplifier
 
@@ -397,7 +397,39 @@ Each figure is the longer of the 1 us and 1 ms ramps with held outputs, in us; t
 
 ### Model on the drawn amplifier
 
-The model's fit stops at tt and ss_cold on the drawn amplifier: amp_fit_error_deg is 0.1219 at tt and 0.1514 at ss_cold against its 0.1 deg bound (0.0942 at ff_hot). The error runs from +0.12 deg below each code's IF to -0.08 deg above it, the shape of a curvature that one pole and one high-pass with a single w_hp for all codes cannot follow. It comes with R_f in two pieces: with R_f in one piece, as the schematic writes it, the fit holds (0.0305 deg at tt, 0.0733 at ss_cold) but the bandwidth reads 10.82% at tt (4.459 to 5.090 MHz) and 20.12% at ss_cold (3.994 to 4.834 MHz), against 7.74% at ff_hot with two pieces. R_f's poly, distributed along 2 MOhm, has a corner of a few MHz, inside the band; the pieces are closer to the drawn line than one device. A w_hp fitted at each code does not help, since the high-pass has too little phase at the upper codes to fit (the fit's own check raises there). The rows if_accuracy, if_bandwidth, model_agreement, model_image_agreement and the 0.8 GHz rows are in signoff/pending, with the planted fault rfi_half_bit, whose row gives no value without it. What it needs: a line for R_f in the model's amplifier, and the R_FI lead re-tuned against the drawn amplifier's lag. Not attempted this issue.
+On the drawn amplifier as b13c21f left it, the model's fit stopped at tt and ss_cold: amp_fit_error_deg was 0.1219 at tt and 0.1514 at ss_cold against its 0.1 deg bound (0.0942 at ff_hot). With the bound bypassed in a scratch copy, the band read 4.365 to 5.069 MHz at tt (12.7%) and 3.917 to 4.812 MHz at ss_cold (21.7%). Two causes, read on if_sweep's block runs:
+
+- The error ran from +0.12 deg below each code's IF to -0.08 deg above it. With R_f in one piece, as the schematic writes it, the fit held (0.0305 deg at tt), so it comes with R_f's poly in two pieces of 1000 um: the current through R_f turns along its line, and a single high-pass does not follow that.
+- The drawn amplifier's closed-loop pole is about a fifth lower than the schematic's at every corner (fitted w_p at code 15: 380e6 against 460e6 rad/s at tt, 307e6 against 365e6 at ss_cold, 456e6 against 563e6 at ff_hot). With every extracted wiring capacitor moved out of bb_amp and its devices as drawn, w_p at code 15 was 446e6 at tt and the band 4.723 to 5.164 MHz, so the wiring takes it; no single group of nets did (each gave 1 to 8% of w_p). The R_FI lead, sized to the schematic's 1/w_p, under-cancels the lag, and the band narrows most where the lag is largest.
+
+**Model.** The amplifier's high-pass now carries the line's pole: A = A_0 / (1 + w_hp / (s (1 + s / w_l))) / (1 + s / w_p), which is C_f with R_f across it when R_f's current passes a one-pole line. `model/fit.py` searches w_hp and w_l together over every code's three gains (A_0 and w_p fitted at each code as before), for the least sum of squared gain and phase errors, each over its check's bound; the bounds stay 0.1 dB and 0.1 deg. The model steps it as y = u - l with dl/dt = w_hp z and dz/dt = w_l (y - z). tests/test_fit.py recovers w_hp and w_l from known gains and gives w_l far above the rows for gains with no line; tests/test_rx_model.py checks the line's response on a tone. The fitted w_l is 4.10e7 rad/s at tt, 3.35e7 at ss_cold and 5.21e7 at ff_hot (6.5, 5.3 and 8.3 MHz), following the poly. Two pieces of 1000 um with the kit's 138 fF of poly capacitance at their middle node give 4 / (R C) = 1.3e7 rad/s at tt, three times lower, so w_l is a fitted shape of the line and not that node's value.
+
+Fit forms tried on the same block runs (lead of 0.27 pF, the Miller capacitor at 0.22 pF), worst amp_fit_error_deg:
+
+| Form | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| one high-pass, one pole a code (before) | 0.121 | 0.150 | 0.093 |
+| a second pole for all codes, searched | 0.073 | 0.097 | 0.054 |
+| a second-order section for all codes, searched | 0.084 | 0.102 | 0.061 |
+| a pole and a zero a code, least squares in log gain | 0.127 | 0.157 | 0.100 |
+| the line, least squares in log gain | 0.181 | 0.132 | stopped: a code showed no lag in the search |
+| the line, errors over their bounds (kept) | 0.030 | 0.072 | 0.013 |
+
+Least squares in the log of the gain weighs 0.1 dB three times as much as 0.1 deg and gave the phase away; a first search of the line on a grid of 5% steps in w_hp found no gain at any w_l, since the error turns on w_hp within a few percent.
+
+**Lead and Miller capacitor.** The attempts at the bandwidth on the drawn amplifier, on the model with the line (signoff sim if_sweep), and the loop margin at the cold crossing with low passives and five samples (`signoff sim -j 2 crossings/robin_quad_crossings.toml amp_loop --corner ss_cold_low --samples 5`), in scratch copies of the tree, the Miller and R_z changes in both the schematic and the lean netlist:
+
+| # | R_FI lead (pF) | Miller (pF) | R_z (um of 1.41) | if_bandwidth tt / ss_cold / ff_hot (%) | pm_deg at the cold crossing, nominal / worst sample | Result |
+|---|---|---|---|---|---|---|
+| 0 | 0.23 | 0.22 | 16 | 13.08 / 21.83 / 8.25 | 52.700 / 50.693 | as drawn on b13c21f |
+| 1 | 0.27 | 0.22 | 16 | 6.11 / 9.62 / 6.82 | 51.799 / 49.818 | the band holds; two samples under 50 deg |
+| 2 | 0.27 | 0.22 | 9, 12, 20, 26 | | 51.00, 51.63, 51.16, 48.80 / 49.567, 50.035, 48.602, 45.412 | R_z at its best holds 50.03 deg, no margin |
+| 3 | 0.27 | 0.24 | 16 | 6.10 / 12.86 / 6.47 | 54.126 / 52.055 | the Miller capacitor's lag narrows ss_cold |
+| 4 | 0.29 | 0.24 | 16 | 6.04 / 8.95 / 7.01 | 53.845 / 51.782 | kept |
+
+Attempt 4 is drawn: the Miller capacitor's unit is 10.8 um (layout/bb_amp_caps.py; the amplifier's outline is unchanged at 330.0 x 281.95 um), and each R_FI unit's lead is 11.8 um (0.29 pF, R C 2.6 ns). With it on the drawn amplifier (signoff sim if_sweep on the working tree before commit, make layout-extract): the band 4.698 to 5.145 MHz at tt (6.04%), 4.546 to 4.909 MHz at ss_cold (9.07%), 4.845 to 5.349 MHz at ff_hot (6.99%) and 6.99% at ss_cold with a 0.8 GHz LO; the IF within 3.35, 2.94 and 5.52% and 2.91% at 0.8 GHz; the fit within 0.059 dB and 0.032 deg at tt, 0.085 dB and 0.076 deg at ss_cold, 0.041 dB and 0.014 deg at ff_hot. ss_cold's band keeps 0.93% to its row. The planted fault rfi_half_bit gives 32.4% at ss_cold with a 0.8 GHz LO (sim if_sweep on a patched copy), so its row catches it again.
+
+At the crossings (signoff sim if_sweep on crossings/robin_quad_crossings.toml at a 1 GHz LO, the same tree) the band spreads further than on the schematic amplifier: 4.444 to 5.068 MHz at ss, 1.71 V, -40 C with low passives, 4.482 to 5.017 at ss, 1.71 V, 85 C with high passives, 4.631 to 5.147 at ff, 1.71 V, 85 C with low passives and 4.781 to 5.625 at ff, 1.89 V, 85 C with high passives, -11.1% to +12.5% against -10.3% to +10.9% before (signoff/pending, band_at_crossings). The IF holds within 4.86% there. rx at tt on the same tree: gain 27.114 dB, image rejection 18.289 dB (17.959 to 18.557 in three samples), S11 -13.86 dB, power 13.761 mW.
 
 ## Baseband amplifier and bias
 
@@ -405,7 +437,7 @@ bb_amp is a fully differential two-stage OTA with its capacitive gain network in
 
 - First stage: pfet_01v8_lvt pair (W = 800, L = 0.5) folded into NMOS cascodes. A telescopic cascode does not fit between the 1.05 V tail and a first-stage output near 0.6 V. The fold sinks set the first-stage common mode through a 500 kOhm res_high_po sense with 0.1 pF across each resistor.
 - Second stage: NMOS common source (nfet_01v8_lvt, L = 0.3) with PMOS sources. Both devices are AC-coupled from the first stage and biased from mirrors of ibias, and the PMOS side adds its gm (class AB), which raised the second-stage gain into the 480 ohm load of code 15 from 3.3 to about 6. The NMOS gates also take about a fifth of the first-stage output at DC, through 8 MOhm against the 2 MOhm mirror bias, which closes the differential DC loop.
-- Miller compensation: 0.22 pF with about 4 kOhm in series (0.17 pF until the third cut, where the R_FI lead capacitors load the outputs, then 0.20 pF until the loop was read with mismatch, section Input hold and loop margin with mismatch). The amplifier is compensated for its noise gain of about 15, not for unity.
+- Miller compensation: 0.24 pF (w = l = 10.8 um) with about 4 kOhm in series (0.17 pF until the third cut, where the R_FI lead capacitors load the outputs, then 0.20 pF until the loop was read with mismatch, section Input hold and loop margin with mismatch, then 0.22 pF until the lead grew for the drawn amplifier, section Baseband amplifier layout, Model on the drawn amplifier). The amplifier is compensated for its noise gain of about 15, not for unity.
 - CMFB: a five-transistor amplifier against vcm drives an NMOS sink on each output, carrying about a quarter of the output current. The sinks pull the outputs down from vdd whatever the input pair does.
 
 bias_gen is an NMOS beta multiplier on a 3.7 kOhm res_high_po with a start-up that releases once the core gate reaches its working level. It sinks 40 uA for each amplifier at tt and makes vcm as one third of vdd.
@@ -616,7 +648,7 @@ The table above comes from the second cut's reading, 21 tones in one run with th
 
     c_rf dv_rf/dt = (v_oc - v_rf)/R_S + sum_k g_k(t) (v_k - v_rf)
     C_T dv_k/dt = g_k(t) (v_rf - v_k) + G_FR (own output - v_k) + G_FI (cross output - v_k) - G_x v_k
-    y = -A_0 (v_p - v_n) (s / (s + w_hp)) / (1 + s / w_p)
+    y = -A_0 (v_p - v_n) / (1 + w_hp / (s (1 + s / w_l))) / (1 + s / w_p)
 
 with g_k(t) = w_k(t)/R_sw and the wiring of section Receiver. The tones enter as their sum relative to the LO, b(t), held for 8 steps (125 ps) and turned by the LO's phase at each step; against the exact sum of sines the output moved by under 1e-5 V in 0.08 V (code 7 at tt, the tt fit), and a code's passband run takes 5.3 s instead of 8.3 s. The architecture plan stepped the model at 1 ns on the node equation with 4 (R_sw + R_S) and the 2 sqrt(2)/pi sampling factor; stepping through the LO period instead gives the sampling factor, the harmonic re-radiation and the charge that rf_in carries between paths (design review case R2) from the circuit's own values, with none of them typed in from theory.
 
@@ -630,11 +662,11 @@ with g_k(t) = w_k(t)/R_sw and the wiring of section Receiver. The tones enter as
 | c_rf | the bench's 0.5 pF pad plus the extracted core's rf_in with every switch off (AC at 1 GHz) |
 | G_FR, G_FI | rfr_bank and rfi_bank alone at each code, 10 mV across them around vdd/4 |
 | A_0, w_p | the baseband in place at the trim code, nodes driven through 240 ohm with a positive-rotating x, gain of each amplifier at the code's IF and 2 MHz either side |
-| w_hp | the same gains at code 0 (R_f across C_f, 85 kHz) |
+| w_hp, w_l | the same gains at every code at once: R_f across C_f (about 80 kHz), and the pole of R_f's current along its poly line (5 to 8 MHz on the drawn amplifier), searched for the least squared error over every code's three gains, each error over its check's bound (section Baseband amplifier layout, Model on the drawn amplifier) |
 | C_T | the node admittance Y+ of the same runs: w C_T = Im Y+ - Im(A) G_FR + Re(A) G_FI, averaged over the codes, plus the extracted core's node |
 | G_x | what Re Y+ holds beyond G_FR (1 + Re A) + G_FI (1 + Im A): the amplifier's input, 3.5 to 5.5% of the node's real part |
 
-The fit prints its own checks: C_T spreads 0.17 to 0.30% over the codes, the amplifier fit is within 0.033 dB and 0.024 deg at the three frequencies of every code, and each switch's peak conductance is 1.06 to 1.16 times the switch bench's (the on-phase gate exceeds vdd_lo's bench value by its overshoot; sim if_sweep at the three corners).
+The fit prints its own checks: C_T spreads 0.17 to 0.30% over the codes, the amplifier fit is within 0.033 dB and 0.024 deg at the three frequencies of every code on the schematic amplifier (0.086 dB and 0.076 deg on the drawn one, with its line), and each switch's peak conductance is 1.06 to 1.16 times the switch bench's (the on-phase gate exceeds vdd_lo's bench value by its overshoot; sim if_sweep at the three corners).
 
 if_sweep runs the passband bench's 21 tones on the model at every code and takes the centre as the middle of the -3 dB edges. sim if_sweep on this tree:
 
@@ -968,10 +1000,11 @@ KLU stopped none of the transients of the fourth cut that were looked for: none 
 
 ## Open
 
-- The drawn amplifier's cold crossing (ss, 1.71 V, -40 C, low passives) keeps 50.69 deg in the worst of five samples, 0.69 deg over the specification's 50 deg, and no row runs it (section Baseband amplifier layout).
+- The drawn amplifier's cold crossing (ss, 1.71 V, -40 C, low passives) keeps 51.78 deg in the worst of five samples with the 0.29 pF lead and the 0.24 pF Miller capacitor (scratch copy with the lean netlist edited, section Baseband amplifier layout, Model on the drawn amplifier), 1.8 deg over the specification's 50 deg, and no row runs it.
+- ss_cold's bandwidth on the model keeps 0.93% to the project's 10% row (9.07%, code 15 narrowest at 4.546 MHz) on the drawn amplifier; the lead follows the passives and the lag the transistors, as at the crossings.
 - Dummies missing in the drawn amplifier: the output drivers have a vss dummy at their source end only (25 fingers leave an outn strip at the other end); the CMFB diode and mirror, the nbias devices, the top sources and pbias have none of their own; the fold sinks' centroids are 0.043 um apart and the cascodes are mirrored, not interleaved.
 - The baseband's estimated wire loads between blocks (300 fF on each node, 150 fF on each output, 100 fF on each inverted code line) stay until the baseband is drawn; the amplifier's own wiring is in its extraction.
-- Magic's 4.5% between a MIM's plates beside the device may double the kit model's perimeter term; not settled. The drawn amplifier's closed-loop gain alone is 0.9% above the schematic's, which the extracted plates do not explain; not traced.
+- Magic's 4.5% between a MIM's plates beside the device may double the kit model's perimeter term; not settled. Read in the kit's Magic tech file: its extraction puts the MIM planes after metal5 in the plane order (its own comment says so), so the MIM's capm does not shield the metal4 top plate from the metal3 bottom plate, and the metal4-over-metal3 overlap (84.03 aF/um^2, 4.2% of the MIM's 2 fF/um^2) lands between the plates across the whole unit. The extraction is used as Magic writes it. The drawn amplifier's closed-loop gain alone is 0.9% above the schematic's, which the extracted plates do not explain; not traced.
 - The amplifier's channels and spines take about 40% of its 93,044 um^2.
 - The start from held outputs takes 4.92 us at ss, 1.71 V, 85 C with high passives (0.08 us under the row's 5 us) and 4.44 us at ff, 1.89 V, 85 C with high passives, since the input hold (section Baseband amplifier, Input hold); make crossings on 3367259. No row runs the hot crossings.
 - The receiver runs at the crossings outside CI only (make crossings, doc/crossings.md): on the fourth cut image rejection is 16.91 dB at worst (ff, 1.89 V, 85 C, high passives, sample 3) and S11 -9.95 dB at worst (ss, 1.71 V, 85 C, high passives, sample 1). The blocker bench runs only in CI at tt.
