@@ -356,7 +356,7 @@ Schematic: `signoff sim signoff/bb_amp.toml amp_alone --schematic` on feeae10's 
 
 ### In place, before and after
 
-amp_loop on the receiver's baseband, before on the schematic (CI of 92d56d8, and `signoff sim crossings/robin_quad_crossings.toml amp_loop --samples 5` on c5b4f86 for the sampled cases), after on the drawn amplifier (the same commands on b13c21f), and with the 0.29 pF R_FI lead and the 0.24 pF Miller capacitor of section Model on the drawn amplifier (the same commands on the working tree of that change, make layout-extract):
+amp_loop on the receiver's baseband, before on the schematic (CI of 92d56d8, and `signoff sim crossings/robin_quad_crossings.toml amp_loop --samples 5` on c5b4f86 for the sampled cases), after on the drawn amplifier (the same commands on b13c21f), and with the 0.29 pF R_FI lead and the 0.24 pF Miller capacitor of section Model on the drawn amplifier (the same commands on the cells of 046821f, make layout-extract; CI of 046821f for the rows):
 
 | Figure | before | after | lead 0.29 pF, Miller 0.24 pF |
 |---|---|---|---|
@@ -427,9 +427,9 @@ Least squares in the log of the gain weighs 0.1 dB three times as much as 0.1 de
 | 3 | 0.27 | 0.24 | 16 | 6.10 / 12.86 / 6.47 | 54.126 / 52.055 | the Miller capacitor's lag narrows ss_cold |
 | 4 | 0.29 | 0.24 | 16 | 6.04 / 8.95 / 7.01 | 53.845 / 51.782 | kept |
 
-Attempt 4 is drawn: the Miller capacitor's unit is 10.8 um (layout/bb_amp_caps.py; the amplifier's outline is unchanged at 330.0 x 281.95 um), and each R_FI unit's lead is 11.8 um (0.29 pF, R C 2.6 ns). With it on the drawn amplifier (signoff sim if_sweep on the working tree before commit, make layout-extract): the band 4.698 to 5.145 MHz at tt (6.04%), 4.546 to 4.909 MHz at ss_cold (9.07%), 4.845 to 5.349 MHz at ff_hot (6.99%) and 6.99% at ss_cold with a 0.8 GHz LO; the IF within 3.35, 2.94 and 5.52% and 2.91% at 0.8 GHz; the fit within 0.059 dB and 0.032 deg at tt, 0.085 dB and 0.076 deg at ss_cold, 0.041 dB and 0.014 deg at ff_hot. ss_cold's band keeps 0.93% to its row. The planted fault rfi_half_bit gives 32.4% at ss_cold with a 0.8 GHz LO (sim if_sweep on a patched copy), so its row catches it again.
+Attempt 4 is drawn: the Miller capacitor's unit is 10.8 um (layout/bb_amp_caps.py; the amplifier's outline is unchanged at 330.0 x 281.95 um), and each R_FI unit's lead is 11.8 um (0.29 pF, R C 2.6 ns). With it on the drawn amplifier (CI of 046821f, and signoff sim if_sweep on the same cells before that commit): the band 4.698 to 5.145 MHz at tt (6.04%), 4.546 to 4.909 MHz at ss_cold (9.07%), 4.845 to 5.349 MHz at ff_hot (6.99%) and 6.99% at ss_cold with a 0.8 GHz LO; the IF within 3.35, 2.94 and 5.52% and 2.91% at 0.8 GHz; the fit within 0.059 dB and 0.032 deg at tt, 0.085 dB and 0.076 deg at ss_cold, 0.041 dB and 0.014 deg at ff_hot. ss_cold's band keeps 0.93% to its row. The planted fault rfi_half_bit gives 32.4% at ss_cold with a 0.8 GHz LO (sim if_sweep on a patched copy), so its row catches it again.
 
-At the crossings (signoff sim if_sweep on crossings/robin_quad_crossings.toml at a 1 GHz LO, the same tree) the band spreads further than on the schematic amplifier: 4.444 to 5.068 MHz at ss, 1.71 V, -40 C with low passives, 4.482 to 5.017 at ss, 1.71 V, 85 C with high passives, 4.631 to 5.147 at ff, 1.71 V, 85 C with low passives and 4.781 to 5.625 at ff, 1.89 V, 85 C with high passives, -11.1% to +12.5% against -10.3% to +10.9% before (signoff/pending, band_at_crossings). The IF holds within 4.86% there. rx at tt on the same tree: gain 27.114 dB, image rejection 18.289 dB (17.959 to 18.557 in three samples), S11 -13.86 dB, power 13.761 mW.
+At the crossings (signoff sim if_sweep on crossings/robin_quad_crossings.toml at a 1 GHz LO, the cells of 046821f) the band spreads further than on the schematic amplifier: 4.444 to 5.068 MHz at ss, 1.71 V, -40 C with low passives, 4.482 to 5.017 at ss, 1.71 V, 85 C with high passives, 4.631 to 5.147 at ff, 1.71 V, 85 C with low passives and 4.781 to 5.625 at ff, 1.89 V, 85 C with high passives, -11.1% to +12.5% against -10.3% to +10.9% before (signoff/pending, band_at_crossings). The IF holds within 4.86% there. rx at tt on the same tree: gain 27.114 dB, image rejection 18.289 dB (17.959 to 18.557 in three samples), S11 -13.86 dB, power 13.761 mW.
 
 ## Baseband amplifier and bias
 
@@ -939,6 +939,23 @@ The rx wanted decks of that run at the three corners, read from their saved outp
 
 KLU stopped none of the transients of the fourth cut that were looked for: none in the CI runs of 42245f3 and 92d56d8 (rx, model_gain, blocker), none in the fourteen passband transients on 03c9769 (ss_cold at code 15 among them, 1527 CPU s a transient), none in the rx runs of `make crossings` on 3367259. The late stop of the third cut's ss_cold passband at code 15 (2.27 of 2.3 us, then Sparse) did not come back, and its cause is not found: the third cut's deck was not run again.
 
+### CI of the drawn amplifier
+
+The clean-clone CI of 046821f, the first with both blocks drawn, took 5550 s (SIGNOFF PASS for robin_quad, mixer_core and bb_amp, the planted faults caught, rfi_half_bit by if_accuracy_lo_low at 32.416%). ngspice's analysis summed to 35933 s:
+
+| Bench | points | ngspice runs | analysis (s) | longest (s) |
+|---|---|---|---|---|
+| rx | 12 | 56 | 26361 | 1202 |
+| model_gain | 3 | 32 | 7598 | 960 |
+| blocker | 1 | 3 | 958 | 932 |
+| lo | 40 | 40 | 425 | 21.0 |
+| cal | 18 | 48 | 294 | 18.9 |
+| amp_loop | 9 | 9 | 152 | 29.3 |
+| if_sweep | 4 | 31 | 111 | 16.7 |
+| all | | | 35933 | |
+
+The lo and cal decks, which the amplifier's drawing did not touch, took 1.9 times their analysis in the CI of 42245f3 (425 against 220 s, 294 against 159 s), so this machine ran at about half that run's speed. The rx decks took 4.2 times theirs (26361 against 6282 s). Run again from the CI's own tt folder with two ngspice runs on the machine: the wanted deck as committed 841 and 715 s; with the 0.23 pF lead and the 0.22 pF Miller capacitor put back in its netlist 802 s (beside the 841 s run); with bb_amp's schematic in place of the lean extraction 643 s (beside the 715 s run). The drawn amplifier therefore adds about a tenth to a transient and the lead and Miller change about 5%. With the machine's 1.9 that leaves about a factor of 1.9 in the rx decks since 42245f3 that was not traced: the decks between 42245f3 and 966a3dd were not run on one machine side by side. The 30-minute aim and the 3-minute transient are missed and stay in signoff/pending.
+
 ## Design failures
 
 | Block | Failure | Cause | Fix |
@@ -1000,7 +1017,7 @@ KLU stopped none of the transients of the fourth cut that were looked for: none 
 
 ## Open
 
-- The drawn amplifier's cold crossing (ss, 1.71 V, -40 C, low passives) keeps 51.78 deg in the worst of five samples with the 0.29 pF lead and the 0.24 pF Miller capacitor (scratch copy with the lean netlist edited, section Baseband amplifier layout, Model on the drawn amplifier), 1.8 deg over the specification's 50 deg, and no row runs it.
+- The drawn amplifier's cold crossing (ss, 1.71 V, -40 C, low passives) keeps 51.89 deg in the worst of five samples with the 0.29 pF lead and the 0.24 pF Miller capacitor (signoff sim on the crossings configuration, cells of 046821f; section Baseband amplifier layout, In place, before and after), 1.9 deg over the specification's 50 deg, and no row runs it.
 - ss_cold's bandwidth on the model keeps 0.93% to the project's 10% row (9.07%, code 15 narrowest at 4.546 MHz) on the drawn amplifier; the lead follows the passives and the lag the transistors, as at the crossings.
 - Dummies missing in the drawn amplifier: the output drivers have a vss dummy at their source end only (25 fingers leave an outn strip at the other end); the CMFB diode and mirror, the nbias devices, the top sources and pbias have none of their own; the fold sinks' centroids are 0.043 um apart and the cascodes are mirrored, not interleaved.
 - The baseband's estimated wire loads between blocks (300 fF on each node, 150 fF on each output, 100 fF on each inverted code line) stay until the baseband is drawn; the amplifier's own wiring is in its extraction.
