@@ -1014,6 +1014,9 @@ The lo and cal decks, which the amplifier's drawing did not touch, took 1.9 time
 | CI | the clean-clone run of 45be822 took 1830 s against the 30-minute aim | model_gain's nine transients of 600 to 700 ns, and a sum of 21 sines at every model step | model_gain over 200 ns of whole IF cycles, the tones summed relative to the LO and held for 8 steps, four model codes at once: 1435 s (section Simulation cost) |
 | noise bench | the noise figure was not measured in the clean-clone CI of 42245f3, with SIGNOFF PASS since the row is a stretch | the R_FR code inverters, moved into the baseband in the fourth cut, fell in no block of the post script, which stops on such a device | the inverters are counted with the banks; 24.60 dB, banks 0.22% (sim noise at tt) |
 | model | the Verilator build of rx_model.sv stopped on "profile entry out of range" at w_hp | Verilator's $sscanf matched "w%d" on w_hp, where Icarus's did not | the switch profile's names are read by their characters; both builds give the same output (tests/test_rx_model.py) |
+| model | the fit stopped at tt and ss_cold on the drawn amplifier (0.1219 and 0.1514 deg against 0.1) | the drawn R_f's current turns along its poly line, which one high-pass does not follow | the line's pole on the high-pass, fitted with w_hp over every code: 0.032 and 0.076 deg |
+| rfi_bank, bb_amp | bandwidth 13.1% at tt and 21.8% at ss_cold on the drawn amplifier | its wiring lowers the closed-loop pole by about a fifth, and the 0.23 pF lead under-cancels the lag | lead 0.29 pF and Miller capacitor 0.24 pF: 6.04% and 9.07% |
+| bb_amp | loop margin 49.82 deg with mismatch at the cold crossing with low passives and a 0.27 pF lead | the lead capacitors load the outputs | Miller capacitor 0.22 to 0.24 pF, 51.89 deg with the 0.29 pF lead |
 
 ## Open
 
