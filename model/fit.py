@@ -11,7 +11,8 @@ CODES = range(16)
 
 # BOUNDS OF THE FIT'S CHECKS
 # sim if_sweep at tt, ss_cold and ff_hot gave C_T's spread 0.16 to 0.28%, G_x 3.6 to 5.6% of the node's
-# real part, the amplifier fit within 0.033 dB and 0.024 deg, and switch peaks 1.06 to 1.16 of the bench
+# real part, the amplifier fit within 0.033 dB and 0.024 deg, and switch peaks 1.06 to 1.16 of the bench,
+# on the schematic amplifier; the drawn one with its line, 0.086 dB and 0.076 deg at worst (CI of 046821f)
 # C_T is one value for every code: 1% of spread moves the end codes' centre by up to 1%, a tenth of the IF row's limit
 C_T_SPREAD_PCT = 1.0
 # G_x is the amplifier's input; beyond 10% the banks or the gain were read at another code or sign
@@ -126,7 +127,7 @@ def line_fit(amp):
     """w_hp and w_l for every code at once, searched in their logarithms from high_pass's w_hp.
 
     The drawn R_f is a poly line of about 2 MOhm whose capacitance to the substrate turns its current by up to
-    45 degrees within the band (design notes, section Model, the drawn amplifier). Where the rows show no
+    45 degrees within the band (design notes, section Baseband amplifier layout, Model on the drawn amplifier). Where the rows show no
     line, w_l comes out at the top of its range and the form is high_pass's.
     """
     start = math.log(high_pass(amp["0"]))

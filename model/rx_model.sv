@@ -189,7 +189,7 @@ module rx_model;
 
   // ONE STEP
   task automatic step;
-    real t, v_oc, g_all, g_sum, v_inf, i_inf, di, tau, decay, share, to, pole, line;
+    real t, v_oc, g_all, g_sum, v_inf, i_inf, di, tau, decay, share, to, pole, line, z_last;
     real g[4], dv[4], dq[4];
     int bin;
 
@@ -258,15 +258,15 @@ module rx_model;
     dy_q = y_q;
     to = -a_0 * (v[0] - v[2]);
     u_i = to + (u_i - to) * pole;
-    to = z_i;
+    z_last = z_i;
     z_i = (u_i - l_i) + (z_i - (u_i - l_i)) * line;
-    l_i += w_hp * h * (to + z_i) / 2;
+    l_i += w_hp * h * (z_last + z_i) / 2;
     y_i = u_i - l_i;
     to = -a_0 * (v[1] - v[3]);
     u_q = to + (u_q - to) * pole;
-    to = z_q;
+    z_last = z_q;
     z_q = (u_q - l_q) + (z_q - (u_q - l_q)) * line;
-    l_q += w_hp * h * (to + z_q) / 2;
+    l_q += w_hp * h * (z_last + z_q) / 2;
     y_q = u_q - l_q;
     dy_i = y_i - dy_i;
     dy_q = y_q - dy_q;

@@ -956,6 +956,8 @@ The clean-clone CI of 046821f, the first with both blocks drawn, took 5550 s (SI
 
 The lo and cal decks, which the amplifier's drawing did not touch, took 1.9 times their analysis in the CI of 42245f3 (425 against 220 s, 294 against 159 s), so this machine ran at about half that run's speed. The rx decks took 4.2 times theirs (26361 against 6282 s). Run again from the CI's own tt folder with two ngspice runs on the machine: the wanted deck as committed 841 and 715 s; with the 0.23 pF lead and the 0.22 pF Miller capacitor put back in its netlist 802 s (beside the 841 s run); with bb_amp's schematic in place of the lean extraction 643 s (beside the 715 s run). The drawn amplifier therefore adds about a tenth to a transient and the lead and Miller change about 5%. With the machine's 1.9 that leaves about a factor of 1.9 in the rx decks since 42245f3 that was not traced: the decks between 42245f3 and 966a3dd were not run on one machine side by side. The 30-minute aim and the 3-minute transient are missed and stay in signoff/pending.
 
+The rx wanted decks of that run at the three corners, read from their saved outputs, port and board currents (the deck saves no gate or node): from 200 ns the outputs' common mode is flat at 0.448, 0.427 and 0.468 V (tt, ss_cold, ff_hot) within 6 to 7.4 mV peak to peak, I and Q swing equally (46.1, 49.8 and 42.2 mV peak to peak from 450 ns), vdd draws 4.78, 3.33 and 6.68 mA and vdd_lo 2.88, 2.57 and 3.19 mA, steady from 200 ns on, as in the run of d015c0f with the schematic amplifier. The longest single transient of the run was 1202 s (20 CPU minutes, rx at ff_hot).
+
 ## Design failures
 
 | Block | Failure | Cause | Fix |
