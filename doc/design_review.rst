@@ -413,3 +413,10 @@ the schematics unless the row says otherwise.
      - signoff/bb_amp.toml; the design notes, section Baseband amplifier
        layout, with before and after in place and the attempts on the
        model; tests/test_fit.py and tests/test_rx_model.py for the line.
+   * - 40
+     - The datasheet's 2.7 us output common-mode settling holds only on the
+       startup bench, whose 240 ohm antenna equivalent gives the nodes a DC
+       path. The receiver bursts at ss_cold.
+     - minor
+     - Claim narrowed to that bench.
+     - Datasheet, section Operation.
