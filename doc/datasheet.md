@@ -58,7 +58,7 @@ Calibration logic (cal_sar):
 
 ## Operation
 
-**Start-up.** With both supplies up, the bias reference settles within 2.7 us at every corner, from 1 us and 1 ms ramps. On the startup bench, whose 240 ohm antenna equivalent holds the four baseband nodes near vdd/4, the amplifiers' output common mode settles within the same 2.7 us, also from a start with both outputs held at vdd. In the receiver the nodes have no DC path but the feedback banks, since rf_in is AC-coupled and the switches are open while the LO is stopped. There, at ss_cold from a 1 us ramp, the outputs burst differentially and do not settle within 2.7 us. While cal_sar holds amp_hold high (reset and one clock cycle after the synchronised release), each amplifier's inputs are tied to its feedback pins, which on the startup bench keeps the start from held outputs from bursting at ss, 1.71 V and -40 C with low passives (0.11 us). On the same bench at ss, 1.71 V and 85 C with high passives the held start takes 4.9 us. The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
+**Start-up.** With both supplies up, the bias reference settles within 2.23 us at every corner, from 1 us and 1 ms ramps. On the startup bench, whose 240 ohm antenna equivalent holds the four baseband nodes near vdd/4, the amplifiers' output common mode settles within the same 2.23 us, also from a start with both outputs held at vdd (start-up rows, CI of 046821f). In the receiver the nodes have no DC path but the feedback banks, since rf_in is AC-coupled and the switches are open while the LO is stopped. There, at ss_cold from a 1 us ramp, the outputs burst differentially and do not settle within that time. While cal_sar holds amp_hold high (reset and one clock cycle after the synchronised release), each amplifier's inputs are tied to its feedback pins, which on the startup bench keeps the start from held outputs from bursting at ss, 1.71 V and -40 C with low passives (0.29 us). On the same bench the slowest held start at the crossings takes 3.85 us, at ff, 1.89 V and 85 C with high passives (both from `tools/crossings.py --bench startup` on 63bb81b, outside CI). The amplifiers' inputs return to VCM through the 2 MOhm resistors across C_f, with a time constant of about 28 us. That return has not been measured, so allow a few hundred microseconds after power-up before relying on the baseband outputs.
 
 **Calibration.** cal_sar starts at reset release. It synchronises the release, waits 64 cycles of the 32 MHz clock with the reset code (13, the tt result) on the banks, then runs five trials MSB first. Each trial discharges the replica for 16 cycles, charges it through its R_FI units for 65 cycles, and strobes the StrongARM, which compares the replica voltage with 12/19 of vdd. A trial whose replica crossed keeps its bit. cal_done rises after the fifth trial, 14.8 to 14.9 us after release, and the code is held until the next reset. The replica is one eleventh of a node in the same R and C units, so the code that sets its time constant to 2 us sets every node's RC.
 

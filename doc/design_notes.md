@@ -1029,7 +1029,7 @@ The rx wanted decks of that run at the three corners, read from their saved outp
 - Magic's 4.5% between a MIM's plates beside the device may double the kit model's perimeter term; not settled. Read in the kit's Magic tech file: its extraction puts the MIM planes after metal5 in the plane order (its own comment says so), so the MIM's capm does not shield the metal4 top plate from the metal3 bottom plate, and the metal4-over-metal3 overlap (84.03 aF/um^2, 4.2% of the MIM's 2 fF/um^2) lands between the plates across the whole unit. The extraction is used as Magic writes it. The drawn amplifier's closed-loop gain alone is 0.9% above the schematic's, which the extracted plates do not explain; not traced.
 - The amplifier's channels and spines take about 40% of its 93,044 um^2.
 - The datasheet's passband plot sets the model of make sweep on 046821f against the transistor runs of 03c9769 (schematic amplifier, 0.23 pF lead). `make -j3 docs-passband-tt-0 docs-passband-tt-7 docs-passband-tt-15` on 046821f's cells stopped at the passband bench's 60 minutes, six 2.5 us transients on the machine at once; the runs were not made again.
-- The start from held outputs takes 4.92 us at ss, 1.71 V, 85 C with high passives (0.08 us under the row's 5 us) and 4.44 us at ff, 1.89 V, 85 C with high passives, since the input hold (section Baseband amplifier, Input hold); make crossings on 3367259. No row runs the hot crossings.
+- The start from held outputs takes 3.85 us at ff, 1.89 V, 85 C with high passives (1.15 us under the row's 5 us) and 3.38 us at ss, 1.71 V, 85 C with high passives, since the input hold (section Baseband amplifier, Input hold); `tools/crossings.py --bench startup` on 63bb81b, the drawn amplifier (4.92 and 4.44 us on the schematic amplifier, make crossings on 3367259). No row runs the hot crossings.
 - The receiver runs at the crossings outside CI only (make crossings, doc/crossings.md): on the fourth cut image rejection is 16.91 dB at worst (ff, 1.89 V, 85 C, high passives, sample 3) and S11 -9.95 dB at worst (ss, 1.71 V, 85 C, high passives, sample 1). The blocker bench runs only in CI at tt.
 - The LO gap holds about 2.9 sd at each end of its window on the schematic and less on the extracted core, against a 3 sd aim. A skewed last stage that makes the gap one delay would change the drawn core.
 - The core row (core_gap) runs no mismatch sample.
